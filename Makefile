@@ -1,0 +1,54 @@
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := ota bias tgate caps clkgen
+CELLS := ota_core tgate caps clkgen
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all schematics netlists cells test signoff stage characterise clean
+
+all: cells
+
+schematics: $(LEAVES:%=xschem/%.sch)
+
+xschem/%.sch xschem/%.sym: xschem/%.cir xschem/schgen.py
+	python3 xschem/schgen.py $<
+
+netlists: $(LEAVES:%=build/xschem/%.spice)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem build/home/.xschem
+	HOME=$(abspath build/home) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath build/xschem) -N $*.spice $< >build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*" >&2; rm -f $@; exit 1; }
+
+cells: $(CELLS:%=build/cells/%.spice)
+
+build/cells/ota_core.spice: spice/ota_core.spice build/xschem/ota.spice build/xschem/bias.spice
+	@mkdir -p build/cells
+	cat $^ >$@
+
+build/cells/%.spice: build/xschem/%.spice
+	@mkdir -p build/cells
+	cp $< $@
+
+deps:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: deps cells
+	python3 -m pytest -q tests
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+signoff: cells
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+stage: deps cells
+	signoff sim signoff/trisca.toml stage --corner tt
+	python3 model/plot_stage.py build/signoff/trisca.sim.stage/spec/stage/tt/stage.txt doc/plots/stage_tt.png
+
+clean:
+	rm -rf build
+
+characterise:
+	python3 model/characterise.py --out build/characterise

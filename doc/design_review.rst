@@ -1,0 +1,54 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below came with a failing case. The plan was fixed as shown, and no limit was eased. A second reading of the plan and the specification added case 8. The last column names the test or run that covers each case, or says that the part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - Output stacks at an inversion coefficient of 2 to 3 with the cascode bias device at one fifth of its partner. In moderate inversion a device needs about 2UT√(IC + 1/4) + 3UT to saturate, not Vov, so at ss_hot M8 and M10 sit about 45 mV inside triode. Gain falls to about 52 dB at mid-range and 40 dB at the range ends, which also breaks the gain of two and the SFDR.
+     - fatal
+     - M3 to M10 at an inversion coefficient of 1 or less. The cascode bias devices are sized from the kit's characterised VGS against current (``make characterise``) at about one eighth of the partner's current density, for 30 mV of margin at 85 C and at ss_cold.
+     - Row dc_gain at every corner. The ota_dc bench also prints the saturation margin of M4, M6, M8 and M10 at both ends of the output range.
+   * - 2
+     - The settling error took its final value just before p2 falls, 5 to 7 ns after the 40 ns point. With τ = 5.9 ns a true error of 0.51 mV reads 0.29 mV and passes, and a slow tail is hidden.
+     - serious
+     - The stage bench ends with a 1 us hold at each input level, and the end of that hold is the final value for settle_err_mv and settle_ns.
+     - Rows settle and settle_30ns. ``tests/test_measure.py::test_settle_error_uses_the_long_hold_final_value`` feeds a known exponential whose short hold ends unsettled and expects the true error at 40 ns.
+   * - 3
+     - 100 ps of complement skew against a 0.2 ns lead of p1e over p1 lets p1eb and p1b cross together. At ss_cold the x switch conducts only through its PMOS, so the sampling gates can open first and their signal-dependent channel charge is sampled (up to 0.35% of the step, with an even-order term).
+     - serious
+     - The order is judged at the ends of the edges (10 and 90% of vdd) with the stage's gates as load, and p1 and p1b are derived from delayed p1e and p1eb.
+     - Row clk_lead at every corner (clkgen bench).
+   * - 4
+     - Nothing measured the clock generator, so a non-overlap feedback taken before the delay chain shrinks the gap to one gate delay and still passes every row.
+     - serious
+     - A clkgen bench loaded by the stage's five transmission gates, with rows clk_gap and clk_lead as the logic's bench and slack. The planted logic fault targets clk_gap.
+     - Rows clk_gap and clk_lead at every corner, and ``tests/test_clocks.py``. The planted fault is not built yet and is listed in signoff/pending.
+   * - 5
+     - valid_us compared each hold sample with a late value of the same run, so a stage whose bias never starts, or whose output sticks at a rail, passed.
+     - serious
+     - The startup input alternates between the stage bench's two levels. No value is printed unless the late hold outputs differ by twice the input step within 0.5%, or when no hold phase is found.
+     - Row startup at every corner. ``tests/test_measure.py::test_stuck_output_fails``, ``test_wrong_gain_fails`` and ``test_no_hold_phase_fails``.
+   * - 6
+     - A 1 MHz tone at 10 MS/s is 102.4 cycles in 1024 samples. Without a window it leaks 19 dB below the carrier, so sfdr fails even for an ideal stage.
+     - serious
+     - The model records 103 cycles in 1024 samples (1.00586 MHz).
+     - Not built yet. The model and its spectrum test are listed in signoff/pending.
+   * - 7
+     - The noise budget left out the current sources (noise factor about 5) and the OTA noise frozen by the auto-zero sample, so the total is about 300 uVrms rather than 150.
+     - minor
+     - The budget is about 300 uVrms, and the 200 uVrms stretch row is not expected to be met.
+     - Not built yet. The model bench that prints noise_uvrms is listed in signoff/pending.
+   * - 8
+     - The plan relied on signoff's DRC alone for the two kit rules that the specification asks to be measured by a script of the project's own as well (N+ within 20 um of a substrate tie, LU.b, and the space beside wide metal). A deck that misses or only partly implements either rule would let an NMOS source 25 um from a tie, or a wide Metal2 line 0.21 um from its neighbour, pass DRC and LVS.
+     - serious
+     - The layout part must include a short script that measures both rules on the generated ota_core layout at the stated distances, run in CI beside signoff's DRC, with one small violating layout per rule as its test.
+     - Not built yet, because ota_core is not drawn. Listed in signoff/pending as layout-rule-script.

@@ -1,0 +1,325 @@
+#!/usr/bin/env python3
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+SETTLE_DELAY = 40e-9
+SETTLE_BAND = 0.4e-3
+LONG_HOLD = 500e-9
+SAMPLE_LEAD = 1e-9
+VALID_BAND = 1e-3
+VALID_GAIN_TOLERANCE = 0.005
+
+
+class MeasureError(Exception):
+    pass
+
+
+# tables
+
+def read_table(path):
+    """Columns of a wrdata table written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows")
+    names = lines[0]
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: {len(names)} names but rows of another width")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: values that are not finite")
+    return {name: rows[:, column] for column, name in enumerate(names)}
+
+
+def column(table, name):
+    for key in table:
+        if key.lower() == name.lower():
+            return table[key]
+    raise MeasureError(f"no column {name}")
+
+
+# waveform primitives
+
+def crossings(time, value, level, rising):
+    """Times at which value crosses level in one direction, linearly interpolated."""
+    level = np.broadcast_to(level, value.shape)
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index] - level[index], value[index + 1] - level[index + 1]
+    return time[index] + (time[index + 1] - time[index]) * v0 / (v0 - v1)
+
+
+def value_at(time, value, when):
+    if np.any(np.asarray(when) < time[0]) or np.any(np.asarray(when) > time[-1]):
+        raise MeasureError("a sample time lies outside the run")
+    return np.interp(when, time, value)
+
+
+def windows(time, phase, supply):
+    """(start, end) pairs of the intervals in which phase lies above half the supply."""
+    starts = crossings(time, phase, supply / 2, rising=True)
+    ends = crossings(time, phase, supply / 2, rising=False)
+    pairs = []
+    for start in starts:
+        later = ends[ends > start]
+        if len(later):
+            pairs.append((start, later[0]))
+    return pairs
+
+
+# stage
+
+def hold_phases(table):
+    """Hold windows with the input level that each one holds."""
+    time = column(table, "time")
+    supply = column(table, "vsup")
+    clock = column(table, "vclk")
+    holds = windows(time, column(table, "vp2"), supply)
+    sampled = crossings(time, clock, supply / 2, rising=False)
+    phases = []
+    for start, end in holds:
+        before = sampled[sampled < start]
+        if not len(before):
+            continue
+        level = float(value_at(time, column(table, "vin"), before[-1] - SAMPLE_LEAD))
+        phases.append({"start": start, "end": end, "level": level})
+    if not phases:
+        raise MeasureError("no hold phase found")
+    return phases
+
+
+def final_values(phases, time, output):
+    """Output at the end of each long hold, by input level."""
+    finals = []
+    for phase in phases:
+        if phase["end"] - phase["start"] > LONG_HOLD:
+            finals.append((phase["level"], float(value_at(time, output, phase["end"] - SAMPLE_LEAD))))
+    if len(finals) < 2:
+        raise MeasureError(f"{len(finals)} long holds, two needed")
+    return finals
+
+
+def final_for(finals, level, tolerance=0.01):
+    matches = [value for held, value in finals if abs(held - level) < tolerance]
+    if not matches:
+        raise MeasureError(f"no long hold at input level {level:.4f} V")
+    return matches[-1]
+
+
+def fast_holds(phases):
+    """Hold phases at the full clock rate, less the first."""
+    fast = [phase for phase in phases if phase["end"] - phase["start"] <= LONG_HOLD]
+    if len(fast) < 3:
+        raise MeasureError(f"{len(fast)} holds at the clock rate, three needed")
+    return fast[1:]
+
+
+def settle_error(time, output, holds, finals, delay=SETTLE_DELAY):
+    """Worst distance from the final value, delay after each hold starts."""
+    worst = 0.0
+    for phase in holds:
+        if phase["start"] + delay > phase["end"]:
+            raise MeasureError("hold phase shorter than the settling delay")
+        error = abs(value_at(time, output, phase["start"] + delay) - final_for(finals, phase["level"]))
+        worst = max(worst, float(error))
+    return worst
+
+
+def settle_time(time, output, holds, finals, band=SETTLE_BAND):
+    """Worst time into a hold phase after which the output stays within band of its final value."""
+    worst = 0.0
+    for phase in holds:
+        inside = (time >= phase["start"]) & (time <= phase["end"] - SAMPLE_LEAD)
+        times, error = time[inside], np.abs(output[inside] - final_for(finals, phase["level"]))
+        if len(times) < 2 or error[-1] > band:
+            raise MeasureError(f"output not within band at the end of the hold at {phase['start'] * 1e9:.1f} ns")
+        outside = np.nonzero(error > band)[0]
+        if not len(outside):
+            settled = phase["start"]
+        else:
+            last = outside[-1]
+            e0, e1 = error[last] - band, error[last + 1] - band
+            settled = times[last] + (times[last + 1] - times[last]) * e0 / (e0 - e1)
+        worst = max(worst, settled - phase["start"])
+    return worst
+
+
+def gain_error(time, output, holds):
+    """Worst deviation of the hold-output step from twice the input step, in percent."""
+    ends = [float(value_at(time, output, phase["end"] - SAMPLE_LEAD)) for phase in holds]
+    worst = 0.0
+    for index in range(len(holds) - 1):
+        step_in = holds[index]["level"] - holds[index + 1]["level"]
+        if abs(step_in) < 1e-3:
+            raise MeasureError("two successive holds at the same input level")
+        gain = (ends[index] - ends[index + 1]) / step_in
+        worst = max(worst, abs(gain / 2 - 1) * 100)
+    return worst
+
+
+def mean_supply_current(time, current, clock, supply, start_after=1):
+    """Mean of the drawn current over whole clock periods at the full rate, after the first."""
+    rising = crossings(time, clock, supply / 2, rising=True)
+    period = np.median(np.diff(rising))
+    run = [rising[0]]
+    for edge in rising[1:]:
+        if edge - run[-1] > 1.5 * period:
+            break
+        run.append(edge)
+    if len(run) < start_after + 2:
+        raise MeasureError("fewer than two whole clock periods")
+    start, end = run[start_after], run[-1]
+    inside = (time >= start) & (time <= end)
+    grid = np.concatenate(([start], time[inside], [end]))
+    drawn = np.interp(grid, time, current)
+    return float(np.sum((drawn[1:] + drawn[:-1]) * np.diff(grid)) / 2 / (end - start))
+
+
+def stage_figures(table):
+    time, output = column(table, "time"), column(table, "vout")
+    phases = hold_phases(table)
+    finals = final_values(phases, time, output)
+    holds = fast_holds(phases)
+    figures = {
+        "settle_err_mv": settle_error(time, output, holds, finals) * 1e3,
+        "gain_err_pct": gain_error(time, output, holds),
+        "idd_ma": mean_supply_current(time, column(table, "idd"), column(table, "vclk"),
+                                      column(table, "vsup")) * 1e3,
+    }
+    # a hold that never settles leaves settle_ns unprinted, so its row fails alone
+    try:
+        figures["settle_ns"] = settle_time(time, output, holds, finals) * 1e9
+    except MeasureError as error:
+        print(f"stage: no settle_ns: {error}", file=sys.stderr)
+    return figures
+
+
+# loop
+
+def tian_loop_gain(v_return, v_forward, i_return, i_forward):
+    """Loop gain from a voltage injection and a current injection at one break.
+
+    v_return and v_forward are the voltages either side of the series source in the
+    voltage run; i_return and i_forward the currents into and out of the junction in the
+    current run (the forward side feeds the amplifier input).
+    """
+    tv = -v_return / v_forward
+    # (tv ti - 1) / (tv + ti + 2) with ti = -i_return / i_forward, kept finite where no
+    # current enters the forward side
+    return (-tv * i_return - i_forward) / (tv * i_forward - i_return + 2 * i_forward)
+
+
+def phase_margin(frequency, gain):
+    """Phase margin and crossover frequency of a loop gain that falls through unity once."""
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain {magnitude[0]:.3g} at the lowest frequency, not above unity")
+    falling = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
+    if not len(falling):
+        raise MeasureError("loop gain never falls through unity")
+    index = falling[0]
+    phase = np.unwrap(np.angle(gain))
+    phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
+    m0, m1 = np.log(magnitude[index]), np.log(magnitude[index + 1])
+    share = m0 / (m0 - m1)
+    crossover = math.exp(math.log(frequency[index]) + share * math.log(frequency[index + 1] / frequency[index]))
+    angle = phase[index] + share * (phase[index + 1] - phase[index])
+    return 180 + math.degrees(angle), crossover
+
+
+def loop_from_table(table):
+    def complex_column(name):
+        return column(table, name + "_re") + 1j * column(table, name + "_im")
+
+    frequency = column(table, "frequency")
+    vx, vy = complex_column("vx_v"), complex_column("vinn_v")
+    injected = complex_column("iinj_i")
+    through = complex_column("ivinj_i")
+    # current run: i(vinj) runs from inn into x, so the forward current is its negative
+    i_forward = -through
+    i_return = -injected - through
+    return phase_margin(frequency, tian_loop_gain(vx, vy, i_return, i_forward))
+
+
+def loop_figures(folder):
+    hold_margin, hold_crossover = loop_from_table(read_table(folder / "loop_hold.txt"))
+    sample_margin, sample_crossover = loop_from_table(read_table(folder / "loop_sample.txt"))
+    return {
+        "pm_deg": hold_margin,
+        "crossover_mhz": hold_crossover / 1e6,
+        "pm_sample_deg": sample_margin,
+        "crossover_sample_mhz": sample_crossover / 1e6,
+    }
+
+
+# startup
+
+def valid_time(table, band=VALID_BAND):
+    """Time after the supply settles until every later hold sample stays within band."""
+    time, output = column(table, "time"), column(table, "vout")
+    supply = column(table, "vsup")
+    ready = time[np.nonzero(supply >= supply.max() - 1e-3)[0][0]]
+    samples = [(phase["end"] - SAMPLE_LEAD, phase["level"],
+                float(value_at(time, output, phase["end"] - SAMPLE_LEAD)))
+               for phase in hold_phases(table) if phase["end"] - SAMPLE_LEAD > ready]
+    levels = sorted({round(level, 2) for _, level, _ in samples})
+    if len(levels) != 2:
+        raise MeasureError(f"{len(levels)} input levels after the supply settles, two expected")
+    late = {level: [(held, value) for _, held, value in samples if round(held, 2) == level]
+            for level in levels}
+    for level in levels:
+        if len(late[level]) < 4:
+            raise MeasureError(f"{len(late[level])} hold samples at {level} V after the supply settles")
+    settled = {level: late[level][-1][1] for level in levels}
+    step_in = late[levels[1]][-1][0] - late[levels[0]][-1][0]
+    step_out = settled[levels[1]] - settled[levels[0]]
+    if abs(step_out / (2 * step_in) - 1) > VALID_GAIN_TOLERANCE:
+        raise MeasureError(f"late hold outputs differ by {step_out * 1e3:.2f} mV, "
+                           f"not twice the input step of {step_in * 1e3:.2f} mV")
+    outside = [index for index, (_, held, value) in enumerate(samples)
+               if abs(value - settled[round(held, 2)]) > band]
+    first_good = samples[outside[-1] + 1][0] if outside else samples[0][0]
+    return first_good - ready
+
+
+def startup_figures(table):
+    return {"valid_us": valid_time(table) * 1e6}
+
+
+# command
+
+def main(arguments):
+    if not arguments or arguments[0] not in ("stage", "loop", "startup"):
+        print("usage: measure.py stage|loop|startup [FOLDER]", file=sys.stderr)
+        return 2
+    bench = arguments[0]
+    folder = Path(arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        if bench == "stage":
+            figures = stage_figures(read_table(folder / "stage.txt"))
+        elif bench == "loop":
+            figures = loop_figures(folder)
+        else:
+            figures = startup_figures(read_table(folder / "startup.txt"))
+    except MeasureError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
