@@ -16,7 +16,9 @@ vlevel level 0 {vdd/2+offset}
 eerror error 0 out level 10
 rservo error slow 1e9
 cservo slow 0 1
-eservo inn vcmi slow 0 1
+* the servo output is held inside the supply, because an unbounded servo can drive inn far below
+* ground, where m2's gate current holds a false operating point with out near 0 V
+bservo inn 0 v = max(0, min(v(vdd), v(vcmi) + v(slow)))
 
 .control
 let lowest = 1e9

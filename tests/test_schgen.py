@@ -63,5 +63,8 @@ def test_netlist_has_every_device_of_the_source(leaf):
         words = drawn["X" + name]
         assert words[:len(nets)] == nets
         assert words[len(nets)] == model
+        expected = {key.lower(): value for key, value in params}
+        if model != "cparasitic":
+            expected.setdefault("m", "1")
         assert {key.lower(): value for key, value in (w.split("=") for w in words[len(nets) + 1:])} \
-            == {key.lower(): value for key, value in params}
+            == expected

@@ -17,3 +17,55 @@ settle_ns first failed on every hold, although the error 40 ns in was small, bec
 ## Operating points of the loop and stage benches
 
 With the clock static low, the summing node x has no DC path, and the first loop bench closed it with 1 Tohm from x to out. The operating point then failed at tt, ss_cold and ff_cold (gmin and source stepping both failed, and the transient fallback stopped on a too small time step). A 1 GH inductor from x to out closes the loop at DC and is open over the whole AC sweep, and every corner now converges. The stage bench, which starts in the sampling phase, converged at ss_cold only through ngspice's transient fallback. A nodeset of vdd/2 on out and x gives it a direct operating point.
+
+## OTA first cut short of gain
+
+The first OTA (M1/M2 at L = 0.5 um, M5 to M8 at 1 to 1.5 um, M9/M10 at 1 um) reached 41.1 to 49.7 dB of gain_min_db over the five corners in the ota_dc bench, against the 60 dB row. The kit's low-voltage NMOS has a gm/gds of only about 20 at L = 0.5 um and 25 at 1 um at an inversion coefficient near 1 and 0.3 V across it (`make characterise`), so the NMOS side of the output resistance is about 200 kohm. At ss_hot M6 (low end) and M4 (high end) also sit just inside triode. This is attempt 1 on the dc_gain row.
+
+## Reference mirror Early effect
+
+The bias generator's NMOS reference mirror has an Early voltage of only about 2 V, so the first M9/M10 carried 266 uA instead of 240 uA. The mirror output device was narrowed to 14.5 um.
+
+## ota_dc bench
+
+The first servo gain of 1000 let the operating point converge to a railed solution, and a gain of 10 now sets each output level within 0.3 mV (the bench checks it to 1 mV). A test of `$curplot ne const` in the control block is read as a vector comparison, so no point was counted until it was replaced by `strcmp`.
+
+## Operating point of a capacitor-only node
+
+In a scratch loop deck the replica node had only capacitors, so ngspice's operating point silently fell back to a transient one and the output sat at 0.25 V. A DC path of 1 Gohm fixed it.
+
+## Clock generator start at ss_cold
+
+The clkgen bench's operating point failed at ss_cold, because the kit's rppd model returns NaN during gmin stepping when the tie nets start far from mid-rail. A nodeset of vdd/2 on the tie nets fixed it. The first delay stages (L = 1 um) also gave a lead of only 0.24 ns at ff_cold, and lengthening them to 1.8 um (gap) and 1.2 um (lead) gave 0.50 ns.
+
+## Slow settling tail from vbp
+
+With the first OTA the stage missed settle at tt (0.82 mV in the stage bench), and the 10 MS/s holds never came within 0.4 mV of the 1 us hold's final value. The folding nodes kick vbp at every hold start, and vbp recovers over 100 to 200 ns on the large gates of M9 and M10. The branches that make vbn, vbnc and vcmi took their gate from vbp, and vcmi follows vbp with a gain of about −2.5, so vcmi still moved by 0.24 mV between 40 ns and the end of a long hold. That appears at the output about twice over. A separate 10 uA PMOS diode (net vbp_quiet) now feeds only those three branches, which alone brought the error at tt to 0.076 mV. vbnc was also kicked by about 20 mV through the Cgd of M6 and recovered too slowly, so its branch current was raised from 10 to 40 uA.
+
+## Long cascodes and the casc5 pole
+
+Lengthening M5/M6 to 2 um for gain put a pole of about 25 ns on casc5, because M5 sits in triode and its gate area is large. Settling at ff_hot then failed (0.58 mV). M5/M6 are held at 1.2 um.
+
+## DC gain of the classic folded cascode at 1.2 V
+
+The locked row asks for 60 dB over the whole 0.5 Vpp range at every corner. Three attempts after the first cut, each a resizing of the lecture's topology within the plan's budgets, are recorded below as gain_min_db at tt, ss_hot, ss_cold, ff_cold and ff_hot. Attempts 1 to 4 come from copies of the ota_dc bench run in plain ngspice; the final row comes from `signoff sim signoff/trisca.toml ota_dc --corner C --schematic`.
+
+| Attempt | Change | gain_min_db | Stage at tt (settle_err_mv, gain_err_pct) |
+|---|---|---|---|
+| 0 | first cut | 46.8, 41.1, 46.9, 49.7, 46.7 | 0.82, 0.64 |
+| 1 | quiet bias line only | 46.8, 41.1, 46.9, 49.7, 46.7 | 0.076, 0.80 |
+| 2 | M1 60/0.5, I9 200 uA, M6 L = 2 um | 52.3, 45.3, 52.7, not measured, not measured | 0.017, 0.449 |
+| 3 | tail 160 uA, M1 50/0.25, mirror L = 0.5 um | 50.3, 43.9, 50.9, not measured, not measured | 0.086, 0.577 |
+| 4 | currents halved, M1 30/0.25, M6 L = 2 um | 52.0, 44.9, 52.4, 55.3, 51.8 | 0.010, 0.436 |
+| 5 | as 4 with M1 24/0.25 | 51.5, 44.5, 51.8, 54.7, 51.3 | 0.039, 0.462 |
+| 6 | M5/M6 back to 1.2 um (committed) | 51.2, 44.3, 51.5, 54.4, 51.0 | 0.042, 0.465 |
+
+Attempt 2 left 51.8 degrees of phase margin in the sampling loop at ff_hot, attempt 4 lost its loop operating point at tt, and attempt 5 missed settle at ff_hot. In the committed design at tt and mid-range, gm1 is 1.05 mS, the NMOS side of the output is gm6/gds6 (34) times ro8 (17.9 kohm), about 0.6 Mohm, and the PMOS side about 1.4 Mohm, so the output resistance is about 0.43 Mohm and the gain 54 dB. 60 dB needs about 0.95 Mohm, so the product of the NMOS intrinsic gains of M6 and M8 would have to rise from about 740 to about 1800. The kit's NMOS reaches an intrinsic gain of 31 at L = 2 um and 49 at 10 um, so M6 and M8 would need 5 to 10 um, and their gate capacitance would cost far more phase margin than the loop has. At the range ends at ss_hot, M6 (at 0.32 V) and M4 (at 0.82 V) sit about 13 mV inside triode in every attempt, because two stacked devices at an inversion coefficient of 1 or less need about 0.32 V at 85 C. The row stays unmet with its best figure in signoff/pending. Reaching it needs a change of architecture, such as gain-boosted cascodes, which would first go through a design review.
+
+## ota_dc false operating point
+
+With wider input pairs or less current in M10, the ota_dc servo drove inn to about −8 V and ngspice settled on a false state with the output near 0 V, held by the gate tunnelling current of M2, so the bench printed no gain. The servo output is now limited to the supply range.
+
+## Operating points at ss_cold
+
+At ss_cold the stage, loop and startup benches reached their operating point only through ngspice's transient fallback, because nodes that only off devices touch (the inner nodes of the clock generator's stacks, and every switch node at zero supply) are nearly floating at −40 C. Every simulation now runs with rshunt = 1 Tohm from each node to ground, which is negligible beside any impedance in the stage, and the stage bench converges directly at every corner. The loop, startup and clkgen benches at ss_cold still reach their operating point through the transient fallback, which signoff reports as a note. None of these circuits holds state that the fallback could leave undecided, and their figures at ss_cold sit among those of the other corners.
