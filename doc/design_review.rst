@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 1
      - Output stacks at an inversion coefficient of 2 to 3 with the cascode bias device at one fifth of its partner. In moderate inversion a device needs about 2UT√(IC + 1/4) + 3UT to saturate, not Vov, so at ss_hot M8 and M10 sit about 45 mV inside triode. Gain falls to about 52 dB at mid-range and 40 dB at the range ends, which also breaks the gain of two and the SFDR.
      - fatal
-     - M3 to M10 at an inversion coefficient of 1 or less. The cascode bias devices are sized from the kit's characterised VGS against current (``make characterise``) at about one eighth of the partner's current density, for 30 mV of margin at 85 C and at ss_cold.
+     - M3 to M10 at an inversion coefficient of 1 or less. The cascode bias devices are sized from the kit's characterised VGS against current (``make characterise``) and run at 11 to 12 times their partners' current density, for 30 mV or more of margin on M8 and M10 at 85 C and at ss_cold.
      - Row dc_gain at every corner. The ota_dc bench also prints the saturation margin of M4, M6, M8 and M10 at both ends of the output range.
    * - 2
      - The settling error took its final value just before p2 falls, 5 to 7 ns after the 40 ns point. With τ = 5.9 ns a true error of 0.51 mV reads 0.29 mV and passes, and a slow tail is hidden.

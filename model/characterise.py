@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Device characterisation of sg13_lv_nmos and sg13_lv_pmos for sizing the OTA."""
 import argparse
+import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -9,8 +10,9 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import curve_fit
 
-MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
-OSDI = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi"
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+MODELS = os.path.join(KIT, "models")
+OSDI = os.path.join(KIT, "osdi")
 CORNERS = {
     "tt": ("tt", "typ", 1.20, 27),
     "tt_hot": ("tt", "typ", 1.20, 85),

@@ -30,11 +30,33 @@ The OTA is a single-ended folded cascode (NMOS input pair, PMOS folding sources 
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic (no layout is drawn yet), made by `signoff run signoff/trisca.toml` on the netlists of this revision, a run that ends in SIGNOFF OPEN. The worst corner is the one that sets the figure. Rows marked pending are listed, with their reasons, in signoff/pending.
+
+| Row | Limit | tt | Worst | Status |
+|---|---|---|---|---|
+| settle, error 40 ns into a hold | ≤ 0.4 mV | 0.043 mV | 0.288 mV (ff_hot) | met on the schematic, extracted OTA pending |
+| pm, hold-phase loop | ≥ 60 deg | 72.8 deg | 68.5 deg (ff_hot) | met on the schematic, extracted OTA pending |
+| pm_sample, sampling-phase loop | ≥ 60 deg | 69.7 deg | 65.4 deg (ff_hot) | met on the schematic, extracted OTA pending |
+| dc_gain, lowest over 0.5 Vpp | ≥ 60 dB | 51.2 dB | 44.3 dB (ss_hot) | pending, unmet |
+| offset, sigma of 30 samples | ≤ 4 mV | 2.62 mV | tt only | met |
+| supply, OTA, bias and clock generator | ≤ 1.0 mA | 0.364 mA | tt only | met |
+| function_tt, gain error | ≤ 0.5% | 0.465% | tt only | met |
+| function, gain error | ≤ 0.5% | 0.465% | 0.598% (ss_hot) | pending, unmet at ss_hot |
+| startup, time to valid hold samples | ≤ 2 us | 0.122 us | no value at ss_hot | pending at ss_hot |
+| clk_gap, non-overlap | ≥ 0.2 ns | 1.21 ns | 0.83 ns (ff_cold) | met |
+| clk_lead, p1e ahead of p1 | ≥ 0.2 ns | 0.68 ns | 0.50 ns (ff_cold) | met |
+| sfdr (model) | ≥ 60 dB | | | pending, the model is not built |
+| model_agreement | ≤ 4 ns | | | pending, the model is not built |
+| settle_30ns (stretch) | ≤ 30 ns | 19.2 ns | 31.9 ns (ff_hot) | unmet at ff_hot |
+| noise (stretch) | ≤ 200 uVrms | | | not measured, the model is not built |
+
+The project adds two rows of its own for the switch budgets: switch_ron (worst on-resistance over the output range, at most 500 ohm) reads 134 ohm at tt and 400 ohm at ss_cold, and switch_tau (sampling-switch resistance times 2 pF, at most 1 ns) reads 0.27 ns at tt and 0.80 ns at ss_cold. The datasheet (doc/datasheet.md) gives every corner and explains the design.
+
+![Stage output at tt](doc/plots/stage_tt.png)
 
 ## Using it
 
-The project needs the tools of the chip machine on PATH: ngspice, xschem, and `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN passed every check that is not listed in signoff/pending.
+The project needs ngspice, xschem and `signoff` on PATH and the IHP SG13G2 kit under $PDK_ROOT. signoff is the sign-off command that judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN passed every check that is not listed in signoff/pending.
 
 | Command | What it does |
 |---|---|

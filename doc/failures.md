@@ -68,4 +68,4 @@ With wider input pairs or less current in M10, the ota_dc servo drove inn to abo
 
 ## Operating points at ss_cold
 
-At ss_cold the stage, loop and startup benches reached their operating point only through ngspice's transient fallback, because nodes that only off devices touch (the inner nodes of the clock generator's stacks, and every switch node at zero supply) are nearly floating at −40 C. Every simulation now runs with rshunt = 1 Tohm from each node to ground, which is negligible beside any impedance in the stage, and the stage bench converges directly at every corner. The loop, startup and clkgen benches at ss_cold still reach their operating point through the transient fallback, which signoff reports as a note. None of these circuits holds state that the fallback could leave undecided, and their figures at ss_cold sit among those of the other corners.
+At ss_cold the stage, loop and startup benches reached their operating point only through ngspice's transient fallback, because nodes that only off devices touch (the inner nodes of the clock generator's stacks, and every switch node at zero supply) are nearly floating at −40 C. Every simulation now runs with rshunt = 1 Tohm from each node to ground, which is negligible beside any impedance in the stage, and the stage bench converges directly at every corner. The loop, startup and clkgen benches at ss_cold still reach their operating point through the transient fallback, which signoff reports as a note. None of these circuits holds state that the fallback could leave undecided.
