@@ -48,7 +48,7 @@ Lengthening M5/M6 to 2 um for gain put a pole of about 25 ns on casc5, because M
 
 ## DC gain of the classic folded cascode at 1.2 V
 
-The locked row asks for 60 dB over the whole 0.5 Vpp range at every corner. Three attempts after the first cut, each a resizing of the lecture's topology within the plan's budgets, are recorded below as gain_min_db at tt, ss_hot, ss_cold, ff_cold and ff_hot. Attempts 1 to 4 come from copies of the ota_dc bench run in plain ngspice; the final row comes from `signoff sim signoff/trisca.toml ota_dc --corner C --schematic`.
+The locked row asks for 60 dB over the whole 0.5 Vpp range at every corner. The first cut and six later attempts (the first of them a bias change only, the others resizings of the lecture's topology within the plan's budgets) are recorded below as gain_min_db at tt, ss_hot, ss_cold, ff_cold and ff_hot. Attempts 1 to 4 come from copies of the ota_dc bench run in plain ngspice, and attempts 5 and 6 from `signoff sim signoff/trisca.toml ota_dc --corner C --schematic`.
 
 | Attempt | Change | gain_min_db | Stage at tt (settle_err_mv, gain_err_pct) |
 |---|---|---|---|
