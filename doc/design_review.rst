@@ -20,8 +20,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 2
      - The settling error took its final value just before p2 falls, 5 to 7 ns after the 40 ns point. With τ = 5.9 ns a true error of 0.51 mV reads 0.29 mV and passes, and a slow tail is hidden.
      - serious
-     - The stage bench ends with a 1 us hold at each input level, and the end of that hold is the final value for settle_err_mv and settle_ns.
-     - Rows settle and settle_30ns. ``tests/test_measure.py::test_settle_error_uses_the_long_hold_final_value`` feeds a known exponential whose short hold ends unsettled and expects the true error at 40 ns.
+     - The stage bench ends with a 1 us hold at each input level, and the end of that hold is the final value for settle_err_mv and settle_ns. Because leakage makes the long hold drift, settle_err_mv also takes the distance from a line fitted to the last 400 ns of that hold, at the same 40 ns, and keeps the larger, so a drift back towards the side from which the output settles cannot hide error.
+     - Rows settle and settle_30ns. ``tests/test_measure.py::test_settle_error_uses_the_long_hold_final_value`` feeds a known exponential whose short hold ends unsettled and expects the true error at 40 ns; ``test_drift_that_hides_the_tail_does_not_hide_the_error`` and ``test_drift_that_adds_to_the_tail_is_counted`` feed the same with a drift of 0.3 mV/us in each direction.
    * - 3
      - 100 ps of complement skew against a 0.2 ns lead of p1e over p1 lets p1eb and p1b cross together. At ss_cold the x switch conducts only through its PMOS, so the sampling gates can open first and their signal-dependent channel charge is sampled (up to 0.35% of the step, with an even-order term).
      - serious

@@ -9,6 +9,7 @@ import numpy as np
 SETTLE_DELAY = 40e-9
 SETTLE_BAND = 0.4e-3
 LONG_HOLD = 500e-9
+DROOP_FIT = 400e-9
 SAMPLE_LEAD = 1e-9
 VALID_BAND = 1e-3
 VALID_GAIN_TOLERANCE = 0.005
@@ -111,6 +112,33 @@ def final_values(phases, time, output):
     return finals
 
 
+def droop_lines(phases, time, output, span=DROOP_FIT):
+    """Straight line through the last span of each long hold, by input level.
+
+    Each entry is (level, value, slope): the line's value at the start of the hold and its
+    slope in V/s. Leakage makes a long hold drift after it has settled; the line is the
+    settled value that the drift has left, taken back to any time in the hold.
+    """
+    lines = []
+    for phase in phases:
+        if phase["end"] - phase["start"] > LONG_HOLD:
+            last = phase["end"] - SAMPLE_LEAD
+            inside = (time >= last - span) & (time <= last)
+            if np.count_nonzero(inside) < 10:
+                raise MeasureError(f"fewer than ten points in the last {span * 1e9:.0f} ns of a long hold")
+            slope, value = np.polyfit(time[inside] - phase["start"], output[inside], 1)
+            lines.append((phase["level"], float(value), float(slope)))
+    return lines
+
+
+def line_for(lines, level, delay, tolerance=0.01):
+    """Value of the drift line of the long hold at level, delay (a number or an array) into a hold."""
+    matches = [value + slope * np.asarray(delay) for held, value, slope in lines if abs(held - level) < tolerance]
+    if not matches:
+        raise MeasureError(f"no long hold at input level {level:.4f} V")
+    return matches[-1]
+
+
 def final_for(finals, level, tolerance=0.01):
     matches = [value for held, value in finals if abs(held - level) < tolerance]
     if not matches:
@@ -126,23 +154,41 @@ def fast_holds(phases):
     return fast[1:]
 
 
-def settle_error(time, output, holds, finals, delay=SETTLE_DELAY):
-    """Worst distance from the final value, delay after each hold starts."""
+def settle_error(time, output, holds, finals, lines=(), delay=SETTLE_DELAY):
+    """Worst distance from the final value, delay after each hold starts.
+
+    The final value is the output at the end of the 1 us hold of the same level. Where
+    lines are given, the distance from the drift line of that hold at the same delay is
+    taken too, and the larger counts, so that a drift towards the side from which the
+    output settles cannot hide part of the error.
+    """
     worst = 0.0
     for phase in holds:
         if phase["start"] + delay > phase["end"]:
             raise MeasureError("hold phase shorter than the settling delay")
-        error = abs(value_at(time, output, phase["start"] + delay) - final_for(finals, phase["level"]))
+        held = value_at(time, output, phase["start"] + delay)
+        error = abs(held - final_for(finals, phase["level"]))
+        if lines:
+            error = max(error, abs(held - line_for(lines, phase["level"], delay)))
         worst = max(worst, float(error))
     return worst
 
 
-def settle_time(time, output, holds, finals, band=SETTLE_BAND):
-    """Worst time into a hold phase after which the output stays within band of its final value."""
+def settle_time(time, output, holds, finals, band=SETTLE_BAND, lines=()):
+    """Worst time into a hold phase after which the output stays within band of its final value.
+
+    With lines, the reference is the drift line of the long hold of the same level instead
+    of the value at its end.
+    """
     worst = 0.0
     for phase in holds:
         inside = (time >= phase["start"]) & (time <= phase["end"] - SAMPLE_LEAD)
-        times, error = time[inside], np.abs(output[inside] - final_for(finals, phase["level"]))
+        times = time[inside]
+        if lines:
+            reference = line_for(lines, phase["level"], times - phase["start"])
+        else:
+            reference = final_for(finals, phase["level"])
+        error = np.abs(output[inside] - reference)
         if len(times) < 2 or error[-1] > band:
             raise MeasureError(f"output not within band at the end of the hold at {phase['start'] * 1e9:.1f} ns")
         outside = np.nonzero(error > band)[0]
@@ -191,9 +237,10 @@ def stage_figures(table):
     time, output = column(table, "time"), column(table, "vout")
     phases = hold_phases(table)
     finals = final_values(phases, time, output)
+    lines = droop_lines(phases, time, output)
     holds = fast_holds(phases)
     figures = {
-        "settle_err_mv": settle_error(time, output, holds, finals) * 1e3,
+        "settle_err_mv": settle_error(time, output, holds, finals, lines) * 1e3,
         "gain_err_pct": gain_error(time, output, holds),
         "idd_ma": mean_supply_current(time, column(table, "idd"), column(table, "vclk"),
                                       column(table, "vsup")) * 1e3,
@@ -203,6 +250,11 @@ def stage_figures(table):
         figures["settle_ns"] = settle_time(time, output, holds, finals) * 1e9
     except MeasureError as error:
         print(f"stage: no settle_ns: {error}", file=sys.stderr)
+    # the same against the drift line, for the record; no row reads it
+    try:
+        figures["settle_line_ns"] = settle_time(time, output, holds, finals, lines=lines) * 1e9
+    except MeasureError as error:
+        print(f"stage: no settle_line_ns: {error}", file=sys.stderr)
     return figures
 
 

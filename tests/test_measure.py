@@ -31,8 +31,12 @@ def clock_schedule(fast=8, long_holds=2, period=100e-9, long=1000e-9):
 
 
 def stage_columns(tau=6e-9, gain=2.0, levels=(0.1, -0.1), fast=8, current=lambda t: 5e-4 + 0 * t,
-                  taus=None):
-    """A stage whose hold output settles exponentially from vcmi to gain times the input."""
+                  taus=None, drifts=(0.0, 0.0)):
+    """A stage whose hold output settles exponentially from vcmi to gain times the input.
+
+    drifts are the slopes (V/s) at which the output of each level then drifts through
+    the hold, as leakage makes it do.
+    """
     highs, stop = clock_schedule(fast=fast)
     time = np.arange(0, stop, STEP)
     clock = np.zeros_like(time)
@@ -49,7 +53,8 @@ def stage_columns(tau=6e-9, gain=2.0, levels=(0.1, -0.1), fast=8, current=lambda
         phase2[inside] = VDD
         final = VDD / 2 + gain * levels[index % 2]
         constant = taus[index] if taus else tau
-        output[inside] = final + (0.65 - final) * np.exp(-(time[inside] - hold_start) / constant)
+        since = time[inside] - hold_start
+        output[inside] = final + (0.65 - final) * np.exp(-since / constant) + drifts[index % 2] * since
     return {"time": time, "vout": output, "vin": held, "vclk": clock, "vsup": np.full_like(time, VDD),
             "vp2": phase2, "idd": current(time)}
 
@@ -100,6 +105,32 @@ def test_settle_error_worst_in_either_order():
         assert figures["settle_err_mv"] == pytest.approx(250 * math.exp(-40 / 6.5), rel=0.02)
 
 
+def test_drift_that_hides_the_tail_does_not_hide_the_error():
+    # both levels drift back towards vcmi by 0.3 mV/us, the side from which they settle,
+    # so the end of the 1 us hold alone would read about 0.42 - 0.29 mV
+    tau = 40e-9 / math.log(0.25 / 0.42e-3)
+    figures = measure.stage_figures(stage_columns(tau=tau, drifts=(-0.3e-3 / 1e-6, 0.3e-3 / 1e-6)))
+    assert figures["settle_err_mv"] == pytest.approx(0.42, rel=0.03)
+
+
+def test_drift_that_adds_to_the_tail_is_counted():
+    # drift away from vcmi adds to the distance from the end of the 1 us hold
+    tau = 40e-9 / math.log(0.25 / 0.1e-3)
+    figures = measure.stage_figures(stage_columns(tau=tau, drifts=(0.3e-3 / 1e-6, -0.3e-3 / 1e-6)))
+    assert figures["settle_err_mv"] == pytest.approx(0.1 + 0.3 * (0.999 - 0.040), rel=0.03)
+    # against the drift line the settling time is the exponential's own
+    assert figures["settle_line_ns"] == pytest.approx(tau * math.log(0.25 / 0.4e-3) * 1e9, rel=0.01)
+    assert figures["settle_ns"] > figures["settle_line_ns"] + 1
+
+
+def test_drift_line_needs_points_in_the_long_hold():
+    columns = stage_columns()
+    time = columns["time"]
+    keep = (time < 1000e-9) | (np.arange(len(time)) % 5000 == 0)
+    with pytest.raises(measure.MeasureError):
+        measure.stage_figures({name: values[keep] for name, values in columns.items()})
+
+
 def test_first_hold_is_not_judged():
     taus = [20e-9] + [4e-9] * 9
     figures = measure.stage_figures(stage_columns(taus=taus))
@@ -137,7 +168,7 @@ def test_stage_command(tmp_path, capsys):
     write_table(tmp_path / "stage.txt", stage_columns())
     assert measure.main(["stage", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert set(printed) == {"settle_err_mv", "settle_ns", "gain_err_pct", "idd_ma"}
+    assert set(printed) == {"settle_err_mv", "settle_ns", "settle_line_ns", "gain_err_pct", "idd_ma"}
     assert float(printed["idd_ma"]) == pytest.approx(0.5, rel=0.01)
 
 

@@ -66,7 +66,7 @@ The plot is made by `make stage` from the stage bench at tt. The output alternat
 
 ## Limitations
 
-- DC gain is 44.3 to 54.4 dB against the 60 dB row. Three recorded resizings of the classic topology did not reach it, and the analysis in the design failures record shows why. The gain error of 0.598% at ss_hot follows from it.
+- DC gain is 44.3 to 54.4 dB against the 60 dB row. The first cut and six recorded later attempts (a bias change and five resizings of the classic topology) did not reach it, and the analysis in the design failures record shows why. The gain error of 0.598% at ss_hot follows from it.
 - The sampling switches' resistance varies by a factor of 3.5 over the input range at ss_cold (`ron_sample_spread_pct` in the tgate_ron bench), so the tracking error depends on the signal there. The planned model leaves this out.
-- The output droops during a long hold, by 0.27 mV/us at ff_hot and 0.09 mV/us at ss_hot in the stage bench of the same run, from leakage into x. The 1 us hold's final value therefore carries about 0.25 mV of the settle figure at ff_hot.
+- The output droops during a long hold, by 0.27 mV/us at ff_hot and 0.09 mV/us at ss_hot in the stage bench of the same run, from leakage into x. The 1 us hold's final value therefore carries about 0.25 mV of the settle figure at ff_hot, and about 3 ns of the 31.9 ns settle_ns there: measured against a line fitted to the last 400 ns of the long hold, the stage bench's settle_line_ns at ff_hot is 28.9 ns (`signoff sim signoff/trisca.toml stage --corner ff_hot` on the schematic; no row reads it). In use, a hold lasts 50 ns and the drift in it is about 0.014 mV.
 - Every figure is from the schematic with estimated wire loads. The OTA core is not drawn or extracted yet.

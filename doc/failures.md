@@ -60,7 +60,11 @@ The locked row asks for 60 dB over the whole 0.5 Vpp range at every corner. The 
 | 5 | as 4 with M1 24/0.25 | 51.5, 44.5, 51.8, 54.7, 51.3 | 0.039, 0.462 |
 | 6 | M5/M6 back to 1.2 um (committed) | 51.2, 44.3, 51.5, 54.4, 51.0 | 0.042, 0.465 |
 
-Attempt 2 left 51.8 degrees of phase margin in the sampling loop at ff_hot, attempt 4 lost its loop operating point at tt, and attempt 5 missed settle at ff_hot. In the committed design at tt and mid-range, gm1 is 1.05 mS, the NMOS side of the output is gm6/gds6 (34) times ro8 (17.9 kohm), about 0.6 Mohm, and the PMOS side about 1.4 Mohm, so the output resistance is about 0.43 Mohm and the gain 54 dB. 60 dB needs about 0.95 Mohm, so the product of the NMOS intrinsic gains of M6 and M8 would have to rise from about 740 to about 1800. The kit's NMOS reaches an intrinsic gain of 31 at L = 2 um and 49 at 10 um, so M6 and M8 would need 5 to 10 um, and their gate capacitance would cost far more phase margin than the loop has. At the range ends at ss_hot, M6 (at 0.32 V) and M4 (at 0.82 V) sit about 13 mV inside triode in every attempt, because two stacked devices at an inversion coefficient of 1 or less need about 0.32 V at 85 C. The row stays unmet with its best figure in signoff/pending. Reaching it needs a change of architecture, such as gain-boosted cascodes, which would first go through a design review.
+Attempt 2 left 51.8 degrees of phase margin in the sampling loop at ff_hot, attempt 4 lost its loop operating point at tt, and attempt 5 missed settle at ff_hot.
+
+Why the committed design stops near 53 dB, from an operating point of the ota_dc deck at tt with the output at vdd/2 (schematic, plain ngspice on the netlist that signoff builds; the bench itself reads gain_mid_db = 53.5 dB there): gm1 is 1.05 mS. The NMOS side of the output is (gm6 + gmb6)/gds6 = 32.5 times ro8 = 18.9 kohm, about 0.61 Mohm; the PMOS side is (gm4 + gmb4)/gds4 = 133 times ro10 ∥ ro2 = 12.5 kohm, about 1.66 Mohm. The output resistance is about 0.45 Mohm and gm1 times it gives 53.4 dB. 60 dB needs 0.96 Mohm. With the PMOS side as it is, the NMOS side would need 2.3 Mohm, so the product of the intrinsic gains of M6 and M8 would have to rise from about 750 to about 2800; even an ideal PMOS side leaves about 1200 to reach. The kit's NMOS reaches an intrinsic gain of 31 at L = 2 um and 49 at 10 um (`make characterise`), so M6 and M8 would need several micrometres, and at 2 um the gate of M5 already put a slow pole on casc5 that cost settling at ff_hot. At the range ends at ss_hot, M6 (at 0.32 V) and M4 (at 0.82 V) sit about 13 mV inside triode in every attempt, because two stacked devices at an inversion coefficient of 1 or less need about 0.32 V at 85 C. The row stays unmet with its best figure in signoff/pending. Reaching it needs a change of architecture, such as gain-boosted cascodes, which would first go through a design review.
+
+An earlier version of this note gave 34 for gm6/gds6, 17.9 kohm for ro8 and 1.4 Mohm for the PMOS side, figures that the operating point above does not reproduce; they are replaced by it.
 
 ## ota_dc false operating point
 
@@ -69,3 +73,7 @@ With wider input pairs or less current in M10, the ota_dc servo drove inn to abo
 ## Operating points at ss_cold
 
 At ss_cold the stage, loop and startup benches reached their operating point only through ngspice's transient fallback, because nodes that only off devices touch (the inner nodes of the clock generator's stacks, and every switch node at zero supply) are nearly floating at −40 C. Every simulation now runs with rshunt = 1 Tohm from each node to ground, which is negligible beside any impedance in the stage, and the stage bench converges directly at every corner. The loop, startup and clkgen benches at ss_cold still reach their operating point through the transient fallback, which signoff reports as a note. None of these circuits holds state that the fallback could leave undecided.
+
+## Long-hold drift in the settling figure
+
+The output drifts through the 1 us holds of the stage bench, by about 0.28 mV/us downward at both levels at ff_hot (stage bench, `signoff sim signoff/trisca.toml stage --corner ff_hot`, schematic), from leakage into x. settle_err_mv and settle_ns take the end of that hold as the final value, as the plan defines them, so the drift enters both: at ff_hot nearly all of the 0.288 mV and about 3 ns of the 31.9 ns. Here the drift adds to the figures, but a drift back towards the side from which the output settles would subtract from them and could hide a real error. Fix: settle_err_mv also measures the distance from a line fitted to the last 400 ns of the long hold, taken back to 40 ns, and keeps the larger of the two, which never reads lower than before (0.288 mV at ff_hot either way); the stage bench also prints settle_line_ns, the settling time against that line (28.9 ns at ff_hot), which no row reads. Tests feed a known exponential with a drift of 0.3 mV/us in each direction. The drift itself is not fixed: it is about 0.014 mV over a 50 ns hold in use.
