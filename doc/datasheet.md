@@ -32,7 +32,7 @@ Figures from the schematic with estimated wire loads, from `signoff run signoff/
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| settle_err_mv, error 40 ns into a hold | ≤ 0.4 | 0.043 | 0.125 | 0.058 | 0.039 | 0.288 |
+| settle_err_mv, error 40 ns into a hold | ≤ 0.4 | 0.043 | 0.125 | 0.071 | 0.043 | 0.288 |
 | settle_ns (stretch) | ≤ 30 | 19.2 | 24.3 | 23.8 | 15.9 | 31.9 |
 | gain_err_pct | ≤ 0.5 | 0.465 | 0.598 | 0.418 | 0.356 | 0.481 |
 | pm_deg, hold loop | ≥ 60 | 72.8 | 73.7 | 81.0 | 71.3 | 68.5 |

@@ -76,4 +76,4 @@ At ss_cold the stage, loop and startup benches reached their operating point onl
 
 ## Long-hold drift in the settling figure
 
-The output drifts through the 1 us holds of the stage bench, by about 0.28 mV/us downward at both levels at ff_hot (stage bench, `signoff sim signoff/trisca.toml stage --corner ff_hot`, schematic), from leakage into x. settle_err_mv and settle_ns take the end of that hold as the final value, as the plan defines them, so the drift enters both: at ff_hot nearly all of the 0.288 mV and about 3 ns of the 31.9 ns. Here the drift adds to the figures, but a drift back towards the side from which the output settles would subtract from them and could hide a real error. Fix: settle_err_mv also measures the distance from a line fitted to the last 400 ns of the long hold, taken back to 40 ns, and keeps the larger of the two, which never reads lower than before (0.288 mV at ff_hot either way); the stage bench also prints settle_line_ns, the settling time against that line (28.9 ns at ff_hot), which no row reads. Tests feed a known exponential with a drift of 0.3 mV/us in each direction. The drift itself is not fixed: it is about 0.014 mV over a 50 ns hold in use.
+The output drifts through the 1 us holds of the stage bench, by about 0.28 mV/us downward at both levels at ff_hot (stage bench, `signoff sim signoff/trisca.toml stage --corner ff_hot`, schematic), from leakage into x. settle_err_mv and settle_ns take the end of that hold as the final value, as the plan defines them, so the drift enters both: at ff_hot nearly all of the 0.288 mV and about 3 ns of the 31.9 ns. Here the drift adds to the figures, but a drift back towards the side from which the output settles would subtract from them and could hide a real error. Fix: settle_err_mv also measures the distance from a line fitted to the last 400 ns of the long hold, taken back to 40 ns, and keeps the larger of the two, which never reads lower than before. In the CI run of that change (schematic) it raised ss_cold from 0.058 to 0.071 mV and ff_cold from 0.039 to 0.043 mV, where the drift had hidden part of the error, and left ff_hot at 0.288 mV; the stage bench also prints settle_line_ns, the settling time against that line (28.9 ns at ff_hot), which no row reads. Tests feed a known exponential with a drift of 0.3 mV/us in each direction. The drift itself is not fixed: it is about 0.014 mV over a 50 ns hold in use.
