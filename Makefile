@@ -1,6 +1,6 @@
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := ota bias tgate caps clkgen
+LEAVES := ota boostn boostp bias tgate caps clkgen
 CELLS := ota_core tgate caps clkgen
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -14,12 +14,16 @@ schematics: $(LEAVES:%=xschem/%.sch)
 xschem/%.sch xschem/%.sym: xschem/%.cir xschem/schgen.py
 	python3 xschem/schgen.py $<
 
+xschem/ota.sch: xschem/boostn.cir xschem/boostp.cir
+
+build/xschem/ota.spice: xschem/boostn.sch xschem/boostn.sym xschem/boostp.sch xschem/boostp.sym
+
 netlists: $(LEAVES:%=build/xschem/%.spice)
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem build/home/.xschem
 	HOME=$(abspath build/home) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath xschem)' \
 	  -o $(abspath build/xschem) -N $*.spice $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*" >&2; rm -f $@; exit 1; }
 
@@ -36,7 +40,7 @@ build/cells/%.spice: build/xschem/%.spice
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-test: deps cells
+test: deps cells netlists
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
