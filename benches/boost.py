@@ -100,8 +100,19 @@ def complex_column(table, name):
     return measure.column(table, name + "_re") + 1j * measure.column(table, name + "_im")
 
 
+def unity_frequency(frequency, magnitude):
+    """First frequency at which a magnitude falls through one, interpolated on log scales."""
+    falling = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
+    if not len(falling):
+        raise MeasureError("the booster's own gain never falls through unity")
+    index = falling[0]
+    m0, m1 = np.log(magnitude[index]), np.log(magnitude[index + 1])
+    share = m0 / (m0 - m1)
+    return float(np.exp(np.log(frequency[index]) + share * np.log(frequency[index + 1] / frequency[index])))
+
+
 def booster_figures(voltage_table, current_table):
-    """Loop phase margin, crossover and the booster's own gain at the lowest frequency."""
+    """Loop phase margin and crossover, the booster's own gain at the lowest frequency and its unity-gain frequency."""
     frequency = measure.column(voltage_table, "frequency")
     if len(frequency) != len(measure.column(current_table, "frequency")):
         raise MeasureError("the voltage and current runs have different frequencies")
@@ -120,18 +131,19 @@ def booster_figures(voltage_table, current_table):
     sense = complex_column(voltage_table, "sense")
     if abs(sense[0]) == 0:
         raise MeasureError("the booster's inputs do not move")
-    own_gain = abs(driven[0] / sense[0])
-    return margin, crossover, 20 * np.log10(own_gain)
+    own = np.abs(driven / sense)
+    return margin, crossover, 20 * np.log10(own[0]), unity_frequency(frequency, own)
 
 
 def summary(results):
-    """Printed figures from {(booster, end): (margin, crossover, gain)}; the worst over all cases."""
+    """Printed figures from {(booster, end): (margin, crossover, gain, unity)}; the worst over all cases."""
     figures = {}
-    for (booster, end), (margin, crossover, gain) in sorted(results.items()):
+    for (booster, end), (margin, crossover, gain, unity) in sorted(results.items()):
         name = booster.removeprefix("x")
         figures[f"{name}_{end}_pm_deg"] = margin
         figures[f"{name}_{end}_crossover_mhz"] = crossover / 1e6
         figures[f"{name}_{end}_gain_db"] = gain
+        figures[f"{name}_{end}_unity_mhz"] = unity / 1e6
     figures["boost_pm_deg"] = min(result[0] for result in results.values())
     figures["boost_gain_db"] = min(result[2] for result in results.values())
     return figures

@@ -26,6 +26,10 @@ while k < 21
       let m6 = (abs(@n.xdut.xota.xm6.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xm6.nsg13_lv_nmos[vdss]))*1000
       let m8 = (abs(@n.xdut.xota.xm8.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xm8.nsg13_lv_nmos[vdss]))*1000
       let m10 = (abs(@n.xdut.xota.xm10.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xm10.nsg13_lv_pmos[vdss]))*1000
+      let bn1 = (abs(@n.xdut.xota.xboostn.xin1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xboostn.xin1.nsg13_lv_pmos[vdss]))*1000
+      let bn2 = (abs(@n.xdut.xota.xboostn.xin2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xboostn.xin2.nsg13_lv_pmos[vdss]))*1000
+      let bp1 = (abs(@n.xdut.xota.xboostp.xin1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xboostp.xin1.nsg13_lv_nmos[vdss]))*1000
+      let bp2 = (abs(@n.xdut.xota.xboostp.xin2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xboostp.xin2.nsg13_lv_nmos[vdss]))*1000
       if k eq 0
         set end = lo
       else
@@ -35,6 +39,10 @@ while k < 21
       echo "margin_m6_{$end}_mv = $&m6"
       echo "margin_m8_{$end}_mv = $&m8"
       echo "margin_m10_{$end}_mv = $&m10"
+      echo "margin_boostn_in1_{$end}_mv = $&bn1"
+      echo "margin_boostn_in2_{$end}_mv = $&bn2"
+      echo "margin_boostp_in1_{$end}_mv = $&bp1"
+      echo "margin_boostp_in2_{$end}_mv = $&bp2"
     end
   end
   destroy all

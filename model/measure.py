@@ -139,6 +139,13 @@ def line_for(lines, level, delay, tolerance=0.01):
     return matches[-1]
 
 
+def worst_drift(lines):
+    """The drift slope (V/s) of largest size over the long holds, with its sign."""
+    if not lines:
+        raise MeasureError("no long hold to take a drift from")
+    return max((slope for _, _, slope in lines), key=abs)
+
+
 def final_for(finals, level, tolerance=0.01):
     matches = [value for held, value in finals if abs(held - level) < tolerance]
     if not matches:
@@ -244,6 +251,7 @@ def stage_figures(table):
         "gain_err_pct": gain_error(time, output, holds),
         "idd_ma": mean_supply_current(time, column(table, "idd"), column(table, "vclk"),
                                       column(table, "vsup")) * 1e3,
+        "drift_mv_us": worst_drift(lines) * 1e-3,
     }
     # a hold that never settles leaves settle_ns unprinted, so its row fails alone
     try:

@@ -123,6 +123,18 @@ def test_drift_that_adds_to_the_tail_is_counted():
     assert figures["settle_ns"] > figures["settle_line_ns"] + 1
 
 
+@pytest.mark.parametrize("drifts", [(-0.3e3, 0.1e3), (0.1e3, -0.3e3)])
+def test_worst_drift_keeps_its_sign_in_either_order(drifts):
+    columns = stage_columns(drifts=drifts)
+    figures = measure.stage_figures(columns)
+    assert figures["drift_mv_us"] == pytest.approx(-0.3e-3 * 1e3, rel=0.02)
+
+
+def test_worst_drift_needs_a_long_hold():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_drift([])
+
+
 def test_drift_line_needs_points_in_the_long_hold():
     columns = stage_columns()
     time = columns["time"]
@@ -168,7 +180,7 @@ def test_stage_command(tmp_path, capsys):
     write_table(tmp_path / "stage.txt", stage_columns())
     assert measure.main(["stage", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert set(printed) == {"settle_err_mv", "settle_ns", "settle_line_ns", "gain_err_pct", "idd_ma"}
+    assert set(printed) == {"settle_err_mv", "settle_ns", "settle_line_ns", "gain_err_pct", "idd_ma", "drift_mv_us"}
     assert float(printed["idd_ma"]) == pytest.approx(0.5, rel=0.01)
 
 

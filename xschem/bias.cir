@@ -18,7 +18,7 @@ XMDN vbn vbn vss vss sg13_lv_nmos w=7.6u l=0.5u ng=1 ; XM0 over 5, about one fin
 
 * nmos cascode bias
 XMSRCC vbnc vbp_quiet vdd vdd sg13_lv_pmos w=176u l=1u ng=8 ; 40 uA, so that vbnc recovers from the output's kick early in the hold
-XMBNC vbnc vbnc vss vss sg13_lv_nmos w=7u l=1.2u ng=2 ; 11 times the XM6 density, XM8 margin 36 mV or more
+XMBNC vbnc vbnc vss vss sg13_lv_nmos w=7u l=1.2u ng=2 ; 13 times the XM6 density, splits about 30 mV at ss_hot between XM6 and XM8
 
 * sinks of xboostn
 XMSRCNB vbnb vbp_quiet vdd vdd sg13_lv_pmos w=22u l=1u ng=1 ; 5 uA
@@ -26,7 +26,7 @@ XMBNB vbnb vbnb vss vss sg13_lv_nmos w=6u l=0.5u ng=1 ; one finger of the booste
 
 * pmos cascode bias
 XMSINKC vbpc iref vss vss sg13_lv_nmos w=8u l=2u ng=1 ; 10 uA
-XMBPC vbpc vbpc vdd vdd sg13_lv_pmos w=2.7u l=0.5u ng=1 ; 12 times the XM4 density, XM10 margin 42 mV or more
+XMBPC vbpc vbpc vdd vdd sg13_lv_pmos w=2.7u l=0.5u ng=1 ; 10 times the XM4 density, splits about 25 mV at ss_hot between XM4 and XM10
 
 * input common mode from replicas of XM1 and XM0
 XMSRCM vcmi vbp_quiet vdd vdd sg13_lv_pmos w=88u l=1u ng=4 ; 20 uA
