@@ -5,7 +5,7 @@ CELLS := ota_core tgate caps clkgen
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlists cells test signoff stage characterise clean
+.PHONY: all schematics netlists cells test signoff stage crossings characterise clean
 
 all: cells
 
@@ -50,6 +50,20 @@ signoff: cells
 stage: deps cells
 	signoff sim signoff/trisca.toml stage --corner tt
 	python3 model/plot_stage.py build/signoff/trisca.sim.stage/spec/stage/tt/stage.txt doc/plots/stage_tt.png
+
+# crossing runs, kept out of ci
+CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_hot_bcs ff_cold_wcs
+CROSSING_BENCHES := ota_dc boost tgate_ron clkgen stage loop
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=$(bench).%))
+
+crossings: deps cells
+	@mkdir -p build/crossings
+	printf '%s\n' $(CROSSING_RUNS) | xargs -n 1 -P 2 sh -c '\
+	  bench=$${1%%.*}; corner=$${1#*.}; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --schematic --out build/crossings/$$1 \
+	    >build/crossings/$$1.log 2>&1 || echo "$$bench $$corner: signoff sim exited $$?" >>build/crossings/$$1.log' run
+	cd build/crossings && cat $(CROSSING_RUNS:%=%.log) >summary.txt
+	! grep -q 'signoff sim exited' build/crossings/summary.txt
 
 clean:
 	rm -rf build

@@ -24,13 +24,24 @@ xload out 0 cap_cmim w=25.8u l=25.8u
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(in) v(clk) v(vdd) v(xdut.xstage.p2)
+save v(out) v(in) v(clk) v(vdd) v(xdut.xstage.p1) v(xdut.xstage.p1e) v(xdut.xstage.p2)
 tran 50p 5020n 0 100p
+
+* clock levels at the operating point
+let p1_level = v(xdut.xstage.p1)[0]
+let p1e_level = v(xdut.xstage.p1e)[0]
+let p2_level = v(xdut.xstage.p2)[0]
+echo "startup operating point: p1 $&p1_level V, p1e $&p1e_level V, p2 $&p2_level V"
+let band = 0.1 * v(vdd)[length(v(vdd)) - 1]
 let vout = v(out)
 let vin = v(in)
 let vclk = v(clk)
 let vsup = v(vdd)
 let vp2 = v(xdut.xstage.p2)
-wrdata startup.txt vout vin vclk vsup vp2
+if p1_level gt band or p1e_level gt band or p2_level gt band
+  echo "startup: a clock phase is on with the supply off, no table written"
+else
+  wrdata startup.txt vout vin vclk vsup vp2
+end
 .endc
 .end

@@ -7,22 +7,23 @@ xstage vdd vss in vcm out clk iref x x trisca_loop
 xclock vdd vss clk p1 p1b p1e p1eb p2 p2b clkgen
 xcore vdd vss vcmi inn out iref vcmi ota_core
 xcaps x a b vss caps
-xswitches vdd vss in vcm out x a b vcmi p1 p1b p1e p1eb p2 p2b trisca_switches
+xswitches vdd vss in vcm out x a b p1 p1b p1e p1eb p2 p2b trisca_switches
 .ends trisca_loop
 
 * the switches, which the clkgen bench also loads the phases with
-.subckt trisca_switches vdd vss in vcm out x a b vcmi p1 p1b p1e p1eb p2 p2b
+.subckt trisca_switches vdd vss in vcm out x a b p1 p1b p1e p1eb p2 p2b
 
 * sampling, with x released first
 xsample_a in a p1 p1b vdd vss tgate
 xsample_b in b p1 p1b vdd vss tgate
 
 * x to out as a t-switch
-* the gate on x has its well on the middle node, which the hold phase ties to vcmi, so that
-* neither its junctions nor its channel leak into x while the output holds
+* the gate on x has its well on the middle node, which the hold phase ties to vcm, so that its
+* junction on x sits near zero bias instead of at vdd; the tie goes to vcm and not to vcmi because
+* the middle node's charge, dumped on the ota's input reference, slows every hold at ss and 1.26 V
 xzero_x x zero p1e p1eb zero vss tgate
 xzero_out zero out p1e p1eb vdd vss tgate
-xzero_tie zero vcmi p2 p2b vdd vss tgate
+xzero_tie zero vcm p2 p2b vdd vss tgate
 
 * hold
 xhold_a a vcm p2 p2b vdd vss tgate

@@ -132,6 +132,13 @@ def test_missing_file_fails(tmp_path):
     assert figures == {}
 
 
+def test_no_tables_fails(tmp_path):
+    # the deck writes neither file when the phases are not in the hold state at the operating point
+    code, figures = run(tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
 def test_garbled_file_fails(tmp_path):
     write_bench(tmp_path, fall_gaps=(1.0,) * 3, rise_gaps=(1.0,) * 3, leads=(0.5,) * 3)
     (tmp_path / "clkgen_phases.dat").write_text((ROOT / "tests/cases/clocks_garbled.dat").read_text())

@@ -258,6 +258,19 @@ def test_loop_command_fails_without_the_sampling_table(tmp_path, capsys):
     assert 45 < float(printed["pm_deg"]) < 90
 
 
+def test_loop_command_fails_without_the_hold_table(tmp_path, capsys):
+    # the deck writes no hold table when the clock is not in the hold state
+    frequency = np.logspace(3, 10, 200)
+    v_forward = 1 / (1 + two_pole(frequency, 1e3, 1e5, 3e8))
+    columns = {"frequency": frequency}
+    for name, values in (("vx_v", v_forward - 1), ("vinn_v", v_forward),
+                         ("iinj_i", 1 + 0 * v_forward), ("ivinj_i", 0 * v_forward)):
+        columns[name + "_re"], columns[name + "_im"] = values.real, values.imag
+    write_table(tmp_path / "loop_sample.txt", columns)
+    assert measure.main(["loop", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
 # startup
 
 def startup_columns(settled_after=None, stuck=False, gain=2.0):
@@ -314,3 +327,20 @@ def test_no_hold_phase_fails():
     columns["vp2"] = np.zeros_like(columns["time"])
     with pytest.raises(measure.MeasureError):
         measure.valid_time(columns)
+
+
+def test_startup_command(tmp_path, capsys):
+    ready = (1 - 1e-3 / VDD) * 1e-6
+    write_table(tmp_path / "startup.txt", startup_columns(settled_after=24))
+    assert measure.main(["startup", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["valid_us"]) == pytest.approx((2518.5e-9 - ready) * 1e6, abs=2e-4)
+
+
+def test_startup_command_fails_without_its_table(tmp_path, capsys):
+    # the deck writes no table when a clock phase is on at the operating point
+    assert measure.main(["startup", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+    (tmp_path / "startup.txt").write_text("time vout vin\n0 0.6 0.7\n1e-9 0.6\n")
+    assert measure.main(["startup", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""

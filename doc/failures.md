@@ -64,6 +64,8 @@ Attempt 2 left 51.8 degrees of phase margin in the sampling loop at ff_hot, atte
 
 Why the committed design stops near 53 dB, from an operating point of the ota_dc deck at tt with the output at vdd/2 (schematic, plain ngspice on the netlist that signoff builds; the bench itself reads gain_mid_db = 53.5 dB there): gm1 is 1.05 mS. The NMOS side of the output is (gm6 + gmb6)/gds6 = 32.5 times ro8 = 18.9 kohm, about 0.61 Mohm; the PMOS side is (gm4 + gmb4)/gds4 = 133 times ro10 ∥ ro2 = 12.5 kohm, about 1.66 Mohm. The output resistance is about 0.45 Mohm and gm1 times it gives 53.4 dB. 60 dB needs 0.96 Mohm. With the PMOS side as it is, the NMOS side would need 2.3 Mohm, so the product of the intrinsic gains of M6 and M8 would have to rise from about 750 to about 2800; even an ideal PMOS side leaves about 1200 to reach. The kit's NMOS reaches an intrinsic gain of 31 at L = 2 um and 49 at 10 um (`make characterise`), so M6 and M8 would need several micrometres, and at 2 um the gate of M5 already put a slow pole on casc5 that cost settling at ff_hot. At the range ends at ss_hot, M6 (at 0.32 V) and M4 (at 0.82 V) sit about 13 mV inside triode in every attempt, because two stacked devices at an inversion coefficient of 1 or less need about 0.32 V at 85 C. The row stays unmet with its best figure in signoff/pending. Reaching it needs a change of architecture, such as gain-boosted cascodes, which would first go through a design review.
 
+The change was made: M4 and M6 are now regulated by the boosters boostn and boostp, and the ota_dc bench reads 84.7 to 95.1 dB at the worst point of the range over the five corners (schematic, `signoff sim signoff/trisca.toml ota_dc --corner C --schematic` on the balanced bias of the entry "Cascode margins after boosting"). The row is met, and so are function and startup at ss_hot.
+
 An earlier version of this note gave 34 for gm6/gds6, 17.9 kohm for ro8 and 1.4 Mohm for the PMOS side, figures that the operating point above does not reproduce; they are replaced by it.
 
 ## ota_dc false operating point
@@ -77,3 +79,23 @@ At ss_cold the stage, loop and startup benches reached their operating point onl
 ## Long-hold drift in the settling figure
 
 The output drifts through the 1 us holds of the stage bench, by about 0.28 mV/us downward at both levels at ff_hot (stage bench, `signoff sim signoff/trisca.toml stage --corner ff_hot`, schematic), from leakage into x. settle_err_mv and settle_ns take the end of that hold as the final value, as the plan defines them, so the drift enters both: at ff_hot nearly all of the 0.288 mV and about 3 ns of the 31.9 ns. Here the drift adds to the figures, but a drift back towards the side from which the output settles would subtract from them and could hide a real error. Fix: settle_err_mv also measures the distance from a line fitted to the last 400 ns of the long hold, taken back to 40 ns, and keeps the larger of the two, which never reads lower than before. In the CI run of that change (schematic) it raised ss_cold from 0.058 to 0.071 mV and ff_cold from 0.039 to 0.043 mV, where the drift had hidden part of the error, and left ff_hot at 0.288 mV; the stage bench also prints settle_line_ns, the settling time against that line (28.9 ns at ff_hot), which no row reads. Tests feed a known exponential with a drift of 0.3 mV/us in each direction. The drift itself is not fixed: it is about 0.014 mV over a 50 ns hold in use.
+
+## Leakage into the summing node
+
+The hold-phase drift of 0.27 mV/us at ff_hot came from the open x-to-out transmission gate. An operating point of one gate at ff_hot, with x at 0.55 V and the far side at 0.43, 0.55 and 0.83 V, put 0.25 nA into x whatever the far side's level, so the channel was not the path. With the PMOS alone, 0.19 nA came from its n-well (at vdd) through the junction on x, and 0.08 nA from its gate (at vdd) by tunnelling; the NMOS took out about 0.01 nA. The x switch is now a T-switch: the gate on x has its well on the middle node, and a third gate ties that node to vcmi during the hold, so the junction on x sees no reverse bias. In a scratch stage run at ff_hot with ideal boosters the drift fell from 0.27 to 0.066 mV/us and settle_err_mv from 0.315 to 0.129 mV. What remains (mostly the gate tunnelling of the PMOS on x) is printed by the stage bench as drift_mv_us at every corner, for the model. The two added gates also load p1e, p1eb, p2 and p2b, and the clkgen bench now loads the phases with the stage's own switch subcircuit.
+
+## PMOS current density against finger width
+
+A booster folding source of 112 um in four fingers carried 9.8 uA at the bias that gives the 506 um folding sources 124 uA. At tt with vbp = 0.766 V, the kit's sg13_lv_pmos model gives about 0.43 uA/um up to 12 um a finger, 0.31 uA/um at 20 um, 0.24 at 22 um and 0.14 at 25 um. Every PMOS that mirrors vbp or vbp_quiet (the folding sources, the bias branches and the boosters' tails and sources) is therefore drawn with 22 um fingers, so that the ratios hold wherever the model puts the density. New PMOS devices outside those mirrors stay at 10 um a finger or less.
+
+## First boostp collapsed
+
+The first boostp took 60 uA in its tail from vbn against 2 x 25 uA from its folding sources, because the tail had been sized from the density of XMDN per micrometre of width rather than per square. The fold nodes fell to the tail's source node and the gate of M4 sat at 0 V at every corner. The tail is now 11.4 um, 30 uA at tt.
+
+## Booster loops ringing
+
+With no compensation, boostn's own loop had 37 to 44 degrees of phase margin and boostp's 3 to 22 degrees (boost bench, scratch netlists), and the stage output rang at about 180 MHz through the gate of M4 for more than 100 ns after each step. Each booster now has a cap_cmim from its output to the rail that its cascode's source is referred to (0.3 pF in boostn, 0.5 pF in boostp), which brings the crossovers to 60 to 110 MHz. boostp's simple NMOS mirror then gave only 31 to 38 dB at 12 uA, under the 34 dB floor at tt and ss_hot, so its mirror became a high-swing cascode mirror biased from vbnc, which gives 49 to 55 dB. The boost bench's rows (boost_pm at least 60 degrees, boost_gain at least 34 dB) now stand in signoff/trisca.toml.
+
+## Cascode margins after boosting
+
+boostn holds casc6 at casc5, and casc5 can rise no higher than the gate of M7 less the drop across M5, which sits in triode. The gate of M7 is only 0.17 V at ff_hot and 0.25 V at ss_hot, so M5 and M7 cannot both saturate at ff_hot, and at ss_hot the two output stacks have about 30 mV (NMOS) and 25 mV (PMOS) of saturation margin in all at the range ends. With the first cut's XMBNC and XMBPC, M8 sat at 1 mV and M4 at −10 mV at ss_hot. XMBNC is now 7 um and XMBPC 2.7 um, which splits the margin: M6 16 mV and M8 14 mV, M4 13 mV and M10 12 mV at ss_hot, with M8 at −6 mV at ff_hot (ota_dc bench, schematic). The plan's 30 mV for M8 and M10 alone would leave M4 and M6 in triode at the range ends at ss_hot. The gain is met with more than 24 dB to spare, so the split was taken.
