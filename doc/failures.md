@@ -82,7 +82,9 @@ The output drifts through the 1 us holds of the stage bench, by about 0.28 mV/us
 
 ## Leakage into the summing node
 
-The hold-phase drift of 0.27 mV/us at ff_hot came from the open x-to-out transmission gate. An operating point of one gate at ff_hot, with x at 0.55 V and the far side at 0.43, 0.55 and 0.83 V, put 0.25 nA into x whatever the far side's level, so the channel was not the path. With the PMOS alone, 0.19 nA came from its n-well (at vdd) through the junction on x, and 0.08 nA from its gate (at vdd) by tunnelling; the NMOS took out about 0.01 nA. The x switch is now a T-switch: the gate on x has its well on the middle node, and a third gate ties that node to vcmi during the hold, so the junction on x sees no reverse bias. In a scratch stage run at ff_hot with ideal boosters the drift fell from 0.27 to 0.066 mV/us and settle_err_mv from 0.315 to 0.129 mV. What remains (mostly the gate tunnelling of the PMOS on x) is printed by the stage bench as drift_mv_us at every corner, for the model. The two added gates also load p1e, p1eb, p2 and p2b, and the clkgen bench now loads the phases with the stage's own switch subcircuit.
+The hold-phase drift of 0.27 mV/us at ff_hot came from the open x-to-out transmission gate. An operating point of one gate at ff_hot, with x at 0.55 V and the far side at 0.43, 0.55 and 0.83 V, put 0.25 nA into x whatever the far side's level, so the channel was not the path. With the PMOS alone, 0.19 nA came from its n-well (at vdd) through the junction on x, and 0.08 nA from its gate (at vdd) by tunnelling; the NMOS took out about 0.01 nA. The x switch is now a T-switch: the gate on x has its well on the middle node, and a third gate ties that node to a mid-rail reference during the hold, so the junction on x sits near zero bias. In a scratch stage run at ff_hot with ideal boosters and the tie on vcmi, the drift fell from 0.27 to 0.066 mV/us and settle_err_mv from 0.315 to 0.129 mV. What remains (mostly the gate tunnelling of the PMOS on x) is printed by the stage bench as drift_mv_us at every corner, for the model.
+
+The tie first went to vcmi, which x follows exactly. The crossing runs then missed the settle row at ss and −40 C with a 1.26 V supply (0.456 mV, settle_ns 41.2 ns): the middle node's charge, dumped on vcmi at every hold start, pulled the OTA's input reference 8 mV low, and it recovered with a time constant of about 8 ns. The tie now goes to vcm, the ADC's reference, which the benches drive through 100 ohm with 10 pF at the port. That corner reads 0.021 mV and 21.4 ns, and settle_ns fell at the five corners too (32.0 to 25.8 ns at ss_hot in a scratch run). vcm differs from x by up to about 0.1 V, so the junction on x is no longer at zero bias and the drift at ff_hot rose from 0.073 to 0.10 mV/us, still well under the first cut's 0.27 mV/us. The crossing corner is kept as a corner of the sign-off (ss_cold_hv). The two added gates also load p1e, p1eb, p2 and p2b, and the clkgen bench now loads the phases with the stage's own switch subcircuit.
 
 ## PMOS current density against finger width
 
@@ -99,3 +101,7 @@ With no compensation, boostn's own loop had 37 to 44 degrees of phase margin and
 ## Cascode margins after boosting
 
 boostn holds casc6 at casc5, and casc5 can rise no higher than the gate of M7 less the drop across M5, which sits in triode. The gate of M7 is only 0.17 V at ff_hot and 0.25 V at ss_hot, so M5 and M7 cannot both saturate at ff_hot, and at ss_hot the two output stacks have about 30 mV (NMOS) and 25 mV (PMOS) of saturation margin in all at the range ends. With the first cut's XMBNC and XMBPC, M8 sat at 1 mV and M4 at −10 mV at ss_hot. XMBNC is now 7 um and XMBPC 2.7 um, which splits the margin: M6 16 mV and M8 14 mV, M4 13 mV and M10 12 mV at ss_hot, with M8 at −6 mV at ff_hot (ota_dc bench, schematic). The plan's 30 mV for M8 and M10 alone would leave M4 and M6 in triode at the range ends at ss_hot. The gain is met with more than 24 dB to spare, so the split was taken.
+
+## Operating points of the benches around the boosted OTA
+
+With the boosters in place the loop bench failed at tt with "Transient op failed, timestep too small" on its second AC analysis. Each `ac` recomputes the operating point from what the previous analysis left behind, and the boosted OTA never converges by direct Newton iteration, so the fallbacks could fail, or land on another operating point than the one of the other half of the Tian table. Every operating point and AC analysis of the loop bench now starts from a `reset`, with nodesets that put the clock generator in the state of the phase under test, and an `op` before each `ac` checks p1, p1e and p2 against 10% of vdd and writes no table when they are wrong. The clkgen and startup benches check the same levels at the first point of their transients, and the clkgen bench now reaches its operating point directly at every corner. The loop and startup benches still need gmin or source stepping (never the transient fallback) at every corner but ff_hot; nodesets inside ota_core were not added.
