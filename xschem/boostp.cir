@@ -1,28 +1,27 @@
 .subckt boostp vdd vss inp inn out vbn vbp vbpc vbnc
 * pins: inp=in inn=in out=out vbn=in vbp=in vbpc=in vbnc=in
-* holds fold2 (inn) at fold1 (inp) through the gate of xm4 (out)
 
 * nmos input pair, because its inputs sit about 0.18 V below vdd
-XTAIL source vbn vss vss sg13_lv_nmos w=11.4u l=0.5u ng=2 ; 30 uA at the xm0 density
-XIN1 fold1 inp source vss sg13_lv_nmos w=9u l=0.25u ng=2 ; 15 uA, small gates on the folding nodes of the ota
+XTAIL source vbn vss vss sg13_lv_nmos w=11.4u l=0.5u ng=2 ; 35 uA at the xm0 density
+XIN1 fold1 inp source vss sg13_lv_nmos w=9u l=0.25u ng=2 ; 17 uA, small gates on the folding nodes of the ota
 XIN2 fold2 inn source vss sg13_lv_nmos w=9u l=0.25u ng=2 ; matched to XIN1
 
 * folding sources
-XSOURCE1 fold1 vbp vdd vdd sg13_lv_pmos w=110u l=1u ng=5 ; 27 uA, xm9 density and finger width, so the fold nodes share xm9's margin
+XSOURCE1 fold1 vbp vdd vdd sg13_lv_pmos w=110u l=1u ng=5 ; 24 uA, xm9 density and finger width, so the fold nodes share xm9's margin
 XSOURCE2 fold2 vbp vdd vdd sg13_lv_pmos w=110u l=1u ng=5 ; matched to XSOURCE1
 
 * cascodes
-XCASC1 mirror vbpc fold1 vdd sg13_lv_pmos w=13.3u l=0.25u ng=2 ; 12 uA at the xm3 density
+XCASC1 mirror vbpc fold1 vdd sg13_lv_pmos w=13.3u l=0.25u ng=2 ; 7 uA at the xm3 density
 XCASC2 out vbpc fold2 vdd sg13_lv_pmos w=13.3u l=0.25u ng=2 ; matched to XCASC1
 
-* high-swing cascode mirror, the gain floor needs its output resistance at 12 uA
+* high-swing cascode mirror, since a simple mirror leaves the gain under 34 dB
 XMCASC1 mirror vbnc low1 vss sg13_lv_nmos w=9u l=0.5u ng=1 ; xm5 density
 XMCASC2 out vbnc low2 vss sg13_lv_nmos w=9u l=0.5u ng=1 ; matched to XMCASC1
 XMIRROR1 low1 mirror vss vss sg13_lv_nmos w=6u l=0.5u ng=1 ; short, for a mirror pole far above the crossover
 XMIRROR2 low2 mirror vss vss sg13_lv_nmos w=6u l=0.5u ng=1 ; matched to XMIRROR1
 
 * compensation
-XCOMP vdd out cap_cmim w=18u l=18u ; 0.5 pF to vdd, as xm4's source is, crossover near 85 MHz at tt
+XCOMP vdd out cap_cmim w=18u l=18u ; 0.5 pF to vdd, as xm4's source is, loop crossover near 60 MHz at tt
 
 * wire loads
 XC1 fold1 vss cparasitic c=3f ; estimate
