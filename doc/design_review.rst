@@ -60,7 +60,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 10
      - A 40 uA booster cannot drive the first cut's cascode gates (about 0.9 and 1.3 pF) above 170 MHz at ff_cold, nor move M4's gate 100 mV within the slewing budget.
      - serious
-     - M4 and M6 were shortened (80/0.25 and 55/0.5 um), which cuts their gate load about fivefold. Each booster's input pair runs at 30 uA and is compensated at its output to a crossover of 60 to 110 MHz. The boosters draw about 50 uA each from the supply.
+     - M4 and M6 were shortened (80/0.25 and 55/0.5 um), which cuts their gate load about fivefold. Each booster's input pair runs at 30 uA and is compensated at its output to a loop crossover of 44 to 110 MHz. The boosters draw about 50 uA each from the supply.
      - Rows settle and settle_30ns at every corner, boost_pm at every corner, and supply at tt.
    * - 11
      - The planted circuit fault (the NMOS cascode bias device at its partner's size) is absorbed by boostn, so dc_gain passes and the model's SFDR does not move enough.

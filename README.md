@@ -15,7 +15,7 @@ The stage is a flip-around sample-and-hold with bottom-plate sampling. While the
    iref ── bias generator ── vbn vbp vbpc vbnc vcmi
 ```
 
-The OTA is a single-ended folded cascode (NMOS input pair, PMOS folding sources and cascodes, high-swing NMOS cascode mirror). Its input common mode vcmi comes from replicas of the input device and the tail in the bias generator, because an NMOS pair at vdd/2 would leave its tail in triode at 1.14 V. The switches are CMOS transmission gates and the capacitors are cap_cmim unit cells. The non-overlapping clock generator is built from transistors and driven by the bench clock.
+The OTA is a single-ended folded cascode (NMOS input pair, PMOS folding sources and cascodes, high-swing NMOS cascode mirror) whose two output cascodes are gain-boosted by folded-cascode boosters, because the kit's 1.2 V devices cannot give 60 dB across the output range in two stacked levels. Its input common mode vcmi comes from replicas of the input device and the tail in the bias generator, because an NMOS pair at vdd/2 would leave its tail in triode at 1.14 V. The switches are CMOS transmission gates, the one on x a T-switch that keeps leakage out of the summing node, and the capacitors are cap_cmim unit cells. The non-overlapping clock generator is built from transistors and driven by the bench clock.
 
 ## Ports
 
@@ -30,27 +30,27 @@ The OTA is a single-ended folded cascode (NMOS input pair, PMOS folding sources 
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), made by `signoff run signoff/trisca.toml` on the netlists of this revision, a run that ends in SIGNOFF OPEN. The worst corner is the one that sets the figure. Rows marked pending are listed, with their reasons, in signoff/pending.
+Every figure below is from the schematic (no layout is drawn yet), made by CI's run of `signoff run signoff/trisca.toml` on a clean clone of revision 1604201, a run that ends in SIGNOFF OPEN with only the model's rows open. The worst corner is the one that sets the figure, over the five corners of the specification and ss_cold_hv (ss, 1.26 V, −40 C), a corner of the project's own. Rows marked pending are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| settle, error 40 ns into a hold | ≤ 0.4 mV | 0.043 mV | 0.288 mV (ff_hot) | met on the schematic, extracted OTA pending |
-| pm, hold-phase loop | ≥ 60 deg | 72.8 deg | 68.5 deg (ff_hot) | met on the schematic, extracted OTA pending |
-| pm_sample, sampling-phase loop | ≥ 60 deg | 69.7 deg | 65.4 deg (ff_hot) | met on the schematic, extracted OTA pending |
-| dc_gain, lowest over 0.5 Vpp | ≥ 60 dB | 51.2 dB | 44.3 dB (ss_hot) | pending, unmet |
-| offset, sigma of 30 samples | ≤ 4 mV | 2.62 mV | tt only | met |
-| supply, OTA, bias and clock generator | ≤ 1.0 mA | 0.364 mA | tt only | met |
-| function_tt, gain error | ≤ 0.5% | 0.465% | tt only | met |
-| function, gain error | ≤ 0.5% | 0.465% | 0.598% (ss_hot) | pending, unmet at ss_hot |
-| startup, time to valid hold samples | ≤ 2 us | 0.122 us | no value at ss_hot | pending at ss_hot |
+| settle, error 40 ns into a hold | ≤ 0.4 mV | 0.010 mV | 0.124 mV (ff_hot) | met on the schematic, extracted OTA pending |
+| pm, hold-phase loop | ≥ 60 deg | 75.5 deg | 72.0 deg (ff_hot) | met on the schematic, extracted OTA pending |
+| pm_sample, sampling-phase loop | ≥ 60 deg | 72.5 deg | 69.2 deg (ff_hot) | met on the schematic, extracted OTA pending |
+| dc_gain, lowest over 0.5 Vpp | ≥ 60 dB | 89.9 dB | 84.7 dB (ss_hot) | met |
+| offset, sigma of 30 samples | ≤ 4 mV | 2.72 mV | tt only | met |
+| supply, OTA, bias and clock generator | ≤ 1.0 mA | 0.464 mA | tt only | met |
+| function_tt, gain error | ≤ 0.5% | 0.0002% | tt only | met |
+| function, gain error | ≤ 0.5% | 0.0002% | 0.051% (ss_cold_hv) | met |
+| startup, time to valid hold samples | ≤ 2 us | 0.122 us | 0.123 us (ss_hot) | met |
 | clk_gap, non-overlap | ≥ 0.2 ns | 1.21 ns | 0.83 ns (ff_cold) | met |
-| clk_lead, p1e ahead of p1 | ≥ 0.2 ns | 0.68 ns | 0.50 ns (ff_cold) | met |
+| clk_lead, p1e ahead of p1 | ≥ 0.2 ns | 0.67 ns | 0.49 ns (ff_cold) | met |
 | sfdr (model) | ≥ 60 dB | | | pending, the model is not built |
 | model_agreement | ≤ 4 ns | | | pending, the model is not built |
-| settle_30ns (stretch) | ≤ 30 ns | 19.2 ns | 31.9 ns (ff_hot) | unmet at ff_hot |
+| settle_30ns (stretch) | ≤ 30 ns | 20.1 ns | 25.8 ns (ss_hot) | met |
 | noise (stretch) | ≤ 200 uVrms | | | not measured, the model is not built |
 
-The project adds two rows of its own for the switch budgets: switch_ron (worst on-resistance over the output range, at most 500 ohm) reads 134 ohm at tt and 400 ohm at ss_cold, and switch_tau (sampling-switch resistance times 2 pF, at most 1 ns) reads 0.27 ns at tt and 0.80 ns at ss_cold. The datasheet (doc/datasheet.md) gives every corner and explains the design.
+The project adds rows of its own. switch_ron (worst on-resistance over the output range, at most 500 ohm) reads 134 ohm at tt and 400 ohm at ss_cold, and switch_tau (sampling-switch resistance times 2 pF, at most 1 ns) reads 0.27 ns at tt and 0.80 ns at ss_cold. boost_pm (each booster's own loop, at least 60 degrees) reads 67.5 degrees at tt and 62.1 degrees at ff_cold, and boost_gain (each booster's gain at both range ends, at least 34 dB) reads 40.7 dB at tt and 36.6 dB at ff_hot. The datasheet (doc/datasheet.md) gives every corner and explains the design, and doc/crossings.md records the runs at the crossings of the supply, temperature and passive ranges.
 
 ![Stage output at tt](doc/plots/stage_tt.png)
 
@@ -63,16 +63,16 @@ The project needs ngspice, xschem and `signoff` on PATH and the IHP SG13G2 kit u
 | `make stage` | installs the Python packages, builds the netlists, simulates the whole stage at the typical corner and plots its output into doc/plots/stage_tt.png |
 | `make test` | installs the Python packages, builds the netlists, runs the tests in tests/ and `signoff run` on every configuration in signoff/ |
 
-Other targets: `make characterise` (device characterisation, outside CI), `make schematics` (regenerates the xschem leaves from their .cir sources), `make cells` (netlists).
+Other targets: `make crossings` (each block's shortest bench at the crossings of the specification's ranges, outside CI, recorded in doc/crossings.md), `make characterise` (device characterisation, outside CI), `make schematics` (regenerates the xschem leaves from their .cir sources), `make cells` (netlists).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells (ota, bias, tgate, caps, clkgen). Each .sch and .sym is generated by xschem/schgen.py from the .cir beside it, which carries the reason for each device size |
+| xschem/ | leaf cells (ota, boostn, boostp, bias, tgate, caps, clkgen). Each .sch and .sym is generated by xschem/schgen.py from the .cir beside it, which carries the reason for each device size |
 | spice/ | hand-written levels: ota_core (OTA with its bias generator) and trisca (the stage) |
-| benches/ | ngspice decks, one a bench |
+| benches/ | ngspice decks, one a bench, the boost bench's command and the crossing corners |
 | model/ | measurement code that the benches call, device characterisation and plots |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
-| tests/ | pytest tests of the measurement code and the schematic generator |
+| tests/ | pytest tests of the measurement code and the schematic generator, and the planted faults |
 | doc/ | design review, design failures, plots |

@@ -6,47 +6,67 @@ Trisca is a flip-around sample-and-hold with a gain of two for the I/Q baseband 
 
 | Phase | Switches closed | Result |
 |---|---|---|
-| p1 (clk high) | in to a, in to b, x to out while p1e is high | the OTA holds x at vcmi + Vos in unity gain, and Cs and Cf store in − (vcmi + Vos) |
+| p1 (clk high) | in to a, in to b, x to out (a T-switch) while p1e is high | the OTA holds x at vcmi + Vos in unity gain, and Cs and Cf store in − (vcmi + Vos) |
 | p1e falls, then p1 | x to out opens first | bottom-plate sampling, so the charge that the x switch injects does not depend on the signal |
-| p2 (clk low) | a to vcm, b to out | out = 2 in − vcm, with the OTA offset and low-frequency noise cancelled to within 1/A |
+| p2 (clk low) | a to vcm, b to out, middle of the x switch to vcm | out = 2 in − vcm, with the OTA offset and low-frequency noise cancelled to within 1/A |
 
-Every hold starts from out = vcmi + Vos, so the OTA slews from vcmi towards the new output. The hold-phase feedback factor is Cf / (Cs + Cf + Cin), close to one half. The static gain error is about (Cs + Cf + Cin) / (Cf A), or 2.05/A.
+Every hold starts from out = vcmi + Vos, so the OTA slews from vcmi towards the new output. The hold-phase feedback factor is Cf / (Cs + Cf + Cin), close to one half. The static gain error is about (Cs + Cf + Cin) / (Cf A), or 2.05/A, about 0.01% where the boosted OTA's gain is lowest.
 
 ## Blocks
 
 | Block | Cell | Form | Contents |
 |---|---|---|---|
-| Stage | trisca | hand-written SPICE | the blocks below and the five switches |
+| Stage | trisca | hand-written SPICE | the blocks below and seven switches (trisca_switches) |
 | OTA with bias generator | ota_core | hand-written SPICE | one ota and one bias |
-| Folded-cascode OTA | ota | xschem | M0 tail, M1/M2 NMOS pair, M9/M10 PMOS folding sources, M3/M4 PMOS cascodes, M5 to M8 high-swing NMOS cascode mirror |
-| Bias generator | bias | xschem | 10 uA reference mirror, cascode bias diodes, quiet PMOS line, vcmi replica stack |
+| Folded-cascode OTA | ota | xschem | M0 tail, M1/M2 NMOS pair, M9/M10 PMOS folding sources, M3/M4 PMOS cascodes, M5 to M8 high-swing NMOS cascode mirror, and the two boosters on M4 and M6 |
+| Booster of M6 | boostn | xschem | PMOS-input folded cascode with a PMOS mirror, compensated by 0.3 pF to vss |
+| Booster of M4 | boostp | xschem | NMOS-input folded cascode with a high-swing NMOS cascode mirror, compensated by 0.5 pF to vdd |
+| Bias generator | bias | xschem | 10 uA reference mirror, cascode bias diodes, quiet PMOS line, vcmi replica stack, sink bias of boostn (vbnb) |
 | Transmission gate | tgate | xschem | NMOS 24/0.35 um, PMOS 44/0.13 um |
 | Capacitors | caps | xschem | Cs and Cf of four 0.25 pF cap_cmim units each, in two rows s f f s over f s s f |
 | Clock generator | clkgen | xschem | NOR gates with non-overlap feedback taken after long-channel delay chains, p1 and p1b derived from delayed p1e and p1eb |
 
 The top plate of every cap_cmim unit is on x, because the bottom plate carries the larger parasitic to substrate (about 7.1 aF/um2 in the kit's extraction rules) and a and b are driven nodes.
 
+| Booster | Senses | Drives | Supply current at tt |
+|---|---|---|---|
+| boostn | casc6 (drain of M8) against casc5 (drain of M7) | gate of M6 | 48 uA |
+| boostp | fold2 (drain of M10) against fold1 (drain of M9) | gate of M4 | 49 uA |
+
+Each booster holds the drain of a current source at the drain of its mirror partner, so M7/M8 and M9/M10 work at equal drain voltages and the mirror stays exact.
+
 ## Performance
 
-Figures from the schematic with estimated wire loads, from `signoff run signoff/trisca.toml` on this revision. offset and supply are judged at tt only.
+Every figure below is from the schematic with estimated wire loads, made by CI's run (`.ci/run`, which runs `signoff run signoff/trisca.toml`) on a clean clone of revision 1604201 with an empty HOME. offset and supply are judged at tt only. ss_cold_hv (ss, 1.26 V, −40 C, wcs passives) is a corner of the project's own, kept from the crossing runs (doc/crossings.md).
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_hv |
+|---|---|---|---|---|---|---|---|
+| settle_err_mv, error 40 ns into a hold | ≤ 0.4 | 0.010 | 0.074 | 0.022 | 0.023 | 0.124 | 0.021 |
+| settle_ns (stretch) | ≤ 30 | 20.1 | 25.8 | 23.6 | 14.4 | 18.7 | 21.4 |
+| gain_err_pct | ≤ 0.5 | 0.0002 | 0.012 | 0.048 | 0.001 | 0.034 | 0.051 |
+| pm_deg, hold loop | ≥ 60 | 75.5 | 76.4 | 76.9 | 73.9 | 72.0 | 76.6 |
+| pm_sample_deg, sampling loop | ≥ 60 | 72.5 | 72.6 | 71.7 | 71.5 | 69.2 | 72.8 |
+| gain_min_db, OTA over 0.5 Vpp | ≥ 60 | 89.9 | 84.7 | 93.6 | 95.1 | 84.9 | 95.2 |
+| valid_us, start-up | ≤ 2 | 0.122 | 0.123 | 0.123 | 0.122 | 0.122 | 0.122 |
+| gap_ns, clock non-overlap | ≥ 0.2 | 1.21 | 1.73 | 1.29 | 0.83 | 1.18 | 1.09 |
+| lead_ns, p1e ahead of p1 | ≥ 0.2 | 0.67 | 0.91 | 0.75 | 0.49 | 0.60 | 0.60 |
+| boost_pm_deg, boosters' own loops | ≥ 60 | 67.5 | 71.5 | 67.6 | 62.1 | 62.9 | 67.4 |
+| boost_gain_db, boosters' own gain | ≥ 34 | 40.7 | 38.9 | 44.3 | 42.9 | 36.6 | 44.7 |
+| ron_max_ohm, switch over the output range | ≤ 500 | 134 | 238 | 400 | 80 | 93 | 197 |
+| tau_sample_ns, sampling switch times 2 pF | ≤ 1 | 0.27 | 0.48 | 0.80 | 0.16 | 0.19 | 0.39 |
+| idd_ma, whole stage while clocked | ≤ 1.0 at tt | 0.464 | 0.449 | 0.418 | 0.482 | 0.503 | 0.439 |
+| vos_mv, sigma of 30 mismatch samples | ≤ 4 | 2.72 | | | | | |
+
+The boost bench breaks each booster's loop at its output inside ota_core, at both ends of the output range, and also prints each booster's unity-gain frequency loaded by its cascode's gate. The lower bound that the design follows is 1.5 times the higher of the two loop crossovers (the sampling loop's, 36 to 62 MHz).
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_hv |
 |---|---|---|---|---|---|---|
-| settle_err_mv, error 40 ns into a hold | ≤ 0.4 | 0.043 | 0.125 | 0.071 | 0.043 | 0.288 |
-| settle_ns (stretch) | ≤ 30 | 19.2 | 24.3 | 23.8 | 15.9 | 31.9 |
-| gain_err_pct | ≤ 0.5 | 0.465 | 0.598 | 0.418 | 0.356 | 0.481 |
-| pm_deg, hold loop | ≥ 60 | 72.8 | 73.7 | 81.0 | 71.3 | 68.5 |
-| pm_sample_deg, sampling loop | ≥ 60 | 69.7 | 70.6 | 71.9 | 68.1 | 65.4 |
-| gain_min_db, OTA over 0.5 Vpp | ≥ 60 | 51.2 | 44.3 | 51.5 | 54.4 | 51.0 |
-| valid_us, start-up | ≤ 2 | 0.122 | none | 0.123 | 0.122 | 0.122 |
-| gap_ns, clock non-overlap | ≥ 0.2 | 1.21 | 1.73 | 1.28 | 0.83 | 1.18 |
-| lead_ns, p1e ahead of p1 | ≥ 0.2 | 0.68 | 0.92 | 0.76 | 0.50 | 0.61 |
-| ron_max_ohm, switch over the output range | ≤ 500 | 134 | 238 | 400 | 80 | 93 |
-| tau_sample_ns, sampling switch times 2 pF | ≤ 1 | 0.27 | 0.48 | 0.80 | 0.16 | 0.19 |
-| idd_ma, whole stage while clocked | ≤ 1.0 at tt | 0.364 | 0.351 | 0.334 | 0.379 | 0.388 |
-| vos_mv, sigma of 30 mismatch samples | ≤ 4 | 2.62 | | | | |
+| boostn unity-gain frequency (MHz) | 104 | 83 | 102 | 136 | 107 | 107 |
+| boostp unity-gain frequency (MHz) | 79 | 62 | 80 | 104 | 75 | 85 |
+| 1.5 times the sampling-loop crossover (MHz) | 69 | 54 | 70 | 92 | 71 | 72 |
+| output drift in a 1 us hold, drift_mv_us | 0.006 | 0.071 | 0.014 | −0.012 | −0.102 | 0.013 |
 
-At ss_hot the start-up bench prints no value, because the late hold outputs differ by 397.6 mV for a 200 mV input step, which is the gain error of that corner and more than the 0.5% that the bench accepts. The SFDR, model agreement and noise rows wait for the Python model.
+The drift is the summing-node leakage that remains after the T-switch, as the output sees it. The leakage current is 1 pF (Cf) times the drift, so about 0.1 nA into x at ff_hot.
 
 ![Stage output at tt](plots/stage_tt.png)
 
@@ -56,17 +76,35 @@ The plot is made by `make stage` from the stage bench at tt. The output alternat
 
 **Input common mode.** An NMOS pair with its inputs at vdd/2 leaves the tail in triode at 1.14 V. The OTA's non-inverting input therefore sits at vcmi, which the bias generator makes from a diode-connected replica of M1 above a replica of M0 held just below its knee, so that vcmi tracks VGS1 + Vdsat0 over the corners. The capacitors block the difference between vcmi and the output common mode.
 
-**Cascode bias voltages for swing.** The output range is vdd/2 ± 0.25 V, 0.32 to 0.82 V at 1.14 V, which leaves about 0.16 V for each device of the two output stacks. In moderate inversion a device saturates at about 2UT√(IC + 1/4) + 3UT rather than at its square-law overdrive, so M3 to M10 run at an inversion coefficient of 1 or less. vbnc and vbpc come from diode-connected bias devices that run at 11 to 12 times the current density of M6 and M4, far below a quarter of their partners' W/L per unit current. They were sized from the kit's VGS against current (`make characterise`) for a margin of 30 mV or more on M8 and M10 at 85 C and at ss_cold, and the ota_dc bench prints those margins at both ends of the range.
+**Gain-boosted cascodes.** The lecture's two-level folded cascode reached at most 52.3 dB at tt and 45.3 dB at ss_hot at the ends of the output range over seven sizings, because the kit's 1.2 V NMOS has a gm/gds of only 6 to 10 with 0.15 V across it. M4 and M6 are therefore regulated cascodes after Bult and Geelen (A fast-settling CMOS op amp for SC circuits with 90-dB DC gain, IEEE JSSC 25(6), 1990). Before the boosters were sized, scratch decks outside the product drove the first cut's cascode gates from ideal single-pole amplifiers. The gain row needs about 20 dB of booster gain at ss_hot, where the top of the range leaves M4 in triode, and 29 dB for 10 dB of margin, so the 34 dB floor of the plan stands. Settling at ss_hot needs a booster unity-gain frequency above about 20 MHz, while at ff_cold the stage settled within 0.13 mV from 5 MHz to 1 GHz. A faster booster buys phase margin in the main loops.
 
-**Channel lengths between gain and speed.** The kit's low-voltage NMOS has an intrinsic gain of only about 20 at L = 0.5 um, 25 at 1 um and 31 at 2 um, so the NMOS side of the output resistance limits the gain. M5 to M8 run at 1.2 um. Longer mirror and cascode devices raise the gain slowly, while their gate area grows with L squared and costs phase margin, and at 2 um the gate of M5 put a slow pole on its source node that broke settling at ff_hot. The attempts are recorded in the design failures record. M9/M10 run at 1 um and M3/M4 at 0.5 um. The input pair runs at 0.25 um and an inversion coefficient of 0.7, for gm per unit current with a small input capacitance. With half the currents of the first budget (106 uA tail, 113 uA in each folding source) the devices shrink, and the phase margin gained was spent on length.
+| Ideal booster | gain_min_db, ss_hot | settle_err_mv, ss_hot | settle_err_mv, ff_cold | pm_deg / pm_sample_deg, ff_cold |
+|---|---|---|---|---|
+| 20 dB, 1 GHz | 61.0 | | | |
+| 26 dB, 1 GHz | 67.4 | | | |
+| 34 dB, 1 GHz | 75.5 | | | |
+| 40 dB, 1 GHz | 81.5 | 0.116 | 0.022 | 74.3 / 72.0 |
+| 40 dB, 150 MHz | | | 0.029 | 72.3 / 69.2 |
+| 40 dB, 40 MHz | | | 0.029 | 69.4 / 65.8 |
+| 40 dB, 20 MHz | | 0.270 | 0.078 | 69.3 / 65.7 |
+| 40 dB, 10 MHz | | 0.412 | 0.131 | |
 
-**Quiet bias line.** The folding nodes kick vbp at every hold start, and vbp recovers slowly on the gates of M9 and M10. The branches that make vbn, vbnc and vcmi take their gate from a separate PMOS diode (vbp_quiet), because vcmi follows vbp with a gain of about −2.5 and any change of vcmi during a hold appears twice over at the output.
+With the gain in the boosters, M4 and M6 were shortened to 80/0.25 um and 55/0.5 um, which cuts their gate load about fivefold and raised the hold-loop phase margin by about 5 degrees in the same scratch decks. boostn has a PMOS input pair, because its inputs sit at 0.1 to 0.15 V, and boostp an NMOS pair, because its inputs sit about 0.18 V below vdd. Both are folded, since a plain five-transistor pair would leave its input devices out of saturation while the output sits near mid-rail. Each is compensated at its output, and the crossover of its own loop (44 to 110 MHz over the corners) is set well below the non-dominant poles of its folding nodes and mirror. boostp's mirror is a high-swing cascode mirror biased from vbnc, because a simple mirror left it at 31 to 38 dB.
 
-**Switches.** At 1.14 V and −40 C the thresholds of a minimum-length transmission gate add up to about 1 V. The NMOS of the gate uses L = 0.35 um, whose threshold is about 0.12 V lower than at 0.13 um (reverse short-channel effect), and the PMOS the shortest length, which gives the most conductance per unit of gate capacitance near 0.65 V.
+**Cascode bias voltages for swing.** The output range is vdd/2 ± 0.25 V, 0.32 to 0.82 V at 1.14 V, which leaves about 0.16 V for each device of the two output stacks. In moderate inversion a device saturates at about 2UT√(IC + 1/4) + 3UT rather than at its square-law overdrive, so M3 to M10 run at an inversion coefficient of 1 or less. vbnc and vbpc come from diode-connected bias devices at 13 and 10 times the current density of M6 and M4, far below a quarter of their partners' W/L per unit current. boostn holds casc6 at casc5, which can rise no higher than the gate of M7, so the NMOS stack has about 30 mV of margin in all at ss_hot and the PMOS stack about 25 mV. The bias devices split it evenly at ss_hot, where the ota_dc bench reads 16 mV on M6 and 14 mV on M8 at the low end, and 13 mV on M4 and 12 mV on M10 at the high end. At ff_hot, where the gate of M7 is only 0.17 V, M8 sits 6 mV inside triode, and the gain there is 84.9 dB.
+
+**Channel lengths between gain and speed.** The kit's low-voltage NMOS has an intrinsic gain of only about 20 at L = 0.5 um, 25 at 1 um and 31 at 2 um. Before boosting, the NMOS side of the output resistance set the gain, and longer devices raised it too slowly while their gate area cost phase margin. With the boosters, M5 and M6 run at 0.5 um and M3 and M4 at 0.25 um, M7 and M8 keep 1.2 um for matching, M9/M10 run at 1 um, and the input pair at 0.25 um and an inversion coefficient of 0.7, for gm per unit current with a small input capacitance.
+
+**Quiet bias line.** The folding nodes kick vbp at every hold start, and vbp recovers slowly on the gates of M9 and M10. The branches that make vbn, vbnc, vbnb and vcmi take their gate from a separate PMOS diode (vbp_quiet), because vcmi follows vbp with a gain of about −2.5 and any change of vcmi during a hold appears twice over at the output.
+
+**PMOS finger width.** The kit's PMOS model loses current density above about 15 um a finger (0.43 uA/um up to 12 um, 0.24 uA/um at 22 um, at the bias of vbp at tt). Every PMOS that mirrors vbp or vbp_quiet is drawn with 22 um fingers, so that the mirror ratios hold.
+
+**Switches.** At 1.14 V and −40 C the thresholds of a minimum-length transmission gate add up to about 1 V. The NMOS of the gate uses L = 0.35 um, whose threshold is about 0.12 V lower than at 0.13 um (reverse short-channel effect), and the PMOS the shortest length, which gives the most conductance per unit of gate capacitance near 0.65 V. The x switch is a T-switch: the gate on x has its n-well on the middle node, and a third gate ties that node to vcm in the hold phase. The junction and gate leakage of a plain gate's PMOS put 0.25 nA into x at ff_hot and made a long hold drift by 0.27 mV/us. The tie goes to vcm and not to vcmi, because the middle node's charge dumped on vcmi at every hold start slowed the settling past the settle row at ss, −40 C and 1.26 V.
 
 ## Limitations
 
-- DC gain is 44.3 to 54.4 dB against the 60 dB row. The first cut and six recorded later attempts (a bias change and five resizings of the classic topology) did not reach it, and the analysis in the design failures record shows why. The gain error of 0.598% at ss_hot follows from it.
-- The sampling switches' resistance varies by a factor of 3.5 over the input range at ss_cold (`ron_sample_spread_pct` in the tgate_ron bench), so the tracking error depends on the signal there. The planned model leaves this out.
-- The output droops during a long hold, by 0.27 mV/us at ff_hot and 0.09 mV/us at ss_hot in the stage bench of the same run, from leakage into x. The 1 us hold's final value therefore carries about 0.25 mV of the settle figure at ff_hot, and about 3 ns of the 31.9 ns settle_ns there: measured against a line fitted to the last 400 ns of the long hold, the stage bench's settle_line_ns at ff_hot is 28.9 ns (`signoff sim signoff/trisca.toml stage --corner ff_hot` on the schematic; no row reads it). In use, a hold lasts 50 ns and the drift in it is about 0.014 mV.
+- The sampling switches' resistance varies by a factor of 3.5 over the input range at ss_cold (`ron_sample_spread_pct` in the tgate_ron bench), so the tracking error depends on the signal there.
+- The output still drifts during a long hold, by up to 0.10 mV/us at ff_hot, from what leaks into x through the T-switch's gate on x. In use, a hold lasts 50 ns and the drift in it is about 0.005 mV.
+- M8 sits about 6 mV inside triode at the ends of the output range at ff_hot, and 8 mV at the crossing of fast process, 85 C and 1.14 V. The boosters keep the gain above 83 dB there.
+- The model, its SFDR and agreement rows and the noise stretch row are not built yet.
 - Every figure is from the schematic with estimated wire loads. The OTA core is not drawn or extracted yet.

@@ -96,7 +96,7 @@ The first boostp took 60 uA in its tail from vbn against 2 x 25 uA from its fold
 
 ## Booster loops ringing
 
-With no compensation, boostn's own loop had 37 to 44 degrees of phase margin and boostp's 3 to 22 degrees (boost bench, scratch netlists), and the stage output rang at about 180 MHz through the gate of M4 for more than 100 ns after each step. Each booster now has a cap_cmim from its output to the rail that its cascode's source is referred to (0.3 pF in boostn, 0.5 pF in boostp), which brings the crossovers to 60 to 110 MHz. boostp's simple NMOS mirror then gave only 31 to 38 dB at 12 uA, under the 34 dB floor at tt and ss_hot, so its mirror became a high-swing cascode mirror biased from vbnc, which gives 49 to 55 dB. The boost bench's rows (boost_pm at least 60 degrees, boost_gain at least 34 dB) now stand in signoff/trisca.toml.
+With no compensation, boostn's own loop had 37 to 44 degrees of phase margin and boostp's 3 to 22 degrees (boost bench, scratch netlists), and the stage output rang at about 180 MHz through the gate of M4 for more than 100 ns after each step. Each booster now has a cap_cmim from its output to the rail that its cascode's source is referred to (0.3 pF in boostn, 0.5 pF in boostp), which brings the crossovers to 44 to 110 MHz. boostp's simple NMOS mirror then gave only 31 to 38 dB at 12 uA, under the 34 dB floor at tt and ss_hot, so its mirror became a high-swing cascode mirror biased from vbnc, which gives 49 to 55 dB. The boost bench's rows (boost_pm at least 60 degrees, boost_gain at least 34 dB) now stand in signoff/trisca.toml.
 
 ## Cascode margins after boosting
 
