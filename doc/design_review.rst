@@ -70,7 +70,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 12
      - Leakage into the summing node made the 1 us reference hold drift 0.27 mV/us at ff_hot, so settle_ns carried 3 to 4.6 ns of it and the model's agreement would fail there.
      - serious
-     - The source was found in the open x-to-out gate: its PMOS's well junction and gate tunnelling on x (0.25 nA at ff_hot), not its channel. x is now switched by a T-switch whose inner gate has its well on the middle node, tied to vcmi in the hold. What remains is printed as drift_mv_us by the stage bench at every corner, for the model.
+     - The source was found in the open x-to-out gate: its PMOS's well junction and gate tunnelling on x (0.25 nA at ff_hot), not its channel. x is now switched by a T-switch whose inner gate has its well on the middle node, tied to vcm in the hold (a first tie to vcmi kicked the OTA's input reference and missed the settle row at ss, −40 C and 1.26 V). The drift at ff_hot fell from 0.27 to 0.10 mV/us. What remains is printed as drift_mv_us by the stage bench at every corner, for the model.
      - Rows settle and settle_30ns at every corner. The model's agreement is not built yet.
    * - 13
      - The booster window of 2 f_c to half the folding pole is a single point, and the sampling loop crosses about 9% higher than the hold loop at ff_cold.

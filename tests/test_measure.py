@@ -240,14 +240,19 @@ def test_phase_margin_needs_a_crossing():
         measure.phase_margin(frequency, 1e6 + 0 * frequency)
 
 
-def test_loop_command_fails_without_the_sampling_table(tmp_path, capsys):
+def loop_columns():
+    """Tian table of a two-pole loop broken where no current flows into the amplifier."""
     frequency = np.logspace(3, 10, 200)
-    loop = two_pole(frequency, 1e3, 1e5, 3e8)
-    v_forward = 1 / (1 + loop)
+    v_forward = 1 / (1 + two_pole(frequency, 1e3, 1e5, 3e8))
     columns = {"frequency": frequency}
     for name, values in (("vx_v", v_forward - 1), ("vinn_v", v_forward),
-                         ("iinj_i", 1 + 0 * loop), ("ivinj_i", 0 * loop)):
+                         ("iinj_i", 1 + 0 * v_forward), ("ivinj_i", 0 * v_forward)):
         columns[name + "_re"], columns[name + "_im"] = values.real, values.imag
+    return columns
+
+
+def test_loop_command_fails_without_the_sampling_table(tmp_path, capsys):
+    columns = loop_columns()
     write_table(tmp_path / "loop_hold.txt", columns)
     assert measure.main(["loop", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
@@ -260,13 +265,7 @@ def test_loop_command_fails_without_the_sampling_table(tmp_path, capsys):
 
 def test_loop_command_fails_without_the_hold_table(tmp_path, capsys):
     # the deck writes no hold table when the clock is not in the hold state
-    frequency = np.logspace(3, 10, 200)
-    v_forward = 1 / (1 + two_pole(frequency, 1e3, 1e5, 3e8))
-    columns = {"frequency": frequency}
-    for name, values in (("vx_v", v_forward - 1), ("vinn_v", v_forward),
-                         ("iinj_i", 1 + 0 * v_forward), ("ivinj_i", 0 * v_forward)):
-        columns[name + "_re"], columns[name + "_im"] = values.real, values.imag
-    write_table(tmp_path / "loop_sample.txt", columns)
+    write_table(tmp_path / "loop_sample.txt", loop_columns())
     assert measure.main(["loop", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
 
