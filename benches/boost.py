@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -165,7 +166,8 @@ def simulate(folder, name, text):
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
+    # ngspice exits 0 after an error in a control block, so its log is read as well
+    if result.returncode != 0 or re.search(r"\berror\b", log, re.IGNORECASE):
         raise MeasureError(f"ngspice failed on {name}")
     return log
 

@@ -138,6 +138,25 @@ def test_level_error_is_read_from_the_log():
         boost.level_error("level_error = \n")
 
 
+@pytest.mark.parametrize("log, fails", [
+    ("level_error = 2.1e-05\n", False),
+    ("Error: no such vector v.xdut.xota.vbreak#branch\nlevel_error = 2.1e-05\n", True),
+    ("doAnalyses: TRAN:  Timestep too small\nerror: simulation aborted\n", True),
+])
+def test_an_error_in_the_log_fails_the_run(tmp_path, monkeypatch, log, fails):
+    class Finished:
+        returncode = 0
+        stdout = log
+        stderr = ""
+
+    monkeypatch.setattr(boost.subprocess, "run", lambda *arguments, **options: Finished())
+    if fails:
+        with pytest.raises(MeasureError):
+            boost.simulate(tmp_path, "case", "title\n.end\n")
+    else:
+        assert boost.simulate(tmp_path, "case", "title\n.end\n") == log
+
+
 def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert boost.main() == 2

@@ -105,3 +105,7 @@ boostn holds casc6 at casc5, and casc5 can rise no higher than the gate of M7 le
 ## Operating points of the benches around the boosted OTA
 
 With the boosters in place the loop bench failed at tt with "Transient op failed, timestep too small" on its second AC analysis. Each `ac` recomputes the operating point from what the previous analysis left behind, and the boosted OTA never converges by direct Newton iteration, so the fallbacks could fail, or land on another operating point than the one of the other half of the Tian table. Every operating point and AC analysis of the loop bench now starts from a `reset`, with nodesets that put the clock generator in the state of the phase under test, and an `op` before each `ac` checks p1, p1e and p2 against 10% of vdd and writes no table when they are wrong. The clkgen and startup benches check the same levels at the first point of their transients, and the clkgen bench now reaches its operating point directly at every corner. The loop bench still needs gmin or source stepping at every corner and the startup bench at every corner but ff_hot, though neither falls back to a transient operating point; nodesets inside ota_core were not added.
+
+## Boost bench and ngspice's exit status
+
+A read-through of the boost bench found that it trusted ngspice's exit status alone. ngspice exits 0 after an error inside a control block (a vector that does not exist, an analysis that stops), so a run that failed halfway could only be caught later, by a missing column. The bench now also fails any run whose log holds the word error, and a test feeds it such logs.
