@@ -5,9 +5,9 @@ CELLS := ota_core tgate caps clkgen
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlists cells test signoff stage crossings characterise clean
+.PHONY: all schematics netlists cells layout layout-plot test signoff stage crossings characterise clean
 
-all: cells
+all: cells layout
 
 schematics: $(LEAVES:%=xschem/%.sch)
 
@@ -37,30 +37,46 @@ build/cells/%.spice: build/xschem/%.spice
 	@mkdir -p build/cells
 	cp $< $@
 
+# the drawn core: the GDS is built, never committed
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/ota_core.gds
+
+build/layout/ota_core.gds: layout/ota_core.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) $(abspath $@) >magic.log 2>&1 </dev/null
+	@grep -q '^ota_core: ' build/layout/magic.log || { echo "magic drew no ota_core (build/layout/magic.log)" >&2; rm -f $@; exit 1; }
+
+# the datasheet's picture of the drawn core (committed; made here, outside CI)
+PYTHON_EXE ?= python3
+
+layout-plot: build/layout/ota_core.gds
+	$(PYTHON_EXE) scripts/plot_layout.py $< doc/plots/ota_core_layout.png
+
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-test: deps cells netlists
+test: deps cells netlists layout
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-signoff: cells
+signoff: cells layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 stage: deps cells
 	signoff sim signoff/trisca.toml stage --corner tt
 	python3 model/plot_stage.py build/signoff/trisca.sim.stage/spec/stage/tt/stage.txt doc/plots/stage_tt.png
 
-# crossing runs, kept out of ci
+# crossing runs on the extracted core, kept out of ci
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := ota_dc boost tgate_ron clkgen stage loop
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=$(bench).%))
 
-crossings: deps cells
+crossings: deps cells layout
 	@mkdir -p build/crossings
 	printf '%s\n' $(CROSSING_RUNS) | xargs -n 1 -P 2 sh -c '\
 	  bench=$${1%%.*}; corner=$${1#*.}; \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner --schematic --out build/crossings/$$1 \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$1 \
 	    >build/crossings/$$1.log 2>&1 || echo "$$bench $$corner: signoff sim exited $$?" >>build/crossings/$$1.log' run
 	cd build/crossings && cat $(CROSSING_RUNS:%=%.log) >summary.txt
 	! grep -q 'signoff sim exited' build/crossings/summary.txt

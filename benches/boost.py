@@ -17,6 +17,12 @@ ENDS = {"lo": -0.25, "hi": 0.25}
 LEVEL_TOLERANCE = 1e-3
 HOST = "ota"
 PROBE = "xdut.xota"
+# the extracted core is one flat subcircuit whose inner nets carry their schematic path
+FLAT_HOST = "ota_core"
+FLAT_PROBE = "xdut"
+FLAT_NETS = {"xboostn": ("xota_casc5", "xota_casc6", "xota_gate6"),
+             "xboostp": ("xota_fold1", "xota_fold2", "xota_gate4")}
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
 # netlist
@@ -65,9 +71,53 @@ def break_loop(text, instance, host=HOST):
     return "\n".join(lines) + "\n", (inp, inn, out)
 
 
-def deck(header, netlist, offset, voltage_run, nets, table):
-    inp, inn, out = (f"{PROBE}.{net}" for net in nets)
-    driven = f"{PROBE}.{nets[2]}_driven"
+def break_flat(text, instance, host=FLAT_HOST):
+    """break_loop for the extracted core, where no booster instance is left.
+
+    The booster's output net keeps the cascode's gates (MOS whose gate alone is on it) and the
+    wiring capacitances; every other device terminal on it (the booster's drains and its
+    compensation capacitor) moves to NET_driven.
+    """
+    if instance not in FLAT_NETS:
+        raise MeasureError(f"no booster {instance}")
+    inp, inn, out = FLAT_NETS[instance]
+    lines = text.splitlines()
+    start, end = subckt_span(lines, host)
+    gates = moved = 0
+    for index in range(start + 1, end):
+        words = lines[index].split()
+        if not words or words[0][0].lower() != "x":
+            continue
+        named = [position for position, word in enumerate(words) if "=" not in word]
+        model = words[named[-1]].lower()
+        terminals = named[1:-1]
+        on_net = [position for position in terminals if words[position] == out]
+        if not on_net:
+            continue
+        if model in MOS and len(terminals) == 4 and on_net == [terminals[1]]:
+            gates += 1
+            continue
+        for position in on_net:
+            words[position] = f"{out}_driven"
+        lines[index] = " ".join(words)
+        moved += 1
+    if not gates or not moved:
+        raise MeasureError(f"{out}: {gates} cascode gates and {moved} booster terminals found in {host}")
+    lines[end:end] = [f"vbreak {out} {out}_driven dc 0 ac {{break_v}}",
+                      f"ibreak 0 {out}_driven dc 0 ac {{break_i}}"]
+    return "\n".join(lines) + "\n", (inp, inn, out)
+
+
+def break_any(text, instance):
+    """break_loop on the schematic, break_flat on an extracted core; also the probe prefix."""
+    if re.search(rf"^\.subckt\s+{HOST}\s", text, re.IGNORECASE | re.MULTILINE):
+        return (*break_loop(text, instance), PROBE)
+    return (*break_flat(text, instance), FLAT_PROBE)
+
+
+def deck(header, netlist, offset, voltage_run, nets, table, probe=PROBE):
+    inp, inn, out = (f"{probe}.{net}" for net in nets)
+    driven = f"{probe}.{nets[2]}_driven"
     return f"""booster loop broken at its output
 .include {header}
 .include {netlist}
@@ -85,8 +135,8 @@ let vx_v_re = real(v({driven}))
 let vx_v_im = imag(v({driven}))
 let vinn_v_re = real(v({out}))
 let vinn_v_im = imag(v({out}))
-let ivinj_i_re = real(i(v.{PROBE}.vbreak))
-let ivinj_i_im = imag(i(v.{PROBE}.vbreak))
+let ivinj_i_re = real(i(v.{probe}.vbreak))
+let ivinj_i_im = imag(i(v.{probe}.vbreak))
 let sense_re = real(v({inp}) - v({inn}))
 let sense_im = imag(v({inp}) - v({inn}))
 wrdata {table} vx_v_re vx_v_im vinn_v_re vinn_v_im ivinj_i_re ivinj_i_im sense_re sense_im
@@ -186,7 +236,7 @@ def main():
                 raise MeasureError(f"{path}: missing")
         results = {}
         for booster in BOOSTERS:
-            broken, nets = break_loop(netlist.read_text(), booster)
+            broken, nets, probe = break_any(netlist.read_text(), booster)
             broken_path = folder / f"{booster}_broken.spice"
             broken_path.write_text(broken)
             for end, offset in ENDS.items():
@@ -195,7 +245,7 @@ def main():
                     name = f"{booster}_{end}_{'v' if voltage_run else 'i'}"
                     table = f"{name}.txt"
                     log = simulate(folder, name, deck(header.resolve(), broken_path.resolve(), offset,
-                                                      voltage_run, nets, table))
+                                                      voltage_run, nets, table, probe))
                     if level_error(log) > LEVEL_TOLERANCE:
                         raise MeasureError(f"{name}: output {level_error(log) * 1e3:.1f} mV off its level")
                     tables.append(measure.read_table(folder / table))

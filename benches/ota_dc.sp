@@ -1,4 +1,4 @@
-* ota_dc: open-loop dc gain of ota_core across the output range
+* ota_dc: open-loop dc gain of ota_core across the output range (its saturation margins: margins.py)
 .param offset=0
 
 .param input_ac=1
@@ -20,29 +20,6 @@ while k < 21
     let error_mv = abs(v(out) - v(level))*1000
     if error_mv < 1
       let found = found + 1
-    end
-    if k eq 0 or k eq 20
-      let m4 = (abs(@n.xdut.xota.xm4.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xm4.nsg13_lv_pmos[vdss]))*1000
-      let m6 = (abs(@n.xdut.xota.xm6.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xm6.nsg13_lv_nmos[vdss]))*1000
-      let m8 = (abs(@n.xdut.xota.xm8.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xm8.nsg13_lv_nmos[vdss]))*1000
-      let m10 = (abs(@n.xdut.xota.xm10.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xm10.nsg13_lv_pmos[vdss]))*1000
-      let bn1 = (abs(@n.xdut.xota.xboostn.xin1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xboostn.xin1.nsg13_lv_pmos[vdss]))*1000
-      let bn2 = (abs(@n.xdut.xota.xboostn.xin2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xota.xboostn.xin2.nsg13_lv_pmos[vdss]))*1000
-      let bp1 = (abs(@n.xdut.xota.xboostp.xin1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xboostp.xin1.nsg13_lv_nmos[vdss]))*1000
-      let bp2 = (abs(@n.xdut.xota.xboostp.xin2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xota.xboostp.xin2.nsg13_lv_nmos[vdss]))*1000
-      if k eq 0
-        set end = lo
-      else
-        set end = hi
-      end
-      echo "margin_m4_{$end}_mv = $&m4"
-      echo "margin_m6_{$end}_mv = $&m6"
-      echo "margin_m8_{$end}_mv = $&m8"
-      echo "margin_m10_{$end}_mv = $&m10"
-      echo "margin_boostn_in1_{$end}_mv = $&bn1"
-      echo "margin_boostn_in2_{$end}_mv = $&bn2"
-      echo "margin_boostp_in1_{$end}_mv = $&bp1"
-      echo "margin_boostp_in2_{$end}_mv = $&bp2"
     end
   end
   destroy all

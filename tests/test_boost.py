@@ -170,3 +170,51 @@ def test_missing_netlist_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert boost.main() == 1
     assert capsys.readouterr().out == ""
+
+
+# the extracted core: one flat subcircuit, one device a finger
+
+FLAT = """.subckt ota_core vdd vss inp inn out iref vcmi
+X1 xota_fold2 xota_gate4 out vdd sg13_lv_pmos w=10u l=0.25u
+X2 out xota_gate4 xota_fold2 vdd sg13_lv_pmos w=10u l=0.25u
+X3 xota_xboostp_fold2 vbpc xota_gate4 vdd sg13_lv_pmos w=6.65u l=0.25u
+X4 xota_gate4 vbnc xota_xboostp_low2 vss sg13_lv_nmos w=9u l=0.5u
+X5 vdd xota_gate4 cap_cmim l=22u w=22u
+X6 out xota_gate6 xota_casc6 vss sg13_lv_nmos w=11u l=0.5u
+C1 xota_gate4 vss 12.9f
+.ends
+"""
+
+
+def test_flat_break_keeps_the_cascode_gates_and_moves_the_booster():
+    text, nets = boost.break_flat(FLAT, "xboostp")
+    assert nets == ("xota_fold1", "xota_fold2", "xota_gate4")
+    lines = text.splitlines()
+    # the cascode's fingers, the other booster's cascode and the wiring stay as drawn
+    for line in FLAT.splitlines():
+        if line.split()[0] in ("X1", "X2", "X6", "C1"):
+            assert line in lines
+    assert "X3 xota_xboostp_fold2 vbpc xota_gate4_driven vdd sg13_lv_pmos w=6.65u l=0.25u" in lines
+    assert "X4 xota_gate4_driven vbnc xota_xboostp_low2 vss sg13_lv_nmos w=9u l=0.5u" in lines
+    assert "X5 vdd xota_gate4_driven cap_cmim l=22u w=22u" in lines
+    ends = lines.index(".ends")
+    assert lines[ends - 2:ends] == ["vbreak xota_gate4 xota_gate4_driven dc 0 ac {break_v}",
+                                    "ibreak 0 xota_gate4_driven dc 0 ac {break_i}"]
+
+
+@pytest.mark.parametrize("text, instance", [
+    (FLAT, "xboostq"),                                           # no such booster
+    (FLAT.replace("ota_core", "ota_shell"), "xboostp"),          # no core
+    ("\n".join(line for line in FLAT.splitlines() if not line.startswith(("X1", "X2"))), "xboostp"),
+    ("\n".join(line for line in FLAT.splitlines() if not line.startswith(("X3", "X4", "X5"))), "xboostp"),
+])
+def test_flat_break_refuses_a_core_without_both_sides(text, instance):
+    with pytest.raises(MeasureError):
+        boost.break_flat(text, instance)
+
+
+def test_break_any_tells_schematic_from_extracted():
+    _, nets, probe = boost.break_any(NETLIST, "xboostn")
+    assert (nets, probe) == (("casc5", "casc6", "gate6"), "xdut.xota")
+    _, nets, probe = boost.break_any(FLAT, "xboostp")
+    assert (nets, probe) == (("xota_fold1", "xota_fold2", "xota_gate4"), "xdut")

@@ -33,8 +33,4 @@ XMSRCM vcmi vbp_quiet vdd vdd sg13_lv_pmos w=88u l=1u ng=4 ; 20 uA
 XMCM1 vcmi vcmi tailr vss sg13_lv_nmos w=1u l=0.25u ng=1 ; XM1 at 9 times its current density, sets the tail margin
 XMCM0 tailr vbn vss vss sg13_lv_nmos w=12u l=0.5u ng=2 ; XM0 at 2/3 of its current density, held just below its knee
 
-* wire loads
-XC1 vbp vss cparasitic c=5f ; estimate
-XC2 vcmi vss cparasitic c=5f ; estimate
-XC3 vbp_quiet vss cparasitic c=5f ; estimate
 .ends

@@ -19,8 +19,4 @@ XLOAD2 out load vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ; matched to XLOAD1
 * compensation
 XCOMP out vss cap_cmim w=14u l=14u ; 0.3 pF beside the gate of xm6, loop crossover near 80 MHz at tt
 
-* wire loads
-XC1 fold1 vss cparasitic c=3f ; estimate
-XC2 fold2 vss cparasitic c=3f ; estimate
-XC3 out vss cparasitic c=5f ; route to the gate of xm6
 .ends

@@ -7,24 +7,20 @@ XIN1 fold1 inp source vss sg13_lv_nmos w=9u l=0.25u ng=2 ; 17 uA, small gates on
 XIN2 fold2 inn source vss sg13_lv_nmos w=9u l=0.25u ng=2 ; matched to XIN1
 
 * folding sources
-XSOURCE1 fold1 vbp vdd vdd sg13_lv_pmos w=110u l=1u ng=5 ; 24 uA, xm9 density and finger width, so the fold nodes share xm9's margin
-XSOURCE2 fold2 vbp vdd vdd sg13_lv_pmos w=110u l=1u ng=5 ; matched to XSOURCE1
+XSOURCE1 fold1 vbp vdd vdd sg13_lv_pmos w=154u l=1u ng=7 ; 34 uA, xm9 density and finger width, so the fold nodes share xm9's margin
+XSOURCE2 fold2 vbp vdd vdd sg13_lv_pmos w=154u l=1u ng=7 ; matched to XSOURCE1
 
 * cascodes
-XCASC1 mirror vbpc fold1 vdd sg13_lv_pmos w=13.3u l=0.25u ng=2 ; 7 uA at the xm3 density
-XCASC2 out vbpc fold2 vdd sg13_lv_pmos w=13.3u l=0.25u ng=2 ; matched to XCASC1
+XCASC1 mirror vbpc fold1 vdd sg13_lv_pmos w=33.25u l=0.25u ng=5 ; 17 uA at the xm3 density: its gm sets the fold nodes' pole, past the loop's crossover with the drawn wiring
+XCASC2 out vbpc fold2 vdd sg13_lv_pmos w=33.25u l=0.25u ng=5 ; matched to XCASC1
 
 * high-swing cascode mirror, since a simple mirror leaves the gain under 34 dB
-XMCASC1 mirror vbnc low1 vss sg13_lv_nmos w=9u l=0.5u ng=1 ; xm5 density
-XMCASC2 out vbnc low2 vss sg13_lv_nmos w=9u l=0.5u ng=1 ; matched to XMCASC1
-XMIRROR1 low1 mirror vss vss sg13_lv_nmos w=6u l=0.5u ng=1 ; short, for a mirror pole far above the crossover
-XMIRROR2 low2 mirror vss vss sg13_lv_nmos w=6u l=0.5u ng=1 ; matched to XMIRROR1
+XMCASC1 mirror vbnc low1 vss sg13_lv_nmos w=18u l=0.5u ng=2 ; near the xm5 density at 17 uA
+XMCASC2 out vbnc low2 vss sg13_lv_nmos w=18u l=0.5u ng=2 ; matched to XMCASC1
+XMIRROR1 low1 mirror vss vss sg13_lv_nmos w=12u l=0.5u ng=2 ; short, for a mirror pole far above the crossover
+XMIRROR2 low2 mirror vss vss sg13_lv_nmos w=12u l=0.5u ng=2 ; matched to XMIRROR1
 
 * compensation
-XCOMP vdd out cap_cmim w=18u l=18u ; 0.5 pF to vdd, as xm4's source is, loop crossover near 60 MHz at tt
+XCOMP vdd out cap_cmim w=20u l=20u ; 0.6 pF to vdd, as xm4's source is: loop crossover near 60 MHz at tt with the drawn wiring
 
-* wire loads
-XC1 fold1 vss cparasitic c=3f ; estimate
-XC2 fold2 vss cparasitic c=3f ; estimate
-XC3 out vss cparasitic c=5f ; route to the gate of xm4
 .ends

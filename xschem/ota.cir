@@ -24,10 +24,4 @@ XM8 casc6 mirror vss vss sg13_lv_nmos w=108u l=1.2u ng=9 ; matched to XM7
 xboostn vdd vss casc5 casc6 gate6 vbp vbnb vbnc boostn
 xboostp vdd vss fold1 fold2 gate4 vbn vbp vbpc vbnc boostp
 
-* wire loads
-XC1 fold1 vss cparasitic c=15f ; wide folding node
-XC2 fold2 vss cparasitic c=15f ; wide folding node
-XC3 mirror vss cparasitic c=15f ; mirror gates
-XC4 out vss cparasitic c=10f ; estimate
-XC5 tail vss cparasitic c=5f ; estimate
 .ends

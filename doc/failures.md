@@ -109,3 +109,13 @@ With the boosters in place the loop bench failed at tt with "Transient op failed
 ## Boost bench and ngspice's exit status
 
 A read-through of the boost bench found that it trusted ngspice's exit status alone. ngspice exits 0 after an error inside a control block (a vector that does not exist, an analysis that stops), so a run that failed halfway could only be caught later, by a missing column. The bench now also fails any run whose log holds the word error, and a test feeds it such logs.
+
+## Floating tie strips in the first two-column core
+
+The first draw of the two-column core passed nothing: Magic's extraction of it wrote its .ext file in a second and then never finished ext2spice (stopped by hand after 11 minutes), with an infinite capacitance between each NWell and vdd and on vss. A net probe of the GDS with the klayout module and Magic's `select net` on a tie strip showed why: each tie strip's Metal1 stopped 0.05 um short of the Metal1 bridge that joins it to its supply trunk, because the strip's metal is drawn 0.05 um inside the diffusion and the bridge started at the diffusion's edge. Every well and tie strip floated. The bridges now reach 0.5 um into the strips; extraction takes about a second, and DRC and LVS of ota_core pass.
+
+## boostp's loop on the drawn core
+
+With estimated wire loads taken out and the core drawn in one column, boostp's own loop fell to 56 degrees at tt (boost bench, extracted core; the schematic without wire loads read 67.8). Redrawing in two columns round a channel of trunks halved the wiring on the boosters' nodes and gave 59.5 degrees at tt and 53.5 at ff_cold. Runs of the boost bench on the extracted netlist with the capacitors of chosen nets removed showed where the phase went, at tt: boostp's folding nodes (57 and 59 fF of wiring each) took 6 degrees, the OTA's fold1 and fold2 (182 and 176 fF) 3 degrees, and the gate of M4 (49 fF) none. The folding nodes' pole is the transconductance of boostp's cascodes over that capacitance, and the cascodes carried only 7 uA.
+
+A larger compensation capacitor alone (0.73 pF) met the row (62.5 degrees at ff_cold) but cut boostp's unity-gain frequency to 52 MHz at ff_hot, and the stage's settle_ns there rose from 18.7 to 29.6 ns through the slow doublet. Instead, boostp's folding sources went from 5 to 7 fingers (34 uA) and its cascodes from 2 to 5 fingers at the same density (17 uA), with the mirror doubled to match, and the capacitor went to 0.6 pF. On the extracted core boostp then reads 62.3 degrees at ff_cold and 62.5 at ff_hot with unity-gain frequencies of 54 to 94 MHz, and settle_ns at ff_hot is 20.5 ns (boost and stage benches, this revision). The cost is 20 uA (idd_ma 0.524 at ff_hot, against 0.503 on the schematic before) and about 4 dB of boostp's own gain, which now reads 45.6 to 51.2 dB over the corners, still above the 34 dB floor.
