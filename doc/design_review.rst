@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Nothing measured the clock generator, so a non-overlap feedback taken before the delay chain shrinks the gap to one gate delay and still passes every row.
      - serious
      - A clkgen bench loaded by the stage's five transmission gates, with rows clk_gap and clk_lead as the logic's bench and slack. The planted logic fault targets clk_gap.
-     - Rows clk_gap and clk_lead at every corner, and ``tests/test_clocks.py``. The planted fault is not built yet and is listed in signoff/pending.
+     - Rows clk_gap and clk_lead at every corner, and ``tests/test_clocks.py``. The planted logic fault (the non-overlap feedback taken before the delay chain, a patch in tests/faults) must fail clk_gap, which signoff's faults check runs in CI.
    * - 5
      - valid_us compared each hold sample with a late value of the same run, so a stage whose bias never starts, or whose output sticks at a rail, passed.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The plan relied on signoff's DRC alone for the two kit rules that the specification asks to be measured by a script of the project's own as well (N+ within 20 um of a substrate tie, LU.b, and the space beside wide metal).
      - serious
      - No second copy is written. The kit's main KLayout deck, which signoff's DRC runs whole on every drawn cell, holds LU.b and the wide-metal rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR, so a script of the project's own would repeat a check that the sign-off already makes. The core is drawn to both rules from the start, with a substrate tie ring around it.
-     - signoff's DRC of ota_core once it is drawn. The script that the specification names is not built, and stands in signoff/pending as layout-rule-script with this reason.
+     - signoff's DRC of the drawn ota_core (signoff/trisca_core.toml) in CI, which runs the kit's main deck with both rules. The script that the specification names is not built, and stands in signoff/pending as layout-rule-script with this reason.
    * - 9
      - The budget gave a 200 uA tail and 240 uA folding sources. At a fixed inversion coefficient ro falls as 1/I, the unboosted worst point falls to about 38 dB at ss_hot, and a 26 dB booster passes on only about 25 dB through a squeezed cascode.
      - serious
@@ -60,7 +60,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 10
      - A 40 uA booster cannot drive the first cut's cascode gates (about 0.9 and 1.3 pF) above 170 MHz at ff_cold, nor move M4's gate 100 mV within the slewing budget.
      - serious
-     - M4 and M6 were shortened (80/0.25 and 55/0.5 um), which cuts their gate load about fivefold. Each booster's input pair runs at 30 uA and is compensated at its output to a loop crossover of 44 to 110 MHz. The boosters draw about 50 uA each from the supply.
+     - M4 and M6 were shortened (80/0.25 and 55/0.5 um), which cuts their gate load about fivefold. Each booster's input pair runs at 30 uA and is compensated at its output to a loop crossover of 44 to 110 MHz. boostn draws about 48 uA from the supply and boostp 68 uA, since its cascodes carry 17 uA so that its folding nodes' pole stays above its loop's crossover with the drawn core's wiring.
      - Rows settle and settle_30ns at every corner, boost_pm at every corner, and supply at tt.
    * - 11
      - The planted circuit fault (the NMOS cascode bias device at its partner's size) is absorbed by boostn, so dc_gain passes and the model's SFDR does not move enough.

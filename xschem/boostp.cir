@@ -11,7 +11,7 @@ XSOURCE1 fold1 vbp vdd vdd sg13_lv_pmos w=154u l=1u ng=7 ; 34 uA, xm9 density an
 XSOURCE2 fold2 vbp vdd vdd sg13_lv_pmos w=154u l=1u ng=7 ; matched to XSOURCE1
 
 * cascodes
-XCASC1 mirror vbpc fold1 vdd sg13_lv_pmos w=33.25u l=0.25u ng=5 ; 17 uA at the xm3 density: its gm sets the fold nodes' pole, past the loop's crossover with the drawn wiring
+XCASC1 mirror vbpc fold1 vdd sg13_lv_pmos w=33.25u l=0.25u ng=5 ; 17 uA, two thirds of the xm3 density: its gm sets the fold nodes' pole, kept past the loop's crossover with the drawn wiring
 XCASC2 out vbpc fold2 vdd sg13_lv_pmos w=33.25u l=0.25u ng=5 ; matched to XCASC1
 
 * high-swing cascode mirror, since a simple mirror leaves the gain under 34 dB

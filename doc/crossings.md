@@ -13,32 +13,32 @@ The specification's five corners pair slow process with the low supply and fast 
 
 benches/crossings.toml includes signoff/trisca.toml and adds three of the corners, so the benches and limits are those of the sign-off. It is kept out of signoff/ because CI runs every configuration there. The fourth crossing, ss_cold_hv, became a corner of signoff/trisca.toml after the first pass (below), so CI now runs it on every landing. `make crossings` runs
 
-    signoff sim benches/crossings.toml BENCH --corner CORNER --schematic --out build/crossings/BENCH.CORNER
+    signoff sim benches/crossings.toml BENCH --corner CORNER --out build/crossings/BENCH.CORNER
 
-for the benches ota_dc, boost, tgate_ron, clkgen, stage and loop at each crossing, two at a time and with loop last. The printed lines are collected in build/crossings/summary.txt. The target fails when any run exits non-zero, which a missed row also causes. Rows that the specification sets at tt alone (function_tt, supply) are printed at every named corner and are left out here.
+for the benches ota_dc, boost, tgate_ron, clkgen, stage and loop at each crossing, on the extracted core, two at a time and with loop last. The printed lines are collected in build/crossings/summary.txt. The target fails when any run exits non-zero, which a missed row also causes. Rows that the specification sets at tt alone (function_tt, supply) are printed at every named corner and are left out here.
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, made by `make crossings` on 2026-12-25 at revision 64bbcf1 with a clean working tree. No figure misses its limit.
+Every figure is from the extracted OTA core (the drawn core of layout/ota_core.tcl, extracted by signoff; the capacitors, switches and clock generator are schematics with estimated wire loads), made by `make crossings` on 2026-12-25 from the sources of revision c16ab82, in 10.5 minutes on two cores. No figure misses its limit. The first pass, on the schematic with estimated wire loads and an earlier boostp, is in the history of this file (revision 64bbcf1).
 
 | Figure | Bench | Limit | ss_cold_hv | ff_hot_lv | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|---|---|
-| settle_err_mv | stage | ≤ 0.4 mV | 0.021 | 0.078 | 0.094 | 0.022 |
-| settle_ns (stretch) | stage | ≤ 30 ns | 21.4 | 19.2 | 21.3 | 17.4 |
-| gain_err_pct | stage | ≤ 0.5 % | 0.051 | 0.037 | 0.012 | 0.002 |
-| drift_mv_us | stage | | 0.013 | −0.058 | 0.086 | −0.010 |
-| pm_deg | loop | ≥ 60 deg | 76.6 | 72.2 | 74.3 | 76.0 |
-| pm_sample_deg | loop | ≥ 60 deg | 72.8 | 69.2 | 70.0 | 74.2 |
-| gain_min_db | ota_dc | ≥ 60 dB | 95.2 | 83.1 | 84.7 | 95.1 |
-| boost_pm_deg | boost | ≥ 60 deg | 67.4 | 64.9 | 68.2 | 66.0 |
+| settle_err_mv | stage | ≤ 0.4 mV | 0.035 | 0.069 | 0.089 | 0.021 |
+| settle_ns (stretch) | stage | ≤ 30 ns | 20.2 | 21.5 | 23.2 | 17.9 |
+| gain_err_pct | stage | ≤ 0.5 % | 0.049 | 0.036 | 0.011 | 0.003 |
+| drift_mv_us | stage | | 0.020 | −0.053 | 0.082 | −0.012 |
+| pm_deg | loop | ≥ 60 deg | 74.5 | 69.7 | 71.6 | 74.0 |
+| pm_sample_deg | loop | ≥ 60 deg | 70.4 | 65.9 | 66.6 | 71.7 |
+| gain_min_db | ota_dc | ≥ 60 dB | 94.5 | 82.9 | 84.3 | 94.6 |
+| boost_pm_deg | boost | ≥ 60 deg | 61.7 | 64.1 | 66.4 | 65.4 |
 | boost_gain_db | boost | ≥ 34 dB | 44.7 | 36.3 | 38.9 | 42.9 |
-| boostp unity-gain frequency | boost | | 85 MHz | 74 MHz | 72 MHz | 90 MHz |
+| boostp unity-gain frequency | boost | | 74 MHz | 68 MHz | 63 MHz | 81 MHz |
 | gap_ns | clkgen | ≥ 0.2 ns | 1.09 | 1.31 | 1.73 | 0.83 |
 | lead_ns | clkgen | ≥ 0.2 ns | 0.60 | 0.69 | 0.91 | 0.49 |
 | ron_max_ohm | tgate_ron | ≤ 500 ohm | 197 | 113 | 238 | 80 |
 | tau_sample_ns | tgate_ron | ≤ 1 ns | 0.39 | 0.23 | 0.48 | 0.16 |
 
-As at ff_hot, M8 sits just out of saturation at ff_hot_lv (−8.1 mV at the low end of the range, −7.7 mV at the high end), and M4 keeps 3.1 mV at the high end, because the gate of M7 is low at fast process and 85 C. The gain there is still 83.1 dB. Every other saturation margin that the ota_dc bench prints is 11.7 mV or more at the crossings.
+The saturation margins are now printed by the margins bench, which this run leaves out. In the schematic pass at revision 64bbcf1, M8 sat just out of saturation at ff_hot_lv (−8.1 mV at the low end of the range, −7.7 mV at the high end) and M4 kept 3.1 mV at the high end, because the gate of M7 is low at fast process and 85 C; the gain there is 82.9 dB in this run.
 
 ## First pass
 

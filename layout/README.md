@@ -27,7 +27,7 @@ The rows stand in two columns on either side of the channel, so that each track 
 
 All the mirrors of vbp use 22 um fingers at l = 1 um, so that their current density matches whatever the width (doc/failures.md, PMOS current density against finger width). boostp's input pair stands beside the fold1 and fold2 trunks that it senses, and boostn's beside the casc5 and casc6 trunks. The inputs' trunks stand between the tail and the boosters' outputs, away from out. Dummies are separate kit devices with every terminal on the rail; LVS drops them.
 
-The compensation capacitors (boostp's 0.73 pF to vdd, 22 um square; boostn's 0.3 pF to vss, 14 um square) sit above the left column over no device, and reach their trunks in Metal5 and TopMetal1.
+The compensation capacitors (boostp's 0.6 pF to vdd, 20 um square; boostn's 0.3 pF to vss, 14 um square) sit above the left column over no device, and reach their trunks in Metal5 and TopMetal1.
 
 Each PMOS column sits in one NWell with an ntap strip over its first row and under each row; each NMOS row has a ptap strip under it; every strip reaches its supply trunk in Metal1, and a ptap ring surrounds the core. No diffusion lies farther than about 12 um from a tie.
 
@@ -48,10 +48,10 @@ Wiring capacitance of some nodes, the sum of the extracted netlist's capacitors 
 
 | Net | Wiring (fF) | Net | Wiring (fF) |
 |---|---|---|---|
-| fold1 | 182 | gate4 (boostp's output) | 51 |
-| fold2 | 176 | gate6 (boostn's output) | 52 |
-| mirror | 127 | boostp's folding nodes | 57, 59 |
+| fold1 | 183 | gate4 (boostp's output) | 59 |
+| fold2 | 177 | gate6 (boostn's output) | 52 |
+| mirror | 128 | boostp's folding nodes | 68, 71 |
 | casc5, casc6 | 77, 74 | boostn's folding nodes | 36, 31 |
-| out | 70 | inp, inn | 15, 23 |
+| out | 71 | inp, inn | 15, 23 |
 
-The cell is 158.8 um by 182.8 um (29053 um², signoff's figure ota_core.area_um2 from the same run). Each figure of the stage with the extracted core is in the datasheet, with the run that made it.
+The cell is 164.3 um by 180.8 um (29733 um², signoff's figure ota_core.area_um2 from `signoff run signoff/trisca_core.toml --only drc,lvs` on the same script). Each figure of the stage with the extracted core is in the datasheet, with the run that made it.
