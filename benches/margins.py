@@ -2,9 +2,10 @@
 """Saturation margins of the OTA's output-stack devices and of the boosters' input devices.
 
 Runs ota_core in the servo of the ota_dc bench at both ends of the output range and prints, for
-each device role, |vds| - |vdsat| in mV of its worst finger. The roles are found by the nets on
-their terminals, so one bench serves the schematic (hierarchical) and the extracted core (flat,
-one device a finger), whose inner nets both read as the schematic path joined by '_'.
+each device role, |vds| - |vdsat| in mV of its worst finger, and the lowest of the boosters' input
+devices (boost_input_margin_mv). The roles are found by the nets on their terminals, so one bench
+serves the schematic (hierarchical) and the extracted core (flat, one device a finger), whose
+inner nets both read as the schematic path joined by '_'.
 """
 import os
 import sys
@@ -133,6 +134,14 @@ def read_figures(log):
     return figures
 
 
+def worst_booster_input(printed):
+    """The lowest margin of the boosters' input devices over both range ends."""
+    values = [value for name, value in printed.items() if name.startswith(("margin_boostn_in", "margin_boostp_in"))]
+    if not values:
+        raise MeasureError("no margin of a booster's input device")
+    return min(values)
+
+
 def main():
     try:
         header = Path(os.environ["SIGNOFF_HEADER"])
@@ -156,6 +165,7 @@ def main():
                 if f"margin_{role}" not in figures:
                     raise MeasureError(f"{end}: no margin printed for {role}")
                 printed[f"margin_{role}_{end}_mv"] = figures[f"margin_{role}"]
+        printed["boost_input_margin_mv"] = worst_booster_input(printed)
     except MeasureError as error:
         print(f"margins: {error}", file=sys.stderr)
         return 1

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Output stacks at an inversion coefficient of 2 to 3 with the cascode bias device at one fifth of its partner. In moderate inversion a device needs about 2UT√(IC + 1/4) + 3UT to saturate, not Vov, so at ss_hot M8 and M10 sit about 45 mV inside triode. Gain falls to about 52 dB at mid-range and 40 dB at the range ends, which also breaks the gain of two and the SFDR.
      - fatal
      - M3 to M10 at an inversion coefficient of 1 or less. The cascode bias devices are sized from the kit's characterised VGS against current (``make characterise``) and run at 11 to 12 times their partners' current density, for 30 mV or more of margin on M8 and M10 at 85 C and at ss_cold.
-     - Row dc_gain at every corner. The ota_dc bench also prints the saturation margin of M4, M6, M8 and M10 at both ends of the output range.
+     - Row dc_gain at every corner. The margins bench prints the saturation margin of M4, M6, M8 and M10 (worst finger) at both ends of the output range, on the schematic and on the extracted core.
    * - 2
      - The settling error took its final value just before p2 falls, 5 to 7 ns after the 40 ns point. With τ = 5.9 ns a true error of 0.51 mV reads 0.29 mV and passes, and a slow tail is hidden.
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The budget gave a 200 uA tail and 240 uA folding sources. At a fixed inversion coefficient ro falls as 1/I, the unboosted worst point falls to about 38 dB at ss_hot, and a 26 dB booster passes on only about 25 dB through a squeezed cascode.
      - serious
      - The budget holds the built currents (106 uA tail, 113 uA sources, 60 uA a branch), and each booster must give 34 dB or more at both range ends at every corner.
-     - Row dc_gain at every corner (84.7 dB or more on the schematic). The boost bench prints each booster's own gain at both range ends (row boost_gain, 34 dB or more), and the ota_dc bench the saturation margins of the cascodes and of the boosters' input devices.
+     - Row dc_gain at every corner (84.7 dB or more on the schematic). The boost bench prints each booster's own gain at both range ends (row boost_gain, 34 dB or more), and the margins bench the saturation margins of the cascodes and of the boosters' input devices (row boost_input_margin, 50 mV or more, a row of the project's own).
    * - 10
      - A 40 uA booster cannot drive the first cut's cascode gates (about 0.9 and 1.3 pF) above 170 MHz at ff_cold, nor move M4's gate 100 mV within the slewing budget.
      - serious

@@ -101,3 +101,15 @@ def test_missing_inputs_fail(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert margins.main() == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_booster_input_in_either_order(order):
+    printed = [("margin_m8_lo_mv", -5.8), ("margin_boostn_in1_hi_mv", 208.7),
+               ("margin_boostp_in2_lo_mv", 182.2), ("margin_boostp_in1_hi_mv", 190.0)]
+    assert margins.worst_booster_input(dict(printed[::order])) == 182.2
+
+
+def test_no_booster_input_fails():
+    with pytest.raises(MeasureError):
+        margins.worst_booster_input({"margin_m8_lo_mv": 16.9})

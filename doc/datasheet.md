@@ -20,7 +20,7 @@ Every hold starts from out = vcmi + Vos, so the OTA slews from vcmi towards the 
 | OTA with bias generator | ota_core | hand-written SPICE | one ota and one bias |
 | Folded-cascode OTA | ota | xschem | M0 tail, M1/M2 NMOS pair, M9/M10 PMOS folding sources, M3/M4 PMOS cascodes, M5 to M8 high-swing NMOS cascode mirror, and the two boosters on M4 and M6 |
 | Booster of M6 | boostn | xschem | PMOS-input folded cascode with a PMOS mirror, compensated by 0.3 pF to vss |
-| Booster of M4 | boostp | xschem | NMOS-input folded cascode with a high-swing NMOS cascode mirror, compensated by 0.5 pF to vdd |
+| Booster of M4 | boostp | xschem | NMOS-input folded cascode with a high-swing NMOS cascode mirror, compensated by 0.6 pF to vdd |
 | Bias generator | bias | xschem | 10 uA reference mirror, cascode bias diodes, quiet PMOS line, vcmi replica stack, sink bias of boostn (vbnb) |
 | Transmission gate | tgate | xschem | NMOS 24/0.35 um, PMOS 44/0.13 um |
 | Capacitors | caps | xschem | Cs and Cf of four 0.25 pF cap_cmim units each, in two rows s f f s over f s s f |
@@ -31,7 +31,9 @@ The top plate of every cap_cmim unit is on x, because the bottom plate carries t
 | Booster | Senses | Drives | Supply current at tt |
 |---|---|---|---|
 | boostn | casc6 (drain of M8) against casc5 (drain of M7) | gate of M6 | 48 uA |
-| boostp | fold2 (drain of M10) against fold1 (drain of M9) | gate of M4 | 49 uA |
+| boostp | fold2 (drain of M10) against fold1 (drain of M9) | gate of M4 | 68 uA |
+
+boostp's current is the sum of its folding sources' drain currents in an operating point of the extracted core at tt with the output at vdd/2 (the ota_dc bench's servo, in a scratch deck kept out of the product, on revision 3569663). boostn's is the figure of the earlier schematic operating point, since boostn has not changed.
 
 Each booster holds the drain of a current source at the drain of its mirror partner, so M7/M8 and M9/M10 work at equal drain voltages and the mirror stays exact.
 
@@ -91,7 +93,7 @@ The plot is made by `make stage` from the stage bench at tt. The output alternat
 
 With the gain in the boosters, M4 and M6 were shortened to 80/0.25 um and 55/0.5 um, which cuts their gate load about fivefold and raised the hold-loop phase margin by about 5 degrees in the same scratch decks. boostn has a PMOS input pair, because its inputs sit at 0.1 to 0.15 V, and boostp an NMOS pair, because its inputs sit about 0.18 V below vdd. Both are folded, since a plain five-transistor pair would leave its input devices out of saturation while the output sits near mid-rail. Each is compensated at its output, and the crossover of its own loop (44 to 110 MHz over the corners) is set well below the non-dominant poles of its folding nodes and mirror. boostp's mirror is a high-swing cascode mirror biased from vbnc, because a simple mirror left it at 31 to 38 dB.
 
-**Cascode bias voltages for swing.** The output range is vdd/2 ± 0.25 V, 0.32 to 0.82 V at 1.14 V, which leaves about 0.16 V for each device of the two output stacks. In moderate inversion a device saturates at about 2UT√(IC + 1/4) + 3UT rather than at its square-law overdrive, so M3 to M10 run at an inversion coefficient of 1 or less. vbnc and vbpc come from diode-connected bias devices at 13 and 10 times the current density of M6 and M4, far below a quarter of their partners' W/L per unit current. boostn holds casc6 at casc5, which can rise no higher than the gate of M7, so the NMOS stack has about 30 mV of margin in all at ss_hot and the PMOS stack about 25 mV. The bias devices split it evenly at ss_hot, where the ota_dc bench reads 16 mV on M6 and 14 mV on M8 at the low end, and 13 mV on M4 and 12 mV on M10 at the high end. At ff_hot, where the gate of M7 is only 0.17 V, M8 sits 6 mV inside triode, and the gain there is 84.9 dB.
+**Cascode bias voltages for swing.** The output range is vdd/2 ± 0.25 V, 0.32 to 0.82 V at 1.14 V, which leaves about 0.16 V for each device of the two output stacks. In moderate inversion a device saturates at about 2UT√(IC + 1/4) + 3UT rather than at its square-law overdrive, so M3 to M10 run at an inversion coefficient of 1 or less. vbnc and vbpc come from diode-connected bias devices at 13 and 10 times the current density of M6 and M4, far below a quarter of their partners' W/L per unit current. boostn holds casc6 at casc5, which can rise no higher than the gate of M7, so the NMOS stack has about 30 mV of margin in all at ss_hot and the PMOS stack about 25 mV. The bias devices split it evenly at ss_hot, where the margins bench reads 16 mV on M6 and 14 mV on M8 at the low end, and 12 mV on M4 and 12 mV on M10 at the high end (schematic and extracted core alike). At ff_hot, where the gate of M7 is only 0.17 V, M8 sits 6 mV inside triode, and the gain there is 84.9 dB.
 
 **Channel lengths between gain and speed.** The kit's low-voltage NMOS has an intrinsic gain of only about 20 at L = 0.5 um, 25 at 1 um and 31 at 2 um. Before boosting, the NMOS side of the output resistance set the gain, and longer devices raised it too slowly while their gate area cost phase margin. With the boosters, M5 and M6 run at 0.5 um and M3 and M4 at 0.25 um, M7 and M8 keep 1.2 um for matching, M9/M10 run at 1 um, and the input pair at 0.25 um and an inversion coefficient of 0.7, for gm per unit current with a small input capacitance.
 
@@ -105,6 +107,6 @@ With the gain in the boosters, M4 and M6 were shortened to 80/0.25 um and 55/0.5
 
 - The sampling switches' resistance varies by a factor of 3.5 over the input range at ss_cold (`ron_sample_spread_pct` in the tgate_ron bench), so the tracking error depends on the signal there.
 - The output still drifts during a long hold, by up to 0.10 mV/us at ff_hot, from what leaks into x through the T-switch's gate on x. In use, a hold lasts 50 ns and the drift in it is about 0.005 mV.
-- M8 sits about 6 mV inside triode at the ends of the output range at ff_hot, and 8 mV at the crossing of fast process, 85 C and 1.14 V. The boosters keep the gain above 83 dB there.
+- M8 sits about 6 mV inside triode at the ends of the output range at ff_hot (margins bench, schematic and extracted core alike), and 8 mV at the crossing of fast process, 85 C and 1.14 V (schematic, doc/crossings.md). The boosters keep the gain above 82 dB there.
 - The model, its SFDR and agreement rows and the noise stretch row are not built yet.
-- Every figure is from the schematic with estimated wire loads. The OTA core is not drawn or extracted yet.
+- Only the OTA core is drawn. The capacitors, switches and clock generator are schematics whose wire loads are estimates.
