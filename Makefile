@@ -63,7 +63,7 @@ test: deps cells netlists layout
 signoff: cells layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-stage: deps cells
+stage: deps cells layout
 	signoff sim signoff/trisca.toml stage --corner tt
 	python3 model/plot_stage.py build/signoff/trisca.sim.stage/spec/stage/tt/stage.txt doc/plots/stage_tt.png
 

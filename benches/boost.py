@@ -222,18 +222,29 @@ def simulate(folder, name, text):
     return log
 
 
+def bench_paths():
+    """The corner header, the netlist and the run folder that signoff hands a command bench.
+
+    KeyError when signoff has not set them.
+    """
+    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+            Path(os.environ.get("SIGNOFF_DIR", ".")))
+
+
+def check_present(*paths):
+    for path in paths:
+        if not path.is_file():
+            raise MeasureError(f"{path}: missing")
+
+
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        header, netlist, folder = bench_paths()
     except KeyError as missing:
         print(f"boost: {missing} is not set", file=sys.stderr)
         return 2
     try:
-        for path in (header, netlist):
-            if not path.is_file():
-                raise MeasureError(f"{path}: missing")
+        check_present(header, netlist)
         results = {}
         for booster in BOOSTERS:
             broken, nets, probe = break_any(netlist.read_text(), booster)

@@ -7,14 +7,13 @@ devices (boost_input_margin_mv). The roles are found by the nets on their termin
 serves the schematic (hierarchical) and the extracted core (flat, one device a finger), whose
 inner nets both read as the schematic path joined by '_'.
 """
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
-from boost import ENDS, simulate  # noqa: E402
+from boost import ENDS, bench_paths, check_present, simulate  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 TOP = "ota_core"
@@ -144,16 +143,12 @@ def worst_booster_input(printed):
 
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        header, netlist, folder = bench_paths()
     except KeyError as missing:
         print(f"margins: {missing} is not set", file=sys.stderr)
         return 2
     try:
-        for path in (header, netlist):
-            if not path.is_file():
-                raise MeasureError(f"{path}: missing")
+        check_present(header, netlist)
         roles = role_devices(devices(netlist.read_text()))
         printed = {}
         for end, offset in ENDS.items():

@@ -24,7 +24,7 @@ def main(table_path, image_path):
     bottom.set_ylabel("V")
     bottom.legend(loc="upper right")
     bottom.set_xlim(0, 1000)
-    figure.suptitle("stage transient, schematic, tt (signoff sim stage --corner tt)", fontsize=9)
+    figure.suptitle("stage transient, tt, OTA core extracted (signoff sim stage --corner tt)", fontsize=9)
     figure.tight_layout()
     figure.savefig(image_path, dpi=90)
 

@@ -30,27 +30,27 @@ The OTA is a single-ended folded cascode (NMOS input pair, PMOS folding sources 
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), made by CI's run of `signoff run signoff/trisca.toml` on a clean clone of revision 1604201, a run that ends in SIGNOFF OPEN with only the model's rows open. The worst corner is the one that sets the figure, over the five corners of the specification and ss_cold_hv (ss, 1.26 V, −40 C), a corner of the project's own. Rows marked pending are listed, with their reasons, in signoff/pending.
+Every figure below is from the extracted OTA core (drawn by layout/ota_core.tcl, extracted by signoff; the capacitors, switches and clock generator are schematics with estimated wire loads), made by CI's run of `signoff run` on signoff/trisca.toml and signoff/trisca_core.toml on a clean clone of revision 32c42a1, in 12 minutes 24 seconds. The stage's run ends in SIGNOFF OPEN with only the model's rows open, and the drawn core's (DRC, LVS, dc_gain on the extracted core, the layout fault) in SIGNOFF PASS. The worst corner is the one that sets the figure, over the five corners of the specification and ss_cold_hv (ss, 1.26 V, −40 C), a corner of the project's own. The schematic's figures are in the datasheet. Rows marked pending are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| settle, error 40 ns into a hold | ≤ 0.4 mV | 0.010 mV | 0.124 mV (ff_hot) | met on the schematic, extracted OTA pending |
-| pm, hold-phase loop | ≥ 60 deg | 75.5 deg | 72.0 deg (ff_hot) | met on the schematic, extracted OTA pending |
-| pm_sample, sampling-phase loop | ≥ 60 deg | 72.5 deg | 69.2 deg (ff_hot) | met on the schematic, extracted OTA pending |
-| dc_gain, lowest over 0.5 Vpp | ≥ 60 dB | 89.9 dB | 84.7 dB (ss_hot) | met |
-| offset, sigma of 30 samples | ≤ 4 mV | 2.72 mV | tt only | met |
-| supply, OTA, bias and clock generator | ≤ 1.0 mA | 0.464 mA | tt only | met |
-| function_tt, gain error | ≤ 0.5% | 0.0002% | tt only | met |
-| function, gain error | ≤ 0.5% | 0.0002% | 0.051% (ss_cold_hv) | met |
+| settle, error 40 ns into a hold | ≤ 0.4 mV | 0.021 mV | 0.113 mV (ff_hot) | met |
+| pm, hold-phase loop | ≥ 60 deg | 73.1 deg | 69.6 deg (ff_hot) | met |
+| pm_sample, sampling-phase loop | ≥ 60 deg | 69.6 deg | 66.1 deg (ff_hot) | met |
+| dc_gain, lowest over 0.5 Vpp | ≥ 60 dB | 89.5 dB | 84.3 dB (ss_hot) | met |
+| offset, sigma of 30 samples | ≤ 4 mV | 2.30 mV | tt only | met |
+| supply, OTA, bias and clock generator | ≤ 1.0 mA | 0.484 mA | tt only | met |
+| function_tt, gain error | ≤ 0.5% | 0.006% | tt only | met |
+| function, gain error | ≤ 0.5% | 0.006% | 0.049% (ss_cold_hv) | met |
 | startup, time to valid hold samples | ≤ 2 us | 0.122 us | 0.123 us (ss_hot) | met |
 | clk_gap, non-overlap | ≥ 0.2 ns | 1.21 ns | 0.83 ns (ff_cold) | met |
 | clk_lead, p1e ahead of p1 | ≥ 0.2 ns | 0.67 ns | 0.49 ns (ff_cold) | met |
 | sfdr (model) | ≥ 60 dB | | | pending, the model is not built |
 | model_agreement | ≤ 4 ns | | | pending, the model is not built |
-| settle_30ns (stretch) | ≤ 30 ns | 20.1 ns | 25.8 ns (ss_hot) | met |
+| settle_30ns (stretch) | ≤ 30 ns | 20.9 ns | 26.9 ns (ss_hot) | met |
 | noise (stretch) | ≤ 200 uVrms | | | not measured, the model is not built |
 
-The project adds rows of its own. switch_ron (worst on-resistance over the output range, at most 500 ohm) reads 134 ohm at tt and 400 ohm at ss_cold, and switch_tau (sampling-switch resistance times 2 pF, at most 1 ns) reads 0.27 ns at tt and 0.80 ns at ss_cold. boost_pm (each booster's own loop, at least 60 degrees) reads 67.5 degrees at tt and 62.1 degrees at ff_cold, and boost_gain (each booster's gain at both range ends, at least 34 dB) reads 40.7 dB at tt and 36.6 dB at ff_hot. The datasheet (doc/datasheet.md) gives every corner and explains the design, and doc/crossings.md records the runs at the crossings of the supply, temperature and passive ranges.
+The project adds rows of its own. switch_ron (worst on-resistance over the output range, at most 500 ohm) reads 134 ohm at tt and 400 ohm at ss_cold, and switch_tau (sampling-switch resistance times 2 pF, at most 1 ns) reads 0.27 ns at tt and 0.80 ns at ss_cold. boost_pm (each booster's own loop, at least 60 degrees) reads 66.3 degrees at tt and 61.7 degrees at ss_cold_hv, boost_gain (each booster's gain at both range ends, at least 34 dB) reads 40.7 dB at tt and 36.6 dB at ff_hot, and boost_input_margin (the boosters' input devices' saturation margin, at least 50 mV) reads 278 mV at tt and 182 mV at ff_hot. The datasheet (doc/datasheet.md) gives every corner, the schematic's figures beside the extracted ones, and explains the design; layout/README.md describes the drawn core; doc/crossings.md records the runs at the crossings of the supply, temperature and passive ranges.
 
 ![Stage output at tt](doc/plots/stage_tt.png)
 

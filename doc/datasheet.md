@@ -39,40 +39,61 @@ Each booster holds the drain of a current source at the drain of its mirror part
 
 ## Performance
 
-Every figure below is from the schematic with estimated wire loads, made by CI's run (`.ci/run`, which runs `signoff run signoff/trisca.toml`) on a clean clone of revision 1604201 with an empty HOME. offset and supply are judged at tt only. ss_cold_hv (ss, 1.26 V, −40 C, wcs passives) is a corner of the project's own, kept from the crossing runs (doc/crossings.md).
+Every figure of the first table is from the extracted OTA core (the core drawn by layout/ota_core.tcl and extracted by signoff, capacitance only; the capacitors, switches and clock generator are schematics with estimated wire loads), made by CI's run (`.ci/run`, which runs `signoff run` on signoff/trisca.toml and signoff/trisca_core.toml) on a clean clone of revision 32c42a1 with an empty HOME, in 12 minutes 24 seconds. offset and supply are judged at tt only. ss_cold_hv (ss, 1.26 V, −40 C, wcs passives) is a corner of the project's own, kept from the crossing runs (doc/crossings.md). boost_input_margin is a row of the project's own (the boosters' input devices' lowest saturation margin, 50 mV or more).
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_hv |
 |---|---|---|---|---|---|---|---|
-| settle_err_mv, error 40 ns into a hold | ≤ 0.4 | 0.010 | 0.074 | 0.022 | 0.023 | 0.124 | 0.021 |
-| settle_ns (stretch) | ≤ 30 | 20.1 | 25.8 | 23.6 | 14.4 | 18.7 | 21.4 |
-| gain_err_pct | ≤ 0.5 | 0.0002 | 0.012 | 0.048 | 0.001 | 0.034 | 0.051 |
-| pm_deg, hold loop | ≥ 60 | 75.5 | 76.4 | 76.9 | 73.9 | 72.0 | 76.6 |
-| pm_sample_deg, sampling loop | ≥ 60 | 72.5 | 72.6 | 71.7 | 71.5 | 69.2 | 72.8 |
-| gain_min_db, OTA over 0.5 Vpp | ≥ 60 | 89.9 | 84.7 | 93.6 | 95.1 | 84.9 | 95.2 |
+| settle_err_mv, error 40 ns into a hold | ≤ 0.4 | 0.021 | 0.066 | 0.029 | 0.025 | 0.113 | 0.035 |
+| settle_ns (stretch) | ≤ 30 | 20.9 | 26.9 | 22.3 | 15.4 | 20.5 | 20.2 |
+| gain_err_pct | ≤ 0.5 | 0.006 | 0.011 | 0.045 | 0.002 | 0.032 | 0.049 |
+| pm_deg, hold loop | ≥ 60 | 73.1 | 74.0 | 74.7 | 71.8 | 69.6 | 74.5 |
+| pm_sample_deg, sampling loop | ≥ 60 | 69.6 | 69.7 | 69.2 | 68.8 | 66.1 | 70.4 |
+| gain_min_db, OTA over 0.5 Vpp | ≥ 60 | 89.5 | 84.3 | 92.6 | 94.6 | 84.7 | 94.5 |
 | valid_us, start-up | ≤ 2 | 0.122 | 0.123 | 0.123 | 0.122 | 0.122 | 0.122 |
-| gap_ns, clock non-overlap | ≥ 0.2 | 1.21 | 1.73 | 1.29 | 0.83 | 1.18 | 1.09 |
+| gap_ns, clock non-overlap | ≥ 0.2 | 1.21 | 1.73 | 1.29 | 0.83 | 1.17 | 1.09 |
 | lead_ns, p1e ahead of p1 | ≥ 0.2 | 0.67 | 0.91 | 0.75 | 0.49 | 0.60 | 0.60 |
-| boost_pm_deg, boosters' own loops | ≥ 60 | 67.5 | 71.5 | 67.6 | 62.1 | 62.9 | 67.4 |
+| boost_pm_deg, boosters' own loops | ≥ 60 | 66.3 | 68.9 | 61.9 | 62.3 | 62.5 | 61.7 |
 | boost_gain_db, boosters' own gain | ≥ 34 | 40.7 | 38.9 | 44.3 | 42.9 | 36.6 | 44.7 |
+| boost_input_margin_mv, boosters' inputs | ≥ 50 | 278 | 265 | 383 | 299 | 182 | 394 |
 | ron_max_ohm, switch over the output range | ≤ 500 | 134 | 238 | 400 | 80 | 93 | 197 |
 | tau_sample_ns, sampling switch times 2 pF | ≤ 1 | 0.27 | 0.48 | 0.80 | 0.16 | 0.19 | 0.39 |
-| idd_ma, whole stage while clocked | ≤ 1.0 at tt | 0.464 | 0.449 | 0.418 | 0.482 | 0.503 | 0.439 |
-| vos_mv, sigma of 30 mismatch samples | ≤ 4 | 2.72 | | | | | |
+| idd_ma, whole stage while clocked | ≤ 1.0 at tt | 0.484 | 0.468 | 0.436 | 0.502 | 0.524 | 0.457 |
+| vos_mv, sigma of 30 mismatch samples | ≤ 4 | 2.30 | | | | | |
 
-The boost bench breaks each booster's loop at its output inside ota_core, at both ends of the output range, and also prints each booster's unity-gain frequency loaded by its cascode's gate. The lower bound that the design follows is 1.5 times the higher of the two loop crossovers (the sampling loop's, 36 to 62 MHz).
+The same rows on the schematic of ota_core without wire loads, from `signoff sim signoff/trisca.toml BENCH --corner CORNER --schematic` for the stage, loop, ota_dc, margins, boost, startup and offset benches on the sources of revision c16ab82, which differ from 32c42a1 only in a sizing comment and in the margins bench's summary figure and its row. The clock and switch rows do not involve the OTA and read as above.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_hv |
+|---|---|---|---|---|---|---|---|
+| settle_err_mv | ≤ 0.4 | 0.032 | 0.076 | 0.022 | 0.020 | 0.112 | 0.022 |
+| settle_ns (stretch) | ≤ 30 | 20.3 | 25.4 | 23.5 | 14.8 | 18.2 | 21.4 |
+| gain_err_pct | ≤ 0.5 | 0.007 | 0.010 | 0.047 | 0.001 | 0.034 | 0.051 |
+| pm_deg | ≥ 60 | 75.4 | 76.3 | 76.6 | 73.8 | 72.2 | 76.4 |
+| pm_sample_deg | ≥ 60 | 72.5 | 72.6 | 71.6 | 71.6 | 69.7 | 72.7 |
+| gain_min_db | ≥ 60 | 89.5 | 84.3 | 92.6 | 94.6 | 84.7 | 94.5 |
+| valid_us | ≤ 2 | 0.122 | 0.123 | 0.123 | 0.122 | 0.122 | 0.122 |
+| boost_pm_deg | ≥ 60 | 70.8 | 73.3 | 67.8 | 67.2 | 68.8 | 67.6 |
+| boost_gain_db | ≥ 34 | 40.7 | 38.9 | 44.3 | 42.9 | 36.6 | 44.7 |
+| idd_ma | ≤ 1.0 at tt | 0.484 | 0.468 | 0.436 | 0.502 | 0.524 | 0.457 |
+| vos_mv, sigma of 30 samples | ≤ 4 | 2.67 | | | | | |
+
+The extracted core loses 2 to 4 degrees of pm and pm_sample and 4 to 6 degrees of boost_pm against its schematic; doc/failures.md (boostp's loop on the drawn core) tells where the booster's phase went and how it was won back. The extracted offset is lower because each finger of the drawn input pair is a device of its own with its own mismatch draw, while the schematic draws one per device.
+
+The boost bench breaks each booster's loop at its output inside ota_core, at both ends of the output range, and also prints each booster's unity-gain frequency loaded by its cascode's gate. The lower bound that the design follows is 1.5 times the higher of the two loop crossovers (the sampling loop's, 36 to 60 MHz on the extracted core). Extracted core, same CI run:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_hv |
 |---|---|---|---|---|---|---|
-| boostn unity-gain frequency (MHz) | 104 | 83 | 102 | 136 | 107 | 107 |
-| boostp unity-gain frequency (MHz) | 79 | 62 | 80 | 104 | 75 | 85 |
-| 1.5 times the sampling-loop crossover (MHz) | 69 | 54 | 70 | 92 | 71 | 72 |
-| output drift in a 1 us hold, drift_mv_us | 0.006 | 0.071 | 0.014 | −0.012 | −0.102 | 0.013 |
+| boostn unity-gain frequency (MHz) | 94 | 76 | 90 | 121 | 97 | 94 |
+| boostp unity-gain frequency (MHz) | 70 | 54 | 68 | 94 | 70 | 73 |
+| 1.5 times the sampling-loop crossover (MHz) | 68 | 54 | 68 | 91 | 70 | 70 |
+| output drift in a 1 us hold, drift_mv_us | 0.012 | 0.068 | 0.010 | −0.014 | −0.095 | 0.020 |
+
+boostp sits on the bound at ss_hot, ss_cold and ff_hot (53.9 against 53.6, 68.5 against 67.8, 70.3 against 70.4 MHz, the last 0.1 MHz under it); settle and pm_sample hold there with the margins above.
 
 The drift is the summing-node leakage that remains after the T-switch, as the output sees it. The leakage current is 1 pF (Cf) times the drift, so about 0.1 nA into x at ff_hot.
 
 ![Stage output at tt](plots/stage_tt.png)
 
-The plot is made by `make stage` from the stage bench at tt. The output alternates between vdd/2 + 0.2 V and vdd/2 − 0.2 V, and returns to vcmi in every sampling phase.
+The plot is made by `make stage` from the stage bench at tt on the extracted core (settle 0.021 mV, as in the CI run above). The output alternates between vdd/2 + 0.2 V and vdd/2 − 0.2 V, and returns to vcmi in every sampling phase.
 
 ## Design at 1.2 V
 
@@ -91,7 +112,7 @@ The plot is made by `make stage` from the stage bench at tt. The output alternat
 | 40 dB, 20 MHz | | 0.270 | 0.078 | 69.3 / 65.7 |
 | 40 dB, 10 MHz | | 0.412 | 0.131 | |
 
-With the gain in the boosters, M4 and M6 were shortened to 80/0.25 um and 55/0.5 um, which cuts their gate load about fivefold and raised the hold-loop phase margin by about 5 degrees in the same scratch decks. boostn has a PMOS input pair, because its inputs sit at 0.1 to 0.15 V, and boostp an NMOS pair, because its inputs sit about 0.18 V below vdd. Both are folded, since a plain five-transistor pair would leave its input devices out of saturation while the output sits near mid-rail. Each is compensated at its output, and the crossover of its own loop (44 to 110 MHz over the corners) is set well below the non-dominant poles of its folding nodes and mirror. boostp's mirror is a high-swing cascode mirror biased from vbnc, because a simple mirror left it at 31 to 38 dB.
+With the gain in the boosters, M4 and M6 were shortened to 80/0.25 um and 55/0.5 um, which cuts their gate load about fivefold and raised the hold-loop phase margin by about 5 degrees in the same scratch decks. boostn has a PMOS input pair, because its inputs sit at 0.1 to 0.15 V, and boostp an NMOS pair, because its inputs sit about 0.18 V below vdd. Both are folded, since a plain five-transistor pair would leave its input devices out of saturation while the output sits near mid-rail. Each is compensated at its output, and the crossover of its own loop (37 to 95 MHz over the corners on the extracted core) is set well below the non-dominant poles of its folding nodes and mirror. boostp's cascodes carry 17 uA, because at 7 uA the pole of its folding nodes, with the drawn core's wiring on them, cost its loop 6 degrees (doc/failures.md). boostp's mirror is a high-swing cascode mirror biased from vbnc, because a simple mirror left it at 31 to 38 dB.
 
 **Cascode bias voltages for swing.** The output range is vdd/2 ± 0.25 V, 0.32 to 0.82 V at 1.14 V, which leaves about 0.16 V for each device of the two output stacks. In moderate inversion a device saturates at about 2UT√(IC + 1/4) + 3UT rather than at its square-law overdrive, so M3 to M10 run at an inversion coefficient of 1 or less. vbnc and vbpc come from diode-connected bias devices at 13 and 10 times the current density of M6 and M4, far below a quarter of their partners' W/L per unit current. boostn holds casc6 at casc5, which can rise no higher than the gate of M7, so the NMOS stack has about 30 mV of margin in all at ss_hot and the PMOS stack about 25 mV. The bias devices split it evenly at ss_hot, where the margins bench reads 16 mV on M6 and 14 mV on M8 at the low end, and 12 mV on M4 and 12 mV on M10 at the high end (schematic and extracted core alike). At ff_hot, where the gate of M7 is only 0.17 V, M8 sits 6 mV inside triode, and the gain there is 84.9 dB.
 
@@ -102,6 +123,12 @@ With the gain in the boosters, M4 and M6 were shortened to 80/0.25 um and 55/0.5
 **PMOS finger width.** The kit's PMOS model loses current density above about 15 um a finger (0.43 uA/um up to 12 um, 0.24 uA/um at 22 um, at the bias of vbp at tt). Every PMOS that mirrors vbp or vbp_quiet is drawn with 22 um fingers, so that the mirror ratios hold.
 
 **Switches.** At 1.14 V and −40 C the thresholds of a minimum-length transmission gate add up to about 1 V. The NMOS of the gate uses L = 0.35 um, whose threshold is about 0.12 V lower than at 0.13 um (reverse short-channel effect), and the PMOS the shortest length, which gives the most conductance per unit of gate capacitance near 0.65 V. The x switch is a T-switch: the gate on x has its n-well on the middle node, and a third gate ties that node to vcm in the hold phase. The junction and gate leakage of a plain gate's PMOS put 0.25 nA into x at ff_hot and made a long hold drift by 0.27 mV/us. The tie goes to vcm and not to vcmi, because the middle node's charge dumped on vcmi at every hold start slowed the settling past the settle row at ss, −40 C and 1.26 V.
+
+## Drawn core
+
+![ota_core as drawn](plots/ota_core_layout.png)
+
+The OTA core (OTA, both boosters and the bias generator) is drawn by layout/ota_core.tcl, a Magic script that places the kit's devices in two columns of rows round a channel of Metal4 trunks and wires every finger by hand; layout/README.md describes it. The input pair is common-centroid (ABBA over BAAB over ABBA, between dummies), M9/M10 and M7/M8 are interleaved in one diffusion each, M3/M4 and M5/M6 stand in common-centroid units, and each booster's input pair stands beside the trunks that it senses. The cell is 164.3 by 180.8 um. DRC, LVS and the dc_gain row of the drawn core pass in CI (signoff/trisca_core.toml, SIGNOFF PASS in the run above), and a planted layout fault (one strap of the input pair left out) fails LVS as it must. The picture is made by `make layout-plot` from the GDS that `make layout` builds.
 
 ## Limitations
 
