@@ -11,6 +11,9 @@ all: cells layout
 
 schematics: $(LEAVES:%=xschem/%.sch)
 
+# the leaves' .sch and .sym are committed: never delete them as make's intermediate files
+.SECONDARY: $(LEAVES:%=xschem/%.sch) $(LEAVES:%=xschem/%.sym)
+
 xschem/%.sch xschem/%.sym: xschem/%.cir xschem/schgen.py
 	python3 xschem/schgen.py $<
 

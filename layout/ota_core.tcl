@@ -124,6 +124,20 @@ proc width {items} {
     }
     return [expr {$x - 0.3}]
 }
+# Metal2 drops from pins {net x y} (strip centres or gate stubs) to their nets' tracks in the dict
+# tracks (net -> y), each with a via2 onto the track; returns net -> the drops' x.
+proc drops {pins tracks missing} {
+    set xs {}
+    foreach p $pins {
+        lassign $p n x y0
+        if {![dict exists $tracks $n]} { error "$missing for $n" }
+        set y [dict get $tracks $n]
+        rect metal2 [expr {$x-0.1}] [expr {min($y, $y0)}] [expr {$x+0.1}] [expr {max($y, $y0)}]
+        via via2 $x $y
+        dict lappend xs $n $x
+    }
+    return $xs
+}
 proc row {side top sdnets gnets items} {
     set wmax 0
     foreach it $items { set wmax [expr {max($wmax, [lindex $it 1])}] }
@@ -138,22 +152,8 @@ proc row {side top sdnets gnets items} {
     foreach n $sdnets { dict set ys $n [expr {$ybot - 0.6 - $i*$::PITCH}]; incr i }
     set i 0
     foreach n $gnets { dict set yg $n [expr {$ytop + 0.8 + $i*$::PITCH}]; incr i }
-    foreach s $::SD {
-        lassign $s n xs ym
-        if {![dict exists $ys $n]} { error "row at $top: no track for $n" }
-        set y [dict get $ys $n]
-        rect metal2 [expr {$xs-0.1}] $y [expr {$xs+0.1}] $ym
-        via via2 $xs $y
-        dict lappend xs_sd $n $xs
-    }
-    foreach g $::GT {
-        lassign $g n xs y0
-        if {![dict exists $yg $n]} { error "row at $top: no gate track for $n" }
-        set y [dict get $yg $n]
-        rect metal2 [expr {$xs-0.1}] $y0 [expr {$xs+0.1}] $y
-        via via2 $xs $y
-        dict lappend xs_g $n $xs
-    }
+    set xs_sd [drops $::SD $ys "row at $top: no source/drain track"]
+    set xs_g [drops $::GT $yg "row at $top: no gate track"]
     foreach {yt xl} [list $ys $xs_sd $yg $xs_g] {
         dict for {n y} $yt {
             if {![dict exists $xl $n]} { error "row at $top: track $n joins nothing" }

@@ -17,6 +17,6 @@ XLOAD1 load load vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ; short, for a mirror pol
 XLOAD2 out load vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ; matched to XLOAD1
 
 * compensation
-XCOMP out vss cap_cmim w=14u l=14u ; 0.3 pF beside the gate of xm6, loop crossover near 80 MHz at tt
+XCOMP out vss cap_cmim w=14u l=14u ; 0.3 pF beside the gate of xm6, loop crossover near 70 MHz at tt on the drawn core
 
 .ends

@@ -21,6 +21,6 @@ XMIRROR1 low1 mirror vss vss sg13_lv_nmos w=12u l=0.5u ng=2 ; short, for a mirro
 XMIRROR2 low2 mirror vss vss sg13_lv_nmos w=12u l=0.5u ng=2 ; matched to XMIRROR1
 
 * compensation
-XCOMP vdd out cap_cmim w=20u l=20u ; 0.6 pF to vdd, as xm4's source is: loop crossover near 60 MHz at tt with the drawn wiring
+XCOMP vdd out cap_cmim w=20u l=20u ; 0.6 pF to vdd, as xm4's source is: loop crossover near 50 MHz at tt on the drawn core
 
 .ends

@@ -119,3 +119,7 @@ The first draw of the two-column core passed nothing: Magic's extraction of it w
 With estimated wire loads taken out and the core drawn in one column, boostp's own loop fell to 56 degrees at tt (boost bench, extracted core; the schematic without wire loads read 67.8). Redrawing in two columns round a channel of trunks halved the wiring on the boosters' nodes and gave 59.5 degrees at tt and 53.5 at ff_cold. Runs of the boost bench on the extracted netlist with the capacitors of chosen nets removed showed where the phase went, at tt: boostp's folding nodes (57 and 59 fF of wiring each) took 6 degrees, the OTA's fold1 and fold2 (182 and 176 fF) 3 degrees, and the gate of M4 (49 fF) none. The folding nodes' pole is the transconductance of boostp's cascodes over that capacitance, and the cascodes carried only 7 uA.
 
 A larger compensation capacitor alone (0.73 pF) met the row (62.5 degrees at ff_cold) but cut boostp's unity-gain frequency to 52 MHz at ff_hot, and the stage's settle_ns there rose from 18.7 to 29.6 ns through the slow doublet. Instead, boostp's folding sources went from 5 to 7 fingers (34 uA) and its cascodes from 2 to 5 fingers at the same density (17 uA), with the mirror doubled to match, and the capacitor went to 0.6 pF. On the extracted core boostp then reads 62.3 degrees at ff_cold and 62.5 at ff_hot with unity-gain frequencies of 54 to 94 MHz, and settle_ns at ff_hot is 20.5 ns (boost and stage benches, this revision). The cost is 20 uA (idd_ma 0.524 at ff_hot, against 0.503 on the schematic before) and about 4 dB of boostp's own gain, which now reads 45.6 to 51.2 dB over the corners, still above the 34 dB floor.
+
+## A committed symbol deleted by make
+
+A read-through before landing rebuilt the netlists after a comment in boostn.cir changed, and xschem/ota.sym vanished from the working tree, so the schematic generator's test failed. make had remade ota.sym through the pattern rule chain from ota.cir to build/xschem/ota.spice, took it for an intermediate file, and deleted it afterwards. The leaves' .sch and .sym files are now marked secondary in the Makefile, and a rebuild after touching boostn.cir keeps them.
