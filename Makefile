@@ -5,19 +5,9 @@ CELLS := ota_core tgate caps clkgen
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlists cells layout layout-plot test signoff stage crossings characterise clean
+.PHONY: all netlists cells layout layout-plot test signoff stage crossings characterise clean model-records plots
 
 all: cells layout
-
-schematics: $(LEAVES:%=xschem/%.sch)
-
-# the leaves' .sch and .sym are committed: never delete them as make's intermediate files
-.SECONDARY: $(LEAVES:%=xschem/%.sch) $(LEAVES:%=xschem/%.sym)
-
-xschem/%.sch xschem/%.sym: xschem/%.cir xschem/schgen.py
-	python3 xschem/schgen.py $<
-
-xschem/ota.sch: xschem/boostn.cir xschem/boostp.cir
 
 build/xschem/ota.spice: xschem/boostn.sch xschem/boostn.sym xschem/boostp.sch xschem/boostp.sym
 
@@ -68,7 +58,7 @@ signoff: cells layout
 
 stage: deps cells layout
 	signoff sim signoff/trisca.toml stage --corner tt
-	python3 model/plot_stage.py build/signoff/trisca.sim.stage/spec/stage/tt/stage.txt doc/plots/stage_tt.png
+	python3 scripts/plot_stage.py build/signoff/trisca.sim.stage/spec/stage/tt/stage.txt doc/plots/stage_tt.png
 
 # crossing runs on the extracted core, kept out of ci
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_hot_bcs ff_cold_wcs
@@ -84,8 +74,17 @@ crossings: deps cells layout
 	cd build/crossings && cat $(CROSSING_RUNS:%=%.log) >summary.txt
 	! grep -q 'signoff sim exited' build/crossings/summary.txt
 
+# the model's long records and the datasheet's curves, from the folders of the last make signoff (or make test)
+SPEC_RUN := build/signoff/trisca/spec
+
+model-records: deps
+	python3 scripts/model_records.py $(wildcard $(SPEC_RUN)/model/*) >doc/model_records.md
+
+plots: deps
+	python3 scripts/plot_results.py $(SPEC_RUN) doc/plots
+
 clean:
 	rm -rf build
 
 characterise:
-	python3 model/characterise.py --out build/characterise
+	python3 scripts/characterise.py --out build/characterise

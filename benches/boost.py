@@ -8,9 +8,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
-import measure  # noqa: E402
-from measure import MeasureError  # noqa: E402
+import measure
+from measure import MeasureError
 
 BOOSTERS = ("xboostn", "xboostp")
 ENDS = {"lo": -0.25, "hi": 0.25}

@@ -10,11 +10,10 @@ inner nets both read as the schematic path joined by '_'.
 import sys
 from pathlib import Path
 
+from boost import ENDS, bench_paths, check_present, simulate
+from measure import MeasureError
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "model"))
-from boost import ENDS, bench_paths, check_present, simulate  # noqa: E402
-from measure import MeasureError  # noqa: E402
 
 TOP = "ota_core"
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")

@@ -41,12 +41,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A 1 MHz tone at 10 MS/s is 102.4 cycles in 1024 samples. Without a window it leaks 19 dB below the carrier, so sfdr fails even for an ideal stage.
      - serious
      - The model records 103 cycles in 1024 samples (1.00586 MHz).
-     - Not built yet. The model and its spectrum test are listed in signoff/pending.
+     - Row sfdr at every corner (model bench). ``tests/test_model.py::test_ideal_sine_has_no_spur``, ``test_third_harmonic_sets_the_sfdr`` and ``test_larger_harmonic_wins_in_either_order``.
    * - 7
      - The noise budget left out the current sources (noise factor about 5) and the OTA noise frozen by the auto-zero sample, so the total is about 300 uVrms rather than 150.
      - minor
      - The budget is about 300 uVrms, and the 200 uVrms stretch row is not expected to be met.
-     - Not built yet. The model bench that prints noise_uvrms is listed in signoff/pending.
+     - Stretch row noise at every corner, printed by the model bench as an estimate from .noise of the OTA plus kT/C, with the kT/C, hold and auto-zero shares apart. ``tests/test_model.py::test_ktc_noise_of_two_picofarads`` and ``test_white_noise_through_the_hold_loop``.
    * - 8
      - The plan relied on signoff's DRC alone for the two kit rules that the specification asks to be measured by a script of the project's own as well (N+ within 20 um of a substrate tie, LU.b, and the space beside wide metal).
      - serious
@@ -65,13 +65,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 11
      - The planted circuit fault (the NMOS cascode bias device at its partner's size) is absorbed by boostn, so dc_gain passes and the model's SFDR does not move enough.
      - serious
-     - The fault is measured first. If dc_gain still passes, the slip is boostn's inputs swapped.
-     - Not built yet. The fault waits for the model bench and is listed under faults in signoff/pending.
+     - The fault is measured first. If dc_gain still passes, the slip is boostn's inputs swapped. Measured on the drawn core, the slip is not absorbed: vbnc falls to 0.26 V and casc5 to 3 mV at tt, so M7 and M8 work deep in triode, and boostn cannot lift casc5.
+     - The fault tests/faults/bias_cascode_device_at_partner_size.patch (schematic and layout alike) fails dc_gain in CI. On it the model bench reads 54.0 dB of gain and an sfdr of 33.8 dB at tt, against 90.9 dB without it.
    * - 12
      - Leakage into the summing node made the 1 us reference hold drift 0.27 mV/us at ff_hot, so settle_ns carried 3 to 4.6 ns of it and the model's agreement would fail there.
      - serious
      - The source was found in the open x-to-out gate: its PMOS's well junction and gate tunnelling on x (0.25 nA at ff_hot), not its channel. x is now switched by a T-switch whose inner gate has its well on the middle node, tied to vcm in the hold (a first tie to vcmi kicked the OTA's input reference and missed the settle row at ss, −40 C and 1.26 V). The drift at ff_hot fell from 0.27 to 0.10 mV/us. What remains is printed as drift_mv_us by the stage bench at every corner, for the model.
-     - Rows settle and settle_30ns at every corner. The model's agreement is not built yet.
+     - Rows settle and settle_30ns at every corner, and model_agreement, whose model takes the leakage from a block simulation of x held at vcmi in the hold phase.
    * - 13
      - The booster window of 2 f_c to half the folding pole is a single point, and the sampling loop crosses about 9% higher than the hold loop at ff_cold.
      - minor
@@ -80,5 +80,5 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 14
      - A stage transient of the first cut with a 0.5 Vpp tone near 1 MHz gives HD2 of about −64 dBc at ss_cold, from the sampling switches' on-resistance against input level, which the planned model omitted.
      - serious
-     - The model includes the sampling switches' tracking with their on-resistance against input level at the corner.
-     - Not built yet. The model bench is listed under model in signoff/pending.
+     - The model includes the sampling switches' tracking with their on-resistance against input level at the corner. With one transmission gate a switch, the model gave an sfdr of 65.4 dB at ss_cold, within 6 dB of the row, so each sampling switch is now two gates in parallel (71.4 dB).
+     - Row sfdr at every corner, with the switch's on-resistance sweep among the model bench's block simulations. ``tests/test_model.py::test_tracking_of_a_sine_through_a_fixed_resistance``.

@@ -14,8 +14,8 @@ xswitches vdd vss in vcm out x a b p1 p1b p1e p1eb p2 p2b trisca_switches
 .subckt trisca_switches vdd vss in vcm out x a b p1 p1b p1e p1eb p2 p2b
 
 * sampling, with x released first
-xsample_a in a p1 p1b vdd vss tgate
-xsample_b in b p1 p1b vdd vss tgate
+xsample_a in a p1 p1b vdd vss trisca_sample
+xsample_b in b p1 p1b vdd vss trisca_sample
 
 * x to out as a t-switch
 * the gate on x has its well on the middle node, which the hold phase ties to vcm, so that its
@@ -29,3 +29,11 @@ xzero_tie zero vcm p2 p2b vdd vss tgate
 xhold_a a vcm p2 p2b vdd vss tgate
 xhold_b b out p2 p2b vdd vss tgate
 .ends trisca_switches
+
+* one sampling switch: two gates in parallel
+* a single gate's on-resistance, 126 to 400 ohm over the input range at ss_cold, set the stage's
+* second harmonic at 65 dB against the 60 dB sfdr row; two halve its spread
+.subckt trisca_sample a b on onb vdd vss
+xfirst a b on onb vdd vss tgate
+xsecond a b on onb vdd vss tgate
+.ends trisca_sample

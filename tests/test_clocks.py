@@ -76,7 +76,7 @@ def write_bench(folder, fall_gaps, rise_gaps, leads, hold_on=True, glitch=None):
 
 def run(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, "model/clocks.py"], cwd=ROOT, env=environment,
+    result = subprocess.run([sys.executable, "benches/clocks.py"], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 import sys
+from pathlib import Path
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from measure import column, read_table
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from measure import column, read_table  # noqa: E402
 
 
 def main(table_path, image_path):

@@ -299,18 +299,22 @@ def phase_margin(frequency, gain):
     return 180 + math.degrees(angle), crossover
 
 
-def loop_from_table(table):
+def loop_gain(table):
+    """Loop gain at each frequency of a loop bench table."""
     def complex_column(name):
         return column(table, name + "_re") + 1j * column(table, name + "_im")
 
-    frequency = column(table, "frequency")
     vx, vy = complex_column("vx_v"), complex_column("vinn_v")
     injected = complex_column("iinj_i")
     through = complex_column("ivinj_i")
     # current run: i(vinj) runs from inn into x, so the forward current is its negative
     i_forward = -through
     i_return = -injected - through
-    return phase_margin(frequency, tian_loop_gain(vx, vy, i_return, i_forward))
+    return tian_loop_gain(vx, vy, i_return, i_forward)
+
+
+def loop_from_table(table):
+    return phase_margin(column(table, "frequency"), loop_gain(table))
 
 
 def loop_figures(folder):

@@ -122,4 +122,12 @@ A larger compensation capacitor alone (0.73 pF) met the row (62.5 degrees at ff_
 
 ## A committed symbol deleted by make
 
-A read-through before landing rebuilt the netlists after a comment in boostn.cir changed, and xschem/ota.sym vanished from the working tree, so the schematic generator's test failed. make had remade ota.sym through the pattern rule chain from ota.cir to build/xschem/ota.spice, took it for an intermediate file, and deleted it afterwards. The leaves' .sch and .sym files are now marked secondary in the Makefile, and a rebuild after touching boostn.cir keeps them.
+A read-through before landing rebuilt the netlists after a comment in boostn.cir changed, and xschem/ota.sym vanished from the working tree, so the schematic generator's test failed. make had remade ota.sym through the pattern rule chain from ota.cir to build/xschem/ota.spice, took it for an intermediate file, and deleted it afterwards. The leaves' .sch and .sym files were then marked secondary in the Makefile. Since the schematics were redrawn by hand and became the source, no rule makes them any more.
+
+## Sampling switches and the model's SFDR at ss_cold
+
+The first run of the model bench on the extracted core gave an sfdr of 65.4 dB at ss_cold, all of it second harmonic (−65.4 dBc), with 81 dB or more at the other corners. One transmission gate's on-resistance rises from 126 ohm at the bottom of the input range to 400 ohm near 0.64 V at ss_cold and 1.14 V, so the sampled value lags the input by a signal-dependent 0.1 to 0.4 ns. That stands within 6 dB of the 60 dB row. Each sampling switch is now two gates in parallel (trisca_sample in spice/trisca.spice), which halves the spread and gives 71.4 dB at ss_cold (model bench, extracted core). The clock generator drives the extra gates with 0.83 ns of gap and 0.51 ns of lead left at ff_cold (clkgen bench, schematic).
+
+## Open-loop fit order and the model's settling time
+
+The first model of the hold phase fitted the OTA's open-loop response with four poles and three zeros, which follows the simulation within 3%. Its settling time at tt was 15.3 ns against the stage transient's 20.9 ns. A fit with one pole and one zero more follows within 0.3% and gives 18.4 ns, and the numerical step response of the measured A(f) itself gives 17.8 ns. The difference lies in a doublet near 30 MHz whose residue is about 1% of the step, which the lower order missed. The model now takes the lowest order that stays within 1% of the simulation up to ten times the unity-gain frequency with a stable loop, and fails when none of up to seven poles does. With the input pair's large-signal current as the slewing limit, it settles 0.9 to 2.9 ns before the transistor stage over the corners (model bench, extracted core).
