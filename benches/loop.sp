@@ -50,6 +50,11 @@ ldc x out 1e9
 * the unity-gain loop starts near its solution
 .nodeset v(out)={vdd/2} v(x)={vdd/2}
 
+* bias lines near their ff_cold levels: without them the hold-phase operating point failed at
+* ff_cold once the sampling switches had two gates, through gmin and source stepping alike
+.nodeset v(iref)=0.3 v(xdut.xcore.vbn)=0.33 v(xdut.xcore.vbp)={vdd-0.42} v(xdut.xcore.vbpc)={vdd-0.55}
++ v(xdut.xcore.vbnc)=0.41 v(xdut.xcore.vbnb)=0.28 v(xdut.vcmi)=0.58
+
 .control
 set wr_singlescale
 set wr_vecnames

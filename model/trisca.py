@@ -67,9 +67,23 @@ class Ota:
             raise ModelError(f"swing {self.swing} is empty")
 
     @property
+    def balance(self):
+        """Drive at which the output current vanishes: the OTA's own offset, which the auto-zero removes."""
+        crossing = np.nonzero((self.current[:-1] <= 0) & (self.current[1:] > 0))[0]
+        if len(crossing) != 1:
+            raise ModelError(f"the output current rises through zero {len(crossing)} times over the drive")
+        index = crossing[0]
+        share = -self.current[index] / (self.current[index + 1] - self.current[index])
+        return float(self.drive[index] + share * (self.drive[index + 1] - self.drive[index]))
+
+    def pair_current(self, drive):
+        """Output current for a drive counted from the balance."""
+        return np.interp(drive + self.balance, self.drive, self.current)
+
+    @property
     def gm(self):
-        """Transconductance of the input pair at zero drive, output held."""
-        return float(np.interp(0.0, self.drive, np.gradient(self.current, self.drive)))
+        """Transconductance of the input pair at its balance, output held."""
+        return float(np.interp(self.balance, self.drive, np.gradient(self.current, self.drive)))
 
     def unity_frequency(self):
         magnitude = np.abs(self.hold_gain)
@@ -198,15 +212,17 @@ class HoldLoop:
         denominator = np.real(np.poly(poles * 1e-9) / np.prod(-poles * 1e-9))
         self.a, self.b, self.c, self.d = signal.tf2ss(numerator, denominator)
 
-    def current(self, drive):
-        return np.interp(drive, self.ota.drive, self.ota.current)
+    def settle(self, step, duration=60e-9, points=3001, linear=False):
+        """Output against time for a hold that starts at rest, step away from its target.
 
-    def settle(self, step, duration=60e-9, points=3001):
-        """Output against time for a hold that starts at rest, step away from its target."""
+        linear=True takes the pair's small-signal transconductance at every drive, so the
+        output never slews.
+        """
         b, c = self.b[:, 0], self.c[0]
 
         def slope(_, state):
-            return self.a @ state + b * self.current(-self.beta * (c @ state - step))
+            drive = -self.beta * (c @ state - step)
+            return self.a @ state + b * (self.gm * drive if linear else self.ota.pair_current(drive))
 
         times = np.linspace(0, duration * 1e9, points)
         solution = integrate.solve_ivp(slope, (0, times[-1]), np.zeros(len(b)), method="LSODA", t_eval=times,

@@ -223,3 +223,19 @@ def test_ota_with_falling_levels_fails():
 def test_switch_with_negative_resistance_fails():
     with pytest.raises(ModelError):
         trisca.Switch(levels=np.array([0.4, 0.6, 0.8]), resistance=np.array([100.0, -1.0, 100.0]))
+
+
+def test_pair_offset_is_auto_zeroed():
+    ota = single_pole_ota(dc_gain=1e5)
+    ota.drive = ota.drive + 5e-3
+    assert ota.balance == pytest.approx(5e-3, abs=1e-7)
+    loop = trisca.HoldLoop(ota, ideal_stage())
+    times, output = loop.settle(0.2, duration=200e-9, points=2001)
+    assert output[-1] == pytest.approx(loop.final(0.2), abs=1e-6)
+
+
+def test_current_that_never_changes_sign_fails():
+    ota = single_pole_ota()
+    ota.current = ota.current + 1.0
+    with pytest.raises(ModelError):
+        ota.balance

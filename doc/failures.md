@@ -131,3 +131,11 @@ The first run of the model bench on the extracted core gave an sfdr of 65.4 dB a
 ## Open-loop fit order and the model's settling time
 
 The first model of the hold phase fitted the OTA's open-loop response with four poles and three zeros, which follows the simulation within 3%. Its settling time at tt was 15.3 ns against the stage transient's 20.9 ns. A fit with one pole and one zero more follows within 0.3% and gives 18.4 ns, and the numerical step response of the measured A(f) itself gives 17.8 ns. The difference lies in a doublet near 30 MHz whose residue is about 1% of the step, which the lower order missed. The model now takes the lowest order that stays within 1% of the simulation up to ten times the unity-gain frequency with a stable loop, and fails when none of up to seven poles does. With the input pair's large-signal current as the slewing limit, it settles 0.9 to 2.9 ns before the transistor stage over the corners (model bench, extracted core).
+
+## Loop bench operating point at ff_cold
+
+The first CI run after the sampling switches went to two gates failed the loop bench at ff_cold: the hold-phase operating point failed through direct iteration, gmin stepping, source stepping and the transient fallback alike ("trouble with node iref"), so pm and pm_sample printed nothing. A longer iteration limit (itl1 = 1000) did not help. Nodesets on the bias lines near their ff_cold levels (iref, vbn, vbp, vbpc, vbnc, vbnb and vcmi) let the operating point converge in about 3 s, and the loop bench now carries them. pm at ff_cold then reads 72.2 degrees and pm_sample 68.4 on the extracted core, and 74.2 and 71.2 on the schematic (loop bench at ff_cold).
+
+## Clock generator fault after the schematics were redrawn
+
+The same CI run found that the planted clock generator fault no longer applied: its patch edited the schematic generator's source, which the hand-drawn schematics retired. The patch now moves the four feedback labels of the hold-phase gate in xschem/clkgen.sch from p1 and p1b_sense to sample_gate, which gives the same netlist as before.
