@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Block simulations of the OTA and the sampling switch at one corner, the model on them, and one
-stage transient to compare the model's settling with.
-
-Figures: sfdr_db (model), settle_diff_ns (model against transistors), noise_uvrms (an estimate
-from .noise plus kT/C), and the block figures that the model reads.
-"""
+"""Model bench: the OTA and sampling switch simulated at the corner, the model on them, and one stage transient."""
 import os
 import re
 import sys

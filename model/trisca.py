@@ -1,11 +1,4 @@
-"""Behavioural model of the Trisca stage, with its parameters from block simulations at one corner.
-
-The hold phase settles through the OTA's measured open-loop response A(s) in the hold-phase
-feedback loop, with the input pair's measured large-signal current as the only nonlinearity, so
-that slewing, the closed-loop poles and the doublets all come from the same data. The static
-output follows the flip-around charge balance with the measured A(vout). The sampled input
-follows the sampling switches' measured on-resistance against level.
-"""
+"""Behavioural model of the Trisca stage, on block simulations of one corner."""
 from dataclasses import dataclass, field
 
 import numpy as np

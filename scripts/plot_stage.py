@@ -26,7 +26,7 @@ def main(table_path, image_path):
     bottom.set_ylabel("V")
     bottom.legend(loc="upper right")
     bottom.set_xlim(0, 1000)
-    figure.suptitle("stage transient, tt, OTA core extracted (signoff sim stage --corner tt)", fontsize=9)
+    figure.suptitle("stage transient, tt, OTA core extracted (stage bench)", fontsize=9)
     figure.tight_layout()
     figure.savefig(image_path, dpi=90)
 

@@ -73,3 +73,11 @@ def test_bench_without_signoff_settings_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     assert model.main() == 2
+
+
+def test_records_of_a_missing_run_are_written_as_failed(tmp_path, capsys):
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import model_records
+    assert model_records.main([str(tmp_path / "tt")]) == 1
+    assert "| tt | failed:" in capsys.readouterr().out
+    assert model_records.main([]) == 2

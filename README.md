@@ -30,33 +30,33 @@ The OTA is a single-ended folded cascode (NMOS input pair, PMOS folding sources 
 
 ## Results
 
-Every figure below is from the extracted OTA core (drawn by layout/ota_core.tcl, extracted by signoff; the capacitors, switches and clock generator are schematics with estimated wire loads), made by CI's run of `signoff run` on signoff/trisca.toml and signoff/trisca_core.toml on a clean clone of revision 32c42a1, in 12 minutes 24 seconds. The stage's run ends in SIGNOFF OPEN with only the model's rows open, and the drawn core's (DRC, LVS, dc_gain on the extracted core, the layout fault) in SIGNOFF PASS. The worst corner is the one that sets the figure, over the five corners of the specification and ss_cold_hv (ss, 1.26 V, −40 C), a corner of the project's own. The schematic's figures are in the datasheet. Rows marked pending are listed, with their reasons, in signoff/pending.
+Every figure below comes from CI's run of `signoff run` on signoff/trisca.toml and signoff/trisca_core.toml, on a clean clone of revision acc79cf, which took 16 minutes. Both configurations end in SIGNOFF PASS. The OTA core in the run is the extracted layout (drawn by layout/ota_core.tcl and extracted by signoff), and the capacitors, switches and clock generator are schematics with estimated wire loads. sfdr, model_agreement and noise come from the model (model/trisca.py) on block simulations of that extracted core. The worst corner is the one that sets the figure, over the five corners of the specification and ss_cold_hv (ss, 1.26 V, −40 C), a corner of the project's own. The datasheet gives every corner.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| settle, error 40 ns into a hold | ≤ 0.4 mV | 0.021 mV | 0.113 mV (ff_hot) | met |
-| pm, hold-phase loop | ≥ 60 deg | 73.1 deg | 69.6 deg (ff_hot) | met |
-| pm_sample, sampling-phase loop | ≥ 60 deg | 69.6 deg | 66.1 deg (ff_hot) | met |
+| settle, error 40 ns into a hold | ≤ 0.4 mV | 0.032 mV | 0.113 mV (ff_hot) | met |
+| pm, hold-phase loop | ≥ 60 deg | 73.5 deg | 70.0 deg (ff_hot) | met |
+| pm_sample, sampling-phase loop | ≥ 60 deg | 69.0 deg | 65.7 deg (ff_hot) | met |
 | dc_gain, lowest over 0.5 Vpp | ≥ 60 dB | 89.5 dB | 84.3 dB (ss_hot) | met |
 | offset, sigma of 30 samples | ≤ 4 mV | 2.30 mV | tt only | met |
-| supply, OTA, bias and clock generator | ≤ 1.0 mA | 0.484 mA | tt only | met |
-| function_tt, gain error | ≤ 0.5% | 0.006% | tt only | met |
-| function, gain error | ≤ 0.5% | 0.006% | 0.049% (ss_cold_hv) | met |
+| supply, OTA, bias and clock generator | ≤ 1.0 mA | 0.486 mA | tt only | met |
+| function_tt, gain error | ≤ 0.5% | 0.004% | tt only | met |
+| function, gain error | ≤ 0.5% | 0.004% | 0.031% (ss_cold) | met |
 | startup, time to valid hold samples | ≤ 2 us | 0.122 us | 0.123 us (ss_hot) | met |
-| clk_gap, non-overlap | ≥ 0.2 ns | 1.21 ns | 0.83 ns (ff_cold) | met |
-| clk_lead, p1e ahead of p1 | ≥ 0.2 ns | 0.67 ns | 0.49 ns (ff_cold) | met |
-| sfdr (model) | ≥ 60 dB | | | pending, the model is not built |
-| model_agreement | ≤ 4 ns | | | pending, the model is not built |
-| settle_30ns (stretch) | ≤ 30 ns | 20.9 ns | 26.9 ns (ss_hot) | met |
-| noise (stretch) | ≤ 200 uVrms | | | not measured, the model is not built |
+| clk_gap, non-overlap | ≥ 0.2 ns | 1.20 ns | 0.83 ns (ff_cold) | met |
+| clk_lead, p1e ahead of p1 | ≥ 0.2 ns | 0.69 ns | 0.51 ns (ff_cold) | met |
+| sfdr (model), 0.5 Vpp at 1.006 MHz | ≥ 60 dB | 96.9 dB | 71.4 dB (ss_cold) | met |
+| model_agreement, model against transistors | ≤ 4 ns | 3.12 ns | 3.53 ns (ss_hot) | met |
+| settle_30ns (stretch) | ≤ 30 ns | 21.4 ns | 27.5 ns (ss_hot) | met |
+| noise (stretch), estimate from .noise and kT/C | ≤ 200 uVrms | 376 uVrms | 439 uVrms (ff_hot) | not met |
 
-The project adds rows of its own. switch_ron (worst on-resistance over the output range, at most 500 ohm) reads 134 ohm at tt and 400 ohm at ss_cold, and switch_tau (sampling-switch resistance times 2 pF, at most 1 ns) reads 0.27 ns at tt and 0.80 ns at ss_cold. boost_pm (each booster's own loop, at least 60 degrees) reads 66.3 degrees at tt and 61.7 degrees at ss_cold_hv, boost_gain (each booster's gain at both range ends, at least 34 dB) reads 40.7 dB at tt and 36.6 dB at ff_hot, and boost_input_margin (the boosters' input devices' saturation margin, at least 50 mV) reads 278 mV at tt and 182 mV at ff_hot. The datasheet (doc/datasheet.md) gives every corner, the schematic's figures beside the extracted ones, and explains the design; layout/README.md describes the drawn core; doc/crossings.md records the runs at the crossings of the supply, temperature and passive ranges.
+The project adds rows of its own. switch_ron (one transmission gate's worst on-resistance over the output range, at most 500 ohm) reads 134 ohm at tt and 400 ohm at ss_cold, and switch_tau (one gate's resistance over the sampling range times 2 pF, at most 1 ns) reads 0.27 ns at tt and 0.80 ns at ss_cold; each sampling switch has two gates in parallel. boost_pm (each booster's own loop, at least 60 degrees) reads 66.3 degrees at tt and 61.7 degrees at ss_cold_hv, boost_gain (each booster's gain at both range ends, at least 34 dB) reads 40.7 dB at tt and 36.6 dB at ff_hot, and boost_input_margin (the boosters' input devices' saturation margin, at least 50 mV) reads 278 mV at tt and 182 mV at ff_hot. The noise stretch row is not met, as the plan expected, because the current sources of the folded cascode add their noise to the pair's. The datasheet (doc/datasheet.md) gives every corner, the model's error budget, the schematic's figures beside the extracted ones, the design report at 1.2 V and the planted faults; layout/README.md describes the drawn core; doc/crossings.md records the runs at the crossings of the supply, temperature and passive ranges, and doc/model_records.md the model's long records.
 
 ![Stage output at tt](doc/plots/stage_tt.png)
 
 ## Using it
 
-The project needs ngspice, xschem, Magic, Netgen and `signoff` on PATH and the IHP SG13G2 kit under $PDK_ROOT. signoff is the sign-off command that judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN passed every check that is not listed in signoff/pending.
+The project needs ngspice, xschem, Magic, Netgen and `signoff` on PATH and the IHP SG13G2 kit under $PDK_ROOT. signoff is the sign-off command that judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN passed every check that is not listed in signoff/pending. signoff/pending still lists one item of the project's own: the layout-rule script that the specification asks for, with the reason it is not written.
 
 | Command | What it does |
 |---|---|

@@ -19,22 +19,22 @@ for the benches ota_dc, boost, tgate_ron, clkgen, stage and loop at each crossin
 
 ## Results
 
-Every figure is from the extracted OTA core (the drawn core of layout/ota_core.tcl, extracted by signoff; the capacitors, switches and clock generator are schematics with estimated wire loads), made by `make crossings` on 2026-12-25 from the sources of revision c16ab82, in 10.5 minutes on two cores. No figure misses its limit. The first pass, on the schematic with estimated wire loads and an earlier boostp, is in the history of this file (revision 64bbcf1).
+Every figure is from the extracted OTA core (the drawn core of layout/ota_core.tcl, extracted by signoff; the capacitors, switches and clock generator are schematics with estimated wire loads), made by `make crossings` on 2026-12-25 from the sources of revision acc79cf, with each sampling switch of two gates, in about 10 minutes on two cores. No figure misses its limit. The model bench is not run at the crossings. The earlier passes are in the history of this file (revisions 64bbcf1, on the schematic, and c16ab82, with one gate a sampling switch).
 
 | Figure | Bench | Limit | ss_cold_hv | ff_hot_lv | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|---|---|
-| settle_err_mv | stage | ≤ 0.4 mV | 0.035 | 0.069 | 0.089 | 0.021 |
-| settle_ns (stretch) | stage | ≤ 30 ns | 20.2 | 21.5 | 23.2 | 17.9 |
-| gain_err_pct | stage | ≤ 0.5 % | 0.049 | 0.036 | 0.011 | 0.003 |
-| drift_mv_us | stage | | 0.020 | −0.053 | 0.082 | −0.012 |
-| pm_deg | loop | ≥ 60 deg | 74.5 | 69.7 | 71.6 | 74.0 |
-| pm_sample_deg | loop | ≥ 60 deg | 70.4 | 65.9 | 66.6 | 71.7 |
+| settle_err_mv | stage | ≤ 0.4 mV | 0.026 | 0.068 | 0.089 | 0.021 |
+| settle_ns (stretch) | stage | ≤ 30 ns | 20.7 | 21.9 | 23.6 | 18.2 |
+| gain_err_pct | stage | ≤ 0.5 % | 0.027 | 0.022 | 0.004 | 0.002 |
+| drift_mv_us | stage | | 0.010 | −0.053 | 0.082 | −0.012 |
+| pm_deg | loop | ≥ 60 deg | 74.8 | 70.2 | 72.0 | 74.4 |
+| pm_sample_deg | loop | ≥ 60 deg | 69.5 | 65.5 | 65.8 | 71.3 |
 | gain_min_db | ota_dc | ≥ 60 dB | 94.5 | 82.9 | 84.3 | 94.6 |
 | boost_pm_deg | boost | ≥ 60 deg | 61.7 | 64.1 | 66.4 | 65.4 |
 | boost_gain_db | boost | ≥ 34 dB | 44.7 | 36.3 | 38.9 | 42.9 |
-| boostp unity-gain frequency | boost | | 74 MHz | 68 MHz | 63 MHz | 81 MHz |
-| gap_ns | clkgen | ≥ 0.2 ns | 1.09 | 1.31 | 1.73 | 0.83 |
-| lead_ns | clkgen | ≥ 0.2 ns | 0.60 | 0.69 | 0.91 | 0.49 |
+| boostp unity-gain frequency | boost | | 73 MHz | 68 MHz | 63 MHz | 81 MHz |
+| gap_ns | clkgen | ≥ 0.2 ns | 1.08 | 1.30 | 1.72 | 0.82 |
+| lead_ns | clkgen | ≥ 0.2 ns | 0.62 | 0.71 | 0.93 | 0.51 |
 | ron_max_ohm | tgate_ron | ≤ 500 ohm | 197 | 113 | 238 | 80 |
 | tau_sample_ns | tgate_ron | ≤ 1 ns | 0.39 | 0.23 | 0.48 | 0.16 |
 

@@ -1,6 +1,19 @@
 # Trisca datasheet
 
-Trisca is a flip-around sample-and-hold with a gain of two for the I/Q baseband ADC driver of a narrowband receiver, built from the 1.2 V MOS devices of IHP SG13G2. It samples while the clock is high and drives the ADC's 1 pF sampling capacitor while the clock is low, at 10 MS/s, from 1.14 to 1.26 V and −40 to 85 C.
+Trisca is a flip-around sample-and-hold with a gain of two for the I/Q baseband ADC driver of a narrowband receiver, built from the 1.2 V MOS devices of IHP SG13G2. It samples while the clock is high and drives the ADC's 1 pF sampling capacitor while the clock is low, at 10 MS/s, from 1.14 to 1.26 V and −40 to 85 C. Each hold settles to within 0.4 mV (0.1% of a full-scale step) in 40 ns.
+
+The OTA is a single-ended folded cascode with gain-boosted output cascodes, biased by a wide-swing cascode bias generator from a 10 uA reference. The switches are CMOS transmission gates, the capacitors cap_cmim unit cells, and the two-phase clock comes from a non-overlapping clock generator built from transistors. A Python model of the stage (model/trisca.py) gives the ADC designer the error budget, with its parameters taken from block simulations of the OTA and the sampling switch at each corner.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.14 to 1.26 V |
+| in | input | signal, sampled while clk is high, vdd/2 ± 0.125 V for the full 0.5 Vpp output |
+| vcm | input | the ADC's common-mode reference, vdd/2 |
+| out | output | 2 in − vcm while clk is low, into 1 pF |
+| clk | input | 10 MS/s clock, high samples and low holds |
+| iref | input | 10 uA reference current sunk into the stage |
 
 ## Operation
 
@@ -10,57 +23,81 @@ Trisca is a flip-around sample-and-hold with a gain of two for the I/Q baseband 
 | p1e falls, then p1 | x to out opens first | bottom-plate sampling, so the charge that the x switch injects does not depend on the signal |
 | p2 (clk low) | a to vcm, b to out, middle of the x switch to vcm | out = 2 in − vcm, with the OTA offset and low-frequency noise cancelled to within 1/A |
 
-Every hold starts from out = vcmi + Vos, so the OTA slews from vcmi towards the new output. The hold-phase feedback factor is Cf / (Cs + Cf + Cin), close to one half. The static gain error is about (Cs + Cf + Cin) / (Cf A), or 2.05/A, about 0.01% where the boosted OTA's gain is lowest.
+Every hold starts from out = vcmi + Vos, so the OTA slews from vcmi towards the new output. The hold-phase feedback factor is Cf / (Cs + Cf + Cin), 0.488 with the OTA's 43 fF of input capacitance. The static gain error is about (Cs + Cf + Cin) / (Cf A), or 2.05/A, about 0.01% where the boosted OTA's gain is lowest. The clock generator derives p1 and p1b from delayed p1e and p1eb, so that the x switch always opens first, and p2 waits until both p1 and p1b are off.
 
 ## Blocks
 
 | Block | Cell | Form | Contents |
 |---|---|---|---|
-| Stage | trisca | hand-written SPICE | the blocks below and seven switches (trisca_switches) |
+| Stage | trisca | hand-written SPICE | the blocks below and the switches (trisca_switches): two sampling switches of two gates each (trisca_sample), the x T-switch of three gates and two hold switches |
 | OTA with bias generator | ota_core | hand-written SPICE | one ota and one bias |
 | Folded-cascode OTA | ota | xschem | M0 tail, M1/M2 NMOS pair, M9/M10 PMOS folding sources, M3/M4 PMOS cascodes, M5 to M8 high-swing NMOS cascode mirror, and the two boosters on M4 and M6 |
 | Booster of M6 | boostn | xschem | PMOS-input folded cascode with a PMOS mirror, compensated by 0.3 pF to vss |
 | Booster of M4 | boostp | xschem | NMOS-input folded cascode with a high-swing NMOS cascode mirror, compensated by 0.6 pF to vdd |
 | Bias generator | bias | xschem | 10 uA reference mirror, cascode bias diodes, quiet PMOS line, vcmi replica stack, sink bias of boostn (vbnb) |
-| Transmission gate | tgate | xschem | NMOS 24/0.35 um, PMOS 44/0.13 um |
+| Transmission gate | tgate | xschem | NMOS 24/0.35 um, PMOS 44/0.13 um, with its two estimated wire loads |
 | Capacitors | caps | xschem | Cs and Cf of four 0.25 pF cap_cmim units each, in two rows s f f s over f s s f |
 | Clock generator | clkgen | xschem | NOR gates with non-overlap feedback taken after long-channel delay chains, p1 and p1b derived from delayed p1e and p1eb |
 
-The top plate of every cap_cmim unit is on x, because the bottom plate carries the larger parasitic to substrate (about 7.1 aF/um2 in the kit's extraction rules) and a and b are driven nodes.
+The leaf cells are xschem schematics drawn as schematics, with each device's size reason beside it, and the levels above are hand-written SPICE. The top plate of every cap_cmim unit is on x, because the bottom plate carries the larger parasitic to substrate (about 7.1 aF/um2 in the kit's extraction rules) and a and b are driven nodes.
 
 | Booster | Senses | Drives | Supply current at tt |
 |---|---|---|---|
 | boostn | casc6 (drain of M8) against casc5 (drain of M7) | gate of M6 | 48 uA |
 | boostp | fold2 (drain of M10) against fold1 (drain of M9) | gate of M4 | 68 uA |
 
-boostp's current is the sum of its folding sources' drain currents in an operating point of the extracted core at tt with the output at vdd/2 (the ota_dc bench's servo, in a scratch deck kept out of the product, on revision 3569663). boostn's is the figure of the earlier schematic operating point, since boostn has not changed.
+boostp's current is the sum of its folding sources' drain currents in an operating point of the extracted core at tt with the output at vdd/2 (the ota_dc bench's servo, in a scratch deck kept out of the product, on revision 3569663). boostn's is the figure of an earlier schematic operating point, since boostn has not changed since.
 
 Each booster holds the drain of a current source at the drain of its mirror partner, so M7/M8 and M9/M10 work at equal drain voltages and the mirror stays exact.
 
 ## Performance
 
-Every figure of the first table is from the extracted OTA core (the core drawn by layout/ota_core.tcl and extracted by signoff, capacitance only; the capacitors, switches and clock generator are schematics with estimated wire loads), made by CI's run (`.ci/run`, which runs `signoff run` on signoff/trisca.toml and signoff/trisca_core.toml) on a clean clone of revision 32c42a1 with an empty HOME, in 12 minutes 24 seconds. offset and supply are judged at tt only. ss_cold_hv (ss, 1.26 V, −40 C, wcs passives) is a corner of the project's own, kept from the crossing runs (doc/crossings.md). boost_input_margin is a row of the project's own (the boosters' input devices' lowest saturation margin, 50 mV or more).
+Every figure of the first two tables is from CI's run (`.ci/run`, which runs `signoff run` on signoff/trisca.toml and signoff/trisca_core.toml) on a clean clone of revision acc79cf with an empty HOME, which passed in 16 minutes with SIGNOFF PASS on both configurations. The OTA core in it is the extracted layout (drawn by layout/ota_core.tcl and extracted by signoff, capacitance only), and the capacitors, switches and clock generator are schematics with estimated wire loads. offset and supply are judged at tt only. ss_cold_hv (ss, 1.26 V, −40 C, wcs passives) is a corner of the project's own, kept from the crossing runs (doc/crossings.md).
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_hv |
+| Row, figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_hv |
 |---|---|---|---|---|---|---|---|
-| settle_err_mv, error 40 ns into a hold | ≤ 0.4 | 0.021 | 0.066 | 0.029 | 0.025 | 0.113 | 0.035 |
-| settle_ns (stretch) | ≤ 30 | 20.9 | 26.9 | 22.3 | 15.4 | 20.5 | 20.2 |
-| gain_err_pct | ≤ 0.5 | 0.006 | 0.011 | 0.045 | 0.002 | 0.032 | 0.049 |
-| pm_deg, hold loop | ≥ 60 | 73.1 | 74.0 | 74.7 | 71.8 | 69.6 | 74.5 |
-| pm_sample_deg, sampling loop | ≥ 60 | 69.6 | 69.7 | 69.2 | 68.8 | 66.1 | 70.4 |
-| gain_min_db, OTA over 0.5 Vpp | ≥ 60 | 89.5 | 84.3 | 92.6 | 94.6 | 84.7 | 94.5 |
-| valid_us, start-up | ≤ 2 | 0.122 | 0.123 | 0.123 | 0.122 | 0.122 | 0.122 |
-| gap_ns, clock non-overlap | ≥ 0.2 | 1.21 | 1.73 | 1.29 | 0.83 | 1.17 | 1.09 |
-| lead_ns, p1e ahead of p1 | ≥ 0.2 | 0.67 | 0.91 | 0.75 | 0.49 | 0.60 | 0.60 |
-| boost_pm_deg, boosters' own loops | ≥ 60 | 66.3 | 68.9 | 61.9 | 62.3 | 62.5 | 61.7 |
-| boost_gain_db, boosters' own gain | ≥ 34 | 40.7 | 38.9 | 44.3 | 42.9 | 36.6 | 44.7 |
-| boost_input_margin_mv, boosters' inputs | ≥ 50 | 278 | 265 | 383 | 299 | 182 | 394 |
-| ron_max_ohm, switch over the output range | ≤ 500 | 134 | 238 | 400 | 80 | 93 | 197 |
-| tau_sample_ns, sampling switch times 2 pF | ≤ 1 | 0.27 | 0.48 | 0.80 | 0.16 | 0.19 | 0.39 |
-| idd_ma, whole stage while clocked | ≤ 1.0 at tt | 0.484 | 0.468 | 0.436 | 0.502 | 0.524 | 0.457 |
-| vos_mv, sigma of 30 mismatch samples | ≤ 4 | 2.30 | | | | | |
+| settle, error 40 ns into a hold (mV) | ≤ 0.4 | 0.032 | 0.067 | 0.030 | 0.022 | 0.113 | 0.026 |
+| settle_30ns (stretch), settle_ns (ns) | ≤ 30 | 21.4 | 27.5 | 22.7 | 15.6 | 20.9 | 20.7 |
+| function, gain error (%) | ≤ 0.5 | 0.004 | 0.004 | 0.031 | 0.003 | 0.018 | 0.027 |
+| pm, hold loop (deg) | ≥ 60 | 73.5 | 74.2 | 74.9 | 72.2 | 70.0 | 74.8 |
+| pm_sample, sampling loop (deg) | ≥ 60 | 69.0 | 68.8 | 67.8 | 68.4 | 65.7 | 69.5 |
+| dc_gain, lowest over 0.5 Vpp (dB) | ≥ 60 | 89.5 | 84.3 | 92.6 | 94.6 | 84.7 | 94.5 |
+| startup, time to valid hold samples (us) | ≤ 2 | 0.122 | 0.123 | 0.123 | 0.122 | 0.122 | 0.122 |
+| clk_gap, non-overlap (ns) | ≥ 0.2 | 1.20 | 1.72 | 1.28 | 0.83 | 1.16 | 1.08 |
+| clk_lead, p1e ahead of p1 (ns) | ≥ 0.2 | 0.69 | 0.93 | 0.77 | 0.51 | 0.62 | 0.62 |
+| boost_pm, boosters' own loops (deg) | ≥ 60 | 66.3 | 68.9 | 61.9 | 62.3 | 62.5 | 61.7 |
+| boost_gain, boosters' own gain (dB) | ≥ 34 | 40.7 | 38.9 | 44.3 | 42.9 | 36.6 | 44.6 |
+| boost_input_margin, boosters' inputs (mV) | ≥ 50 | 278 | 265 | 383 | 299 | 182 | 394 |
+| switch_ron, one gate over the output range (ohm) | ≤ 500 | 134 | 238 | 400 | 80 | 93 | 197 |
+| switch_tau, one gate times 2 pF (ns) | ≤ 1 | 0.27 | 0.48 | 0.80 | 0.16 | 0.19 | 0.39 |
+| supply, whole stage while clocked (mA) | ≤ 1.0 | 0.486 | | | | | |
+| function_tt, gain error (%) | ≤ 0.5 | 0.004 | | | | | |
+| offset, sigma of 30 mismatch samples (mV) | ≤ 4 | 2.30 | | | | | |
 
-The same rows on the schematic of ota_core without wire loads, from `signoff sim signoff/trisca.toml BENCH --corner CORNER --schematic` for the stage, loop, ota_dc, margins, boost, startup and offset benches on the sources of revision c16ab82, which differ from 32c42a1 only in a sizing comment and in the margins bench's summary figure and its row. The clock and switch rows do not involve the OTA and read as above.
+boost_pm, boost_gain, boost_input_margin, switch_ron and switch_tau are rows of the project's own. Each sampling switch has two gates in parallel, so its own resistance is half of switch_ron's gate and its time constant a quarter of switch_tau.
+
+The model's rows, from the same run. The model runs on block simulations of the extracted core, and stage_settle_ns comes from the model bench's own run of the stage transient.
+
+| Row, figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_hv |
+|---|---|---|---|---|---|---|---|
+| sfdr, 0.5 Vpp at 1.006 MHz (dB) | ≥ 60 | 96.9 | 87.5 | 71.4 | 106.4 | 95.5 | 81.5 |
+| model_agreement, settle_diff_ns (ns) | ≤ 4 | 3.12 | 3.53 | 1.44 | 1.33 | 2.16 | 1.52 |
+| noise (stretch), estimate (uVrms) | ≤ 200 | 376 | 388 | 317 | 356 | 439 | 316 |
+| model_settle_ns, model (ns) | | 18.3 | 23.9 | 21.3 | 14.3 | 18.7 | 19.1 |
+| stage_settle_ns, transistors (ns) | | 21.4 | 27.5 | 22.7 | 15.6 | 20.9 | 20.7 |
+| hd2_dbc | | −101.8 | −90.6 | −71.4 | −108.8 | −95.5 | −81.5 |
+| hd3_dbc | | −96.9 | −87.5 | −85.3 | −106.4 | −115.2 | −90.6 |
+| gm1 (mS) | | 1.056 | 0.898 | 1.128 | 1.292 | 1.015 | 1.187 |
+| OTA unity-gain frequency, hold load (MHz) | | 88.4 | 68.2 | 87.9 | 119.0 | 88.0 | 93.2 |
+| slewing current up and down (uA) | | 103, 109 | 100, 106 | 89, 99 | 108, 113 | 116, 115 | 95, 104 |
+| Cin (fF) | | 42.6 | 42.3 | 43.3 | 43.6 | 42.6 | 42.9 |
+| vcmi (V) | | 0.620 | 0.663 | 0.703 | 0.583 | 0.550 | 0.709 |
+| sampling switch, highest resistance over vdd/2 ± 0.15 V (ohm) | | 67 | 119 | 200 | 40 | 47 | 99 |
+| drift from leakage into x (mV/us) | | 0.003 | 0.073 | 0.011 | −0.013 | −0.085 | 0.010 |
+
+The noise stretch row is not met, as the plan expected: the kT/C share is 80 to 99 uVrms, and the OTA's noise in the hold phase (207 to 288 uVrms) and frozen by the auto-zero (224 to 316 uVrms) dominate, each carrying the noise of the current sources M9/M10 and M7/M8 besides the pair's. The stage bench measures the drift of a 1 us hold directly as well, 0.003 to −0.096 mV/us, which the leakage simulation follows within 0.02 mV/us.
+
+The same rows on the schematic of ota_core without wire loads, from `signoff sim signoff/trisca.toml BENCH --corner CORNER --schematic` for the stage, loop, ota_dc, margins, boost, startup and offset benches on the sources of revision c16ab82, which still had one gate a sampling switch. The clock and switch rows do not involve the OTA. The model has not been run on the schematic.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_hv |
 |---|---|---|---|---|---|---|---|
@@ -78,26 +115,85 @@ The same rows on the schematic of ota_core without wire loads, from `signoff sim
 
 The extracted core loses 2 to 4 degrees of pm and pm_sample and 4 to 6 degrees of boost_pm against its schematic; doc/failures.md (boostp's loop on the drawn core) tells where the booster's phase went and how it was won back. The extracted offset is lower because each finger of the drawn input pair is a device of its own with its own mismatch draw, while the schematic draws one per device.
 
-The boost bench breaks each booster's loop at its output inside ota_core, at both ends of the output range, and also prints each booster's unity-gain frequency loaded by its cascode's gate. The lower bound that the design follows is 1.5 times the higher of the two loop crossovers (the sampling loop's, 36 to 60 MHz on the extracted core). Extracted core, same CI run:
+The boost bench breaks each booster's loop at its output inside ota_core, at both ends of the output range, and also prints each booster's unity-gain frequency loaded by its cascode's gate. The lower bound that the design follows is 1.5 times the higher of the two loop crossovers, which is the sampling loop's. Extracted core, same CI run:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_hv |
 |---|---|---|---|---|---|---|
 | boostn unity-gain frequency (MHz) | 94 | 76 | 90 | 121 | 97 | 94 |
 | boostp unity-gain frequency (MHz) | 70 | 54 | 68 | 94 | 70 | 73 |
 | 1.5 times the sampling-loop crossover (MHz) | 68 | 54 | 68 | 91 | 70 | 70 |
-| output drift in a 1 us hold, drift_mv_us | 0.012 | 0.068 | 0.010 | −0.014 | −0.095 | 0.020 |
 
-boostp sits on the bound at ss_hot, ss_cold and ff_hot (53.9 against 53.6, 68.5 against 67.8, 70.3 against 70.4 MHz, the last 0.1 MHz under it); settle and pm_sample hold there with the margins above.
-
-The drift is the summing-node leakage that remains after the T-switch, as the output sees it. The leakage current is 1 pF (Cf) times the drift, so about 0.1 nA into x at ff_hot.
+boostp sits on the bound at ss_hot, ss_cold and ff_hot, where settle and pm_sample hold with the margins above.
 
 ![Stage output at tt](plots/stage_tt.png)
 
-The plot is made by `make stage` from the stage bench at tt on the extracted core (settle 0.021 mV, as in the CI run above). The output alternates between vdd/2 + 0.2 V and vdd/2 − 0.2 V, and returns to vcmi in every sampling phase.
+The output alternates between vdd/2 + 0.2 V and vdd/2 − 0.2 V and returns to vcmi in every sampling phase (stage bench at tt, same CI run, plotted by scripts/plot_stage.py).
 
-## Design at 1.2 V
+![Hold-phase loop gain](plots/loop.png)
 
-**Input common mode.** An NMOS pair with its inputs at vdd/2 leaves the tail in triode at 1.14 V. The OTA's non-inverting input therefore sits at vcmi, which the bias generator makes from a diode-connected replica of M1 above a replica of M0 held just below its knee, so that vcmi tracks VGS1 + Vdsat0 over the corners. The capacitors block the difference between vcmi and the output common mode.
+![DC gain against output level](plots/dc_gain.png)
+
+The loop gain is the loop bench's at tt and ff_hot, and the dc gain the model bench's sweep at every corner, both from the same CI run and plotted by `make plots`. The dashed line is the 60 dB row.
+
+## Error budget
+
+The model's share of each error at the ends of the 0.5 Vpp output range, from `make model-records` on the model bench's block simulations of the same CI run (doc/model_records.md). A full-scale output step is 0.25 V from mid-range, and the ADC samples the held output 48 ns into the hold.
+
+| Error | tt | Worst corner |
+|---|---|---|
+| finite gain, static error of the output | 16.7 uV | 34.9 uV (ss_hot) |
+| capacitor mismatch, gain error sigma (kit matching, four units each) | 0.028% | the same everywhere |
+| settling residual at the ADC's sample, linear and slewing | 0.02 uV | 0.61 uV (ss_hot) |
+| slewing, settling time it adds to a full-scale hold | 0.9 ns | 2.7 ns (ss_cold) |
+| swing, OTA output limits against the 0.32 to 0.82 V range | 0.00 to 1.19 V | 0.00 to 1.13 V (ss) |
+| lowest open-loop gain in the range | 89.5 dB | 84.3 dB (ss_hot) |
+| static linearity, largest deviation from a line over the range | 0.8 uV | 1.4 uV (ff_hot) |
+| kT/C noise | 91 uVrms | 99 uVrms (hot) |
+| OTA noise, hold and auto-zero | 246 and 269 uVrms | 288 and 316 uVrms (ff_hot) |
+| leakage, drift within a hold | 0.13 uV | 4.1 uV (ff_hot) |
+| sampling switches' tracking, HD2 | −102 dBc | −72 dBc (ss_cold) |
+
+The noise sets the stage's resolution: about 376 uVrms at tt against a 0.5 Vpp full scale (177 mVrms) is a signal-to-noise ratio of 53.4 dB. The distortion is set by the sampling switches at ss_cold and by the OTA's gain against level elsewhere.
+
+![Model spectrum at ss_cold](plots/model_spectrum.png)
+
+## Model
+
+model/trisca.py computes each hold sample of the stage from block simulations that the model bench (benches/model.py) makes at the same corner, through the corner header and the netlists that signoff hands it. In CI the OTA core in these simulations is the extracted layout, and the switches and capacitors are schematics.
+
+| Block simulation | Parameter of the model |
+|---|---|
+| ota_core open loop with the hold-phase load (1 pF and 0.6 pF), held at vdd/2 by a dc servo, AC from 1 Hz to 10 GHz | A(f) in the hold phase, whose rational fit gives the dominant pole, the parasitic poles and the doublets |
+| the same with the sampling-phase load (1 pF and 2 pF) | A(f) in the unity-gain sampling loop |
+| .noise of the hold-phase open loop | input-referred noise density |
+| dc gain at 25 output levels over vdd/2 ± 0.3 V | A(vout) |
+| output held at vdd/2, differential input swept over ± 0.3 V, and an AC point at 1 MHz | output current against input (gm1 and the slewing currents), Cin |
+| two cores driven hard both ways into 1 pF | output limits |
+| the hold-phase switches and capacitors with x held at vcmi, output at vdd/2 ± 0.2 V | leakage into x, as an output drift |
+| one sampling switch (two gates) swept from 0.2 to 1.0 V | on-resistance against level |
+| the stage bench's deck | the transistor stage's settle_ns, for the comparison |
+
+**Hold phase.** The output follows v_out = Z(s) i(v_d), with Z(s) = A(s)/gm1 from the fit and v_d = −β (v_out − step). The current i(v_d) is the pair's measured current, counted from the input at which it vanishes, so that the OTA's own offset is auto-zeroed. Slewing, the closed-loop poles and the mirror and booster doublets therefore all come from the same two simulations. The fit takes the lowest order, up to seven poles, that follows the simulated A(f) within 1% up to ten times the unity-gain frequency with a stable loop, and the model fails where none does. A hold starts at rest at vcmi.
+
+**Static output.** The charge balance at x gives out = v_b + (Cs/Cf)(v_a − vcm) − (1/β)(u(out) − u(vcmi)), where u(v) is the integral of dv/A(v), the OTA input that holds its output at v. With a constant A this is the familiar 2 vin (1 − (Cs + Cf + Cin)/(Cf A)) about vcmi.
+
+**Sampling.** Each capacitor tracks the input through the switch's on-resistance at the mean of its two terminal voltages and twice the 100 ohm source resistance, since both switches share it. The sample is taken when x is released.
+
+**Capacitor mismatch.** Cs and Cf are four 0.25 pF units each. Each unit scales by 1 + N(0, 0.01)/√(area in um²), as in the kit's cap_cmim statistics, drawn with seed 1.
+
+**Tone record.** 1024 samples at 10 MS/s of a 0.5 Vpp output at 103 cycles (1.00586 MHz). Each sample adds what its hold has not settled 48 ns into the hold and the leakage drift until then, and is clipped at the OTA's output limits. sfdr_db is the carrier over the largest other bin, without a window. The record carries no noise.
+
+**Noise.** noise_uvrms adds three shares as if uncorrelated. The kT/C share is (Cs + Cf) kT/Cf², the input switches' noise frozen on Cs and Cf. The hold share is the OTA's input noise density through A/(1 + βA). The auto-zero share is the OTA's noise on x in the unity-gain sampling loop, frozen when x is released and carried to the output by 1/β. The auto-zero removes the OTA's noise below 10 kHz, and the integrals start there. ngspice has no periodic noise analysis, so this is an estimate from .noise and kT/C.
+
+**Agreement.** model_settle_ns is the model's time to stay within 0.4 mV for the stage bench's two holds (vdd/2 ± 0.2 V, each from vcmi), against the output that a 1 us hold reaches with the drift. settle_diff_ns compares it with the transistor stage's settle_ns, which uses the same final values.
+
+The model leaves out the start of a hold: the hold switches turning on, the charge that the sampling gates and the x switch inject, and the kick of x by the flipping capacitors. It also leaves out the resistance of the hold switches. It settles 1.1 to 3.4 ns earlier than the transistor stage over the corners.
+
+## Design report at 1.2 V
+
+The lecture's folded cascode was designed for a larger supply. At 1.2 V, with 1.14 V at the slow end, it needed the changes below, each with the figure that decided it.
+
+**Input common mode.** An NMOS pair with its inputs at vdd/2 leaves the tail in triode at 1.14 V. The OTA's non-inverting input therefore sits at vcmi, which the bias generator makes from a diode-connected replica of M1 above a replica of M0 held just below its knee, so that vcmi tracks VGS1 + Vdsat0 over the corners. The capacitors block the difference between vcmi and the output common mode. vcmi reads 0.550 V (ff_hot) to 0.709 V (ss_cold_hv) in the model bench's open-loop simulations, inside the output range at every corner, which the sampling-phase output must be.
 
 **Gain-boosted cascodes.** The lecture's two-level folded cascode reached at most 52.3 dB at tt and 45.3 dB at ss_hot at the ends of the output range over seven sizings, because the kit's 1.2 V NMOS has a gm/gds of only 6 to 10 with 0.15 V across it. M4 and M6 are therefore regulated cascodes after Bult and Geelen (A fast-settling CMOS op amp for SC circuits with 90-dB DC gain, IEEE JSSC 25(6), 1990). Before the boosters were sized, scratch decks outside the product drove the first cut's cascode gates from ideal single-pole amplifiers. The gain row needs about 20 dB of booster gain at ss_hot, where the top of the range leaves M4 in triode, and 29 dB for 10 dB of margin, so the 34 dB floor of the plan stands. Settling at ss_hot needs a booster unity-gain frequency above about 20 MHz, while at ff_cold the stage settled within 0.13 mV from 5 MHz to 1 GHz. A faster booster buys phase margin in the main loops.
 
@@ -114,7 +210,7 @@ The plot is made by `make stage` from the stage bench at tt on the extracted cor
 
 With the gain in the boosters, M4 and M6 were shortened to 80/0.25 um and 55/0.5 um, which cuts their gate load about fivefold and raised the hold-loop phase margin by about 5 degrees in the same scratch decks. boostn has a PMOS input pair, because its inputs sit at 0.1 to 0.15 V, and boostp an NMOS pair, because its inputs sit about 0.18 V below vdd. Both are folded, since a plain five-transistor pair would leave its input devices out of saturation while the output sits near mid-rail. Each is compensated at its output, and the crossover of its own loop (37 to 95 MHz over the corners on the extracted core) is set well below the non-dominant poles of its folding nodes and mirror. boostp's cascodes carry 17 uA, because at 7 uA the pole of its folding nodes, with the drawn core's wiring on them, cost its loop 6 degrees (doc/failures.md). boostp's mirror is a high-swing cascode mirror biased from vbnc, because a simple mirror left it at 31 to 38 dB.
 
-**Cascode bias voltages for swing.** The output range is vdd/2 ± 0.25 V, 0.32 to 0.82 V at 1.14 V, which leaves about 0.16 V for each device of the two output stacks. In moderate inversion a device saturates at about 2UT√(IC + 1/4) + 3UT rather than at its square-law overdrive, so M3 to M10 run at an inversion coefficient of 1 or less. vbnc and vbpc come from diode-connected bias devices at 13 and 10 times the current density of M6 and M4, far below a quarter of their partners' W/L per unit current. boostn holds casc6 at casc5, which can rise no higher than the gate of M7, so the NMOS stack has about 30 mV of margin in all at ss_hot and the PMOS stack about 25 mV. The bias devices split it evenly at ss_hot, where the margins bench reads 16 mV on M6 and 14 mV on M8 at the low end, and 12 mV on M4 and 12 mV on M10 at the high end (schematic and extracted core alike). At ff_hot, where the gate of M7 is only 0.17 V, M8 sits 6 mV inside triode, and the gain there is 84.9 dB.
+**Cascode bias voltages for swing.** The output range is vdd/2 ± 0.25 V, 0.32 to 0.82 V at 1.14 V, which leaves about 0.16 V for each device of the two output stacks. In moderate inversion a device saturates at about 2UT√(IC + 1/4) + 3UT rather than at its square-law overdrive, so M3 to M10 run at an inversion coefficient of 1 or less. vbnc and vbpc come from diode-connected bias devices at 13 and 10 times the current density of M6 and M4, far below a quarter of their partners' W/L per unit current. boostn holds casc6 at casc5, which can rise no higher than the gate of M7, so the NMOS stack has about 30 mV of margin in all at ss_hot and the PMOS stack about 25 mV. The bias devices split it evenly at ss_hot, where the margins bench reads 16 mV on M6 and 14 mV on M8 at the low end, and 12 mV on M4 and 12 mV on M10 at the high end (schematic and extracted core alike). At ff_hot, where the gate of M7 is only 0.17 V, M8 sits 6 mV inside triode, and the gain there is 84.9 dB. The bias device must stay at a quarter or less of its partner. Drawn at the size of M6 (the planted circuit fault below), it pulls vbnc down to 0.26 V and casc5 to 3 mV at tt, so that M7 and M8 work deep in triode and the OTA has a systematic offset of about 40 mV (operating point of the schematic with the fault). The OTA keeps 54.0 dB of gain, and the model's sfdr falls from 96.9 to 41.3 dB (model bench at tt on the extracted core with the fault).
 
 **Channel lengths between gain and speed.** The kit's low-voltage NMOS has an intrinsic gain of only about 20 at L = 0.5 um, 25 at 1 um and 31 at 2 um. Before boosting, the NMOS side of the output resistance set the gain, and longer devices raised it too slowly while their gate area cost phase margin. With the boosters, M5 and M6 run at 0.5 um and M3 and M4 at 0.25 um, M7 and M8 keep 1.2 um for matching, M9/M10 run at 1 um, and the input pair at 0.25 um and an inversion coefficient of 0.7, for gm per unit current with a small input capacitance.
 
@@ -122,18 +218,32 @@ With the gain in the boosters, M4 and M6 were shortened to 80/0.25 um and 55/0.5
 
 **PMOS finger width.** The kit's PMOS model loses current density above about 15 um a finger (0.43 uA/um up to 12 um, 0.24 uA/um at 22 um, at the bias of vbp at tt). Every PMOS that mirrors vbp or vbp_quiet is drawn with 22 um fingers, so that the mirror ratios hold.
 
-**Switches.** At 1.14 V and −40 C the thresholds of a minimum-length transmission gate add up to about 1 V. The NMOS of the gate uses L = 0.35 um, whose threshold is about 0.12 V lower than at 0.13 um (reverse short-channel effect), and the PMOS the shortest length, which gives the most conductance per unit of gate capacitance near 0.65 V. The x switch is a T-switch: the gate on x has its n-well on the middle node, and a third gate ties that node to vcm in the hold phase. The junction and gate leakage of a plain gate's PMOS put 0.25 nA into x at ff_hot and made a long hold drift by 0.27 mV/us. The tie goes to vcm and not to vcmi, because the middle node's charge dumped on vcmi at every hold start slowed the settling past the settle row at ss, −40 C and 1.26 V.
+**Switches.** At 1.14 V and −40 C the thresholds of a minimum-length transmission gate add up to about 1 V. The NMOS of the gate uses L = 0.35 um, whose threshold is about 0.12 V lower than at 0.13 um (reverse short-channel effect), and the PMOS the shortest length, which gives the most conductance per unit of gate capacitance near 0.65 V. The x switch is a T-switch: the gate on x has its n-well on the middle node, and a third gate ties that node to vcm in the hold phase. The junction and gate leakage of a plain gate's PMOS put 0.25 nA into x at ff_hot and made a long hold drift by 0.27 mV/us. The tie goes to vcm and not to vcmi, because the middle node's charge dumped on vcmi at every hold start slowed the settling past the settle row at ss, −40 C and 1.26 V. Each sampling switch is two gates in parallel: with one gate, the gate's on-resistance rose from 126 to 400 ohm over the input range at ss_cold, and the model's sfdr there was 65.4 dB, within 6 dB of the 60 dB row. Two gates give 71.4 dB.
+
+## Planted faults
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project, and each must fail its row in CI. All four did in the CI run above.
+
+| Fault | Slip | Fails | With the fault |
+|---|---|---|---|
+| bias_cascode_device_at_partner_size | the NMOS cascode bias device MBNC drawn at the size of M6, in the schematic and the layout alike | dc_gain | ota_dc prints no gain, because its servo, whose gain is 10 at dc, leaves the output about 4 mV from its levels against a systematic offset of about 40 mV. The model bench's sweep reads 54.0 dB, and the model's sfdr falls to 41.3 dB at tt (extracted core with the fault) |
+| stage_inputs_swapped | inp and inn of the OTA swapped in spice/trisca.spice | function_tt | positive feedback in both phases |
+| layout_pair_strap_missing | the fold1 strap of the middle row of the common-centroid input pair left out of the layout | lvs (trisca_core) | the extracted netlist no longer matches the schematic |
+| clkgen_feedback_before_chain | the hold-phase gate's non-overlap feedback taken at the sampling gate, ahead of the delay chain | clk_gap | p2 can turn on before p1 is off |
+
+The first fault was measured before it was planted, because the plan expected boostn to absorb it. It does not: with vbnc at 0.26 V casc5 falls to 3 mV, and boostn cannot lift it (tt, schematic with the fault).
 
 ## Drawn core
 
 ![ota_core as drawn](plots/ota_core_layout.png)
 
-The OTA core (OTA, both boosters and the bias generator) is drawn by layout/ota_core.tcl, a Magic script that places the kit's devices in two columns of rows round a channel of Metal4 trunks and wires every finger by hand; layout/README.md describes it. The input pair is common-centroid (ABBA over BAAB over ABBA, between dummies), M9/M10 and M7/M8 are interleaved in one diffusion each, M3/M4 and M5/M6 stand in common-centroid units, and each booster's input pair stands beside the trunks that it senses. The cell is 164.3 by 180.8 um. DRC, LVS and the dc_gain row of the drawn core pass in CI (signoff/trisca_core.toml, SIGNOFF PASS in the run above), and a planted layout fault (one strap of the input pair left out) fails LVS as it must. The picture is made by `make layout-plot` from the GDS that `make layout` builds.
+The OTA core (OTA, both boosters and the bias generator) is drawn by layout/ota_core.tcl, a Magic script that places the kit's devices in two columns of rows round a channel of Metal4 trunks and wires every finger by hand; layout/README.md describes it. The input pair is common-centroid (ABBA over BAAB over ABBA, between dummies), M9/M10 and M7/M8 are interleaved in one diffusion each, M3/M4 and M5/M6 stand in common-centroid units, and each booster's input pair stands beside the trunks that it senses. The cell is 164.3 by 180.8 um. DRC, LVS and the dc_gain row of the drawn core pass in CI (signoff/trisca_core.toml, SIGNOFF PASS in the CI run above), and a planted layout fault (one strap of the input pair left out) fails LVS as it must. The picture is made by `make layout-plot` from the GDS that `make layout` builds.
 
 ## Limitations
 
-- The sampling switches' resistance varies by a factor of 3.5 over the input range at ss_cold (`ron_sample_spread_pct` in the tgate_ron bench), so the tracking error depends on the signal there.
-- The output still drifts during a long hold, by up to 0.10 mV/us at ff_hot, from what leaks into x through the T-switch's gate on x. In use, a hold lasts 50 ns and the drift in it is about 0.005 mV.
+- The model settles 1.3 to 3.5 ns before the transistor stage, because it leaves out the start of each hold (the hold switches turning on, the charge of the sampling gates and of the x switch, and the kick of x by the flipping capacitors). model_agreement holds with 0.5 ns to spare at ss_hot.
+- The noise stretch row is not met (316 to 439 uVrms against 200), for the reason given under Performance. The figure is an estimate from .noise and kT/C.
+- The output still drifts during a long hold, by up to 0.10 mV/us at ff_hot, from what leaks into x through the T-switch's gate on x. In use, a hold lasts 50 ns and the drift in it is about 4 uV.
 - M8 sits about 6 mV inside triode at the ends of the output range at ff_hot (margins bench, schematic and extracted core alike), and 8 mV at the crossing of fast process, 85 C and 1.14 V (schematic, doc/crossings.md). The boosters keep the gain above 82 dB there.
-- The model, its SFDR and agreement rows and the noise stretch row are not built yet.
 - Only the OTA core is drawn. The capacitors, switches and clock generator are schematics whose wire loads are estimates.
+- The script of the project's own that the specification asks for, measuring LU.b and the wide-metal spacing rules, is not written. The kit's main deck, which signoff's DRC runs on the drawn core, holds both, and the item stands in signoff/pending.
