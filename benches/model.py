@@ -29,25 +29,16 @@ def cap(farads):
     return f"w={side:.2f}u l={side:.2f}u"
 
 
-# hold load: the adc's 1 pF and Cf (1 - beta); sampling load: the adc's 1 pF and Cs + Cf on x
-LOADS = {"hold": 0.6e-12, "sampling": 2e-12}
+# the sampling phase adds Cs + Cf on x to the hold-phase load of the servo deck, less its Cf (1 - beta)
+SAMPLING_EXTRA = 1.4e-12
 
 
-def servo(load, offset=0.0, input_ac=1):
-    """ota_core open loop at an output level vdd/2 + offset, with a dc servo on inn."""
-    return f"""vsup vdd 0 {{vdd}}
-iref vdd iref 10u
-xdut vdd 0 inp inn out iref vcmi ota_core
-xadc out 0 cap_cmim {ADC_LOAD}
-xnetwork out 0 cap_cmim {cap(LOADS[load])}
-.param offset={offset}
-vin inp vcmi dc 0 ac {input_ac}
-vlevel level 0 {{vdd/2+offset}}
-eerror error 0 out level 10
-rservo error slow 1e9
-cservo slow 0 1
-bservo inn 0 v = max(0, min(v(vdd), v(vcmi) + v(slow)))
-"""
+def servo(load):
+    """ota_core open loop in the servo of the ota_dc bench, with the load of one phase."""
+    extra = f"xsampling out 0 cap_cmim {cap(SAMPLING_EXTRA)}\n" if load == "sampling" else ""
+    return f""".param offset=0 input_ac=1
+.include {ROOT / "benches" / "ota_servo.spi"}
+{extra}"""
 
 
 def open_loop_deck(header, netlist, load, table, noise_table=None):
@@ -270,9 +261,8 @@ def logged(folder, name, _):
 
 def block_simulations(header, netlist, folder, run=simulate):
     """The model's parameters at this corner, from its block simulations (run=logged rereads them)."""
-    results = {}
     log = run(folder, "open_hold", open_loop_deck(header, netlist, "hold", "open_hold.txt", "noise.txt"))
-    results["vcmi"] = echoed(log, "vcmi_v")
+    vcmi = echoed(log, "vcmi_v")
     hold = read_table(folder / "open_hold.txt")
     noise = read_table(folder / "noise.txt")
     run(folder, "open_sampling", open_loop_deck(header, netlist, "sampling", "open_sampling.txt"))
@@ -295,7 +285,7 @@ def block_simulations(header, netlist, folder, run=simulate):
                      current=column(drive, "current"),
                      swing=(echoed(log, "swing_low_v"), echoed(log, "swing_high_v")),
                      input_capacitance=echoed(log, "cin_f"), noise_density=column(noise, "density"),
-                     vcmi=results["vcmi"])
+                     vcmi=vcmi)
     switch_model = trisca.Switch(levels=column(switch, "level"), resistance=column(switch, "resistance"))
     return ota, switch_model, leak, echoed(log, "gm_s")
 

@@ -1,4 +1,4 @@
-* ota_core open loop at an output level set by the parameter offset, for ota_dc and boost
+* ota_core open loop at an output level set by the parameter offset, for ota_dc, boost, margins and model
 vsup vdd 0 {vdd}
 iref vdd iref 10u
 xdut vdd 0 inp inn out iref vcmi ota_core
