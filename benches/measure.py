@@ -209,6 +209,38 @@ def settle_time(time, output, holds, finals, band=SETTLE_BAND, lines=()):
     return worst
 
 
+def settle_times_by_direction(time, output, holds, finals, band=SETTLE_BAND):
+    """Worst settling time over the holds whose output rises, and over those whose output falls.
+
+    A hold rises when its final value lies above the output at the start of the hold.
+    A direction with no hold is left out.
+    """
+    worst = {}
+    for phase in holds:
+        start = float(value_at(time, output, phase["start"]))
+        direction = "rise" if final_for(finals, phase["level"]) > start else "fall"
+        settled = settle_time(time, output, [phase], finals, band)
+        worst[direction] = max(worst.get(direction, 0.0), settled)
+    return worst
+
+
+def stage_offset(phases, time, output, reference):
+    """Input-referred offset of the stage: the end of each long hold against 2 in - vcm, halved.
+
+    reference is the vcm port's voltage over time. The value of largest size is kept, with its sign.
+    """
+    offsets = []
+    for phase in phases:
+        if phase["end"] - phase["start"] > LONG_HOLD:
+            end = phase["end"] - SAMPLE_LEAD
+            held = float(value_at(time, output, end))
+            ideal = 2 * phase["level"] - float(value_at(time, reference, end))
+            offsets.append((held - ideal) / 2)
+    if len(offsets) < 2:
+        raise MeasureError(f"{len(offsets)} long holds, two needed")
+    return max(offsets, key=abs)
+
+
 def gain_error(time, output, holds):
     """Worst deviation of the hold-output step from twice the input step, in percent."""
     ends = [float(value_at(time, output, phase["end"] - SAMPLE_LEAD)) for phase in holds]
@@ -253,9 +285,14 @@ def stage_figures(table):
                                       column(table, "vsup")) * 1e3,
         "drift_mv_us": worst_drift(lines) * 1e-3,
     }
+    if "vcm" in {name.lower() for name in table}:
+        figures["offset_mv"] = stage_offset(phases, time, output, column(table, "vcm")) * 1e3
     # a hold that never settles leaves settle_ns unprinted, so its row fails alone
     try:
-        figures["settle_ns"] = settle_time(time, output, holds, finals) * 1e9
+        by_direction = settle_times_by_direction(time, output, holds, finals)
+        figures["settle_ns"] = max(by_direction.values()) * 1e9
+        for direction, settled in by_direction.items():
+            figures[f"settle_{direction}_ns"] = settled * 1e9
     except MeasureError as error:
         print(f"stage: no settle_ns: {error}", file=sys.stderr)
     # the same against the drift line, for the record; no row reads it

@@ -155,6 +155,49 @@ def test_unsettled_hold_has_no_settling_time():
     assert figures["settle_err_mv"] == pytest.approx(250 * math.exp(-2), rel=0.02)
 
 
+def test_settling_time_of_each_direction():
+    # from 0.65 V the +0.1 V level rises by 0.15 V and the -0.1 V level falls by 0.25 V
+    taus = [6e-9 if index % 2 else 3e-9 for index in range(10)]
+    figures = measure.stage_figures(stage_columns(taus=taus))
+    assert figures["settle_rise_ns"] == pytest.approx(3e-9 * math.log(0.15 / 0.4e-3) * 1e9, rel=0.01)
+    assert figures["settle_fall_ns"] == pytest.approx(6e-9 * math.log(0.25 / 0.4e-3) * 1e9, rel=0.01)
+    assert figures["settle_ns"] == figures["settle_fall_ns"]
+    swapped = [6e-9 if index % 2 == 0 else 3e-9 for index in range(10)]
+    figures = measure.stage_figures(stage_columns(taus=swapped))
+    assert figures["settle_rise_ns"] == pytest.approx(6e-9 * math.log(0.15 / 0.4e-3) * 1e9, rel=0.01)
+    assert figures["settle_fall_ns"] == pytest.approx(3e-9 * math.log(0.25 / 0.4e-3) * 1e9, rel=0.01)
+
+
+def offset_columns(errors):
+    """A settled stage whose long holds end errors (V, at the output) away from 2 in - vcm."""
+    columns = stage_columns(tau=2e-9)
+    time = columns["time"]
+    holds = [(870e-9, 1869e-9), (1920e-9, 2930e-9)]
+    for (start, end), error in zip(holds, errors):
+        columns["vout"][(time > start) & (time < end)] += error
+    columns["vcm"] = np.full_like(time, VDD / 2)
+    return columns
+
+
+def test_stage_offset_is_input_referred_with_its_sign():
+    figures = measure.stage_figures(offset_columns((-4e-3, 1e-3)))
+    assert figures["offset_mv"] == pytest.approx(-2.0, abs=0.01)
+    figures = measure.stage_figures(offset_columns((1e-3, -4e-3)))
+    assert figures["offset_mv"] == pytest.approx(-2.0, abs=0.01)
+    figures = measure.stage_figures(offset_columns((6e-3, -1e-3)))
+    assert figures["offset_mv"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_stage_offset_follows_the_vcm_port():
+    columns = offset_columns((0.0, 0.0))
+    columns["vcm"] = columns["vcm"] + 2e-3
+    assert measure.stage_figures(columns)["offset_mv"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_stage_without_vcm_prints_no_offset():
+    assert "offset_mv" not in measure.stage_figures(stage_columns())
+
+
 def test_gain_error_and_its_sign():
     def error(gain):
         return measure.stage_figures(stage_columns(tau=2e-9, gain=gain))["gain_err_pct"]
@@ -180,7 +223,8 @@ def test_stage_command(tmp_path, capsys):
     write_table(tmp_path / "stage.txt", stage_columns())
     assert measure.main(["stage", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert set(printed) == {"settle_err_mv", "settle_ns", "settle_line_ns", "gain_err_pct", "idd_ma", "drift_mv_us"}
+    assert set(printed) == {"settle_err_mv", "settle_ns", "settle_rise_ns", "settle_fall_ns", "settle_line_ns",
+                            "gain_err_pct", "idd_ma", "drift_mv_us"}
     assert float(printed["idd_ma"]) == pytest.approx(0.5, rel=0.01)
 
 
