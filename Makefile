@@ -1,7 +1,7 @@
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := ota boostn boostp bias tgate caps clkgen
-CELLS := ota_core tgate caps clkgen
+LEAVES := ota boostn boostp bias tgate tgate_dummy caps clkgen
+CELLS := ota_core tgate tgate_dummy caps clkgen
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -56,9 +56,13 @@ test: deps cells netlists layout
 signoff: cells layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
+# the stage at tt and its plot; STAGE_PLOT=doc/plots/stage_tt.png refreshes the committed one
+STAGE_PLOT ?= build/plots/stage_tt.png
+
 stage: deps cells layout
 	signoff sim signoff/trisca.toml stage --corner tt
-	python3 scripts/plot_stage.py build/signoff/trisca.sim.stage/spec/stage/tt/stage.txt doc/plots/stage_tt.png
+	@mkdir -p $(dir $(STAGE_PLOT))
+	python3 scripts/plot_stage.py build/signoff/trisca.sim.stage/spec/stage/tt/stage.txt $(STAGE_PLOT)
 
 # crossing runs on the extracted core, kept out of ci
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_hot_bcs ff_cold_wcs

@@ -36,7 +36,7 @@ Xtie_vcm vcm mid 0 rppd w=1u l=4u
 + v(xgen.hold_gate)={vdd} v(xgen.hold_delay1)=0 v(xgen.hold_delay2)={vdd} v(xgen.hold_delay3)=0
 + v(xgen.hold_ready)={vdd} v(xgen.hold_ready_n)=0 v(xgen.p2b_sense)={vdd}
 
-.save v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(vdd) i(Vgen)
+.save v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(vdd) v(clk) i(Vgen)
 .tran 10p 510n 0 20p
 
 .control
@@ -52,7 +52,7 @@ if p1_level gt band or p1e_level gt band or abs(p2_level - v(vdd)[0]) gt band
   echo "clkgen: phases not in the hold state at the operating point, no tables written"
 else
   wrdata clkgen_phases.dat v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b)
-  wrdata clkgen_supply.dat i(Vgen) v(vdd)
+  wrdata clkgen_supply.dat i(Vgen) v(vdd) v(clk)
 end
 .endc
 

@@ -50,12 +50,14 @@ def last(times, low, high):
     return inside[-1]
 
 
-def measure(time, phases, current, vdd):
-    """Returns (gap, lead, idd) in seconds and amperes from the phase waveforms.
+def measure(time, phases, current, vdd, clock):
+    """Returns (gap, lead, release, idd) in seconds and amperes from the phase waveforms.
 
     Active-low phases are flipped so that every waveform rises when its gate
     turns on. A family is then fully off when its highest waveform is below 10%
-    of vdd, and a gate starts to turn off when it leaves 90%.
+    of vdd, and a gate starts to turn off when it leaves 90%. release is the longest time from
+    the bench clock's fall (at mid-rail) to p1e and p1eb fully off, the earliest that a load on out
+    may start to track.
     """
     on = {name: vdd - phases[name] if name in ACTIVE_LOW else phases[name] for name in PHASES}
     sample = np.max([on[name] for name in SAMPLE], axis=0)
@@ -74,7 +76,8 @@ def measure(time, phases, current, vdd):
     begin, end = time[0] + period, time[-1] - window
 
     # falling clock, p1 family off then p2 on
-    gaps, leads = [], []
+    gaps, leads, releases = [], [], []
+    clock_falls = crossings(time, clock, 0.5 * vdd, rising=False)
     for edge in sample_ends[(sample_ends >= begin) & (sample_ends <= end)]:
         span = (edge - window, edge + window)
         sample_off = last(crossings(time, sample, low, rising=False), *span)
@@ -83,6 +86,7 @@ def measure(time, phases, current, vdd):
         early_off = last(crossings(time, early, low, rising=False), *span)
         late_leaves = first(crossings(time, late, high, rising=False), *span)
         leads.append(late_leaves - early_off)
+        releases.append(early_off - last(clock_falls, edge - window, edge))
     if not leads:
         raise MeasureError("no falling clock after the first period")
 
@@ -104,25 +108,26 @@ def measure(time, phases, current, vdd):
     grid = np.concatenate(([whole[0]], time[inside], [whole[-1]]))
     drawn = -np.interp(grid, time, current)
     idd = np.trapezoid(drawn, grid) / (whole[-1] - whole[0])
-    return min(gaps), min(leads), idd
+    return min(gaps), min(leads), max(releases), idd
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         time, waves = read_wrdata(folder / PHASE_FILE, len(PHASES))
-        supply_time, (current, supply) = read_wrdata(folder / SUPPLY_FILE, 2)
+        supply_time, (current, supply, clock) = read_wrdata(folder / SUPPLY_FILE, 3)
         if supply_time.shape != time.shape or np.any(supply_time != time):
             raise MeasureError("phase and supply files on different time axes")
         vdd = float(np.median(supply))
         if not 0.5 < vdd < 2.0:
             raise MeasureError(f"supply of {vdd:.3f} V")
-        gap, lead, idd = measure(time, dict(zip(PHASES, waves)), current, vdd)
+        gap, lead, release, idd = measure(time, dict(zip(PHASES, waves)), current, vdd, clock)
     except MeasureError as error:
         print(f"clocks.py: {error}", file=sys.stderr)
         return 1
     print(f"gap_ns = {gap * 1e9:.4f}")
     print(f"lead_ns = {lead * 1e9:.4f}")
+    print(f"release_ns = {release * 1e9:.4f}")
     print(f"idd_ua = {idd * 1e6:.3f}")
     return 0
 

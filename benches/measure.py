@@ -9,6 +9,7 @@ import numpy as np
 SETTLE_DELAY = 40e-9
 SETTLE_BAND = 0.4e-3
 LONG_HOLD = 500e-9
+SETTLED_HOLD = 200e-9
 DROOP_FIT = 400e-9
 SAMPLE_LEAD = 1e-9
 VALID_BAND = 1e-3
@@ -83,17 +84,26 @@ def windows(time, phase, supply):
 # stage
 
 def hold_phases(table):
-    """Hold windows with the input level that each one holds."""
+    """Hold windows with the input level that each one holds.
+
+    A window runs from p2's rise to the adc's sample, which is taken when clk rises, or to
+    p2's fall where that comes first. p2 falls a gate delay after clk rises, and the adc's
+    track switch, opening at clk's rise, kicks out before then.
+    """
     time = column(table, "time")
     supply = column(table, "vsup")
     clock = column(table, "vclk")
     holds = windows(time, column(table, "vp2"), supply)
     sampled = crossings(time, clock, supply / 2, rising=False)
+    rises = crossings(time, clock, supply / 2, rising=True)
     phases = []
     for start, end in holds:
         before = sampled[sampled < start]
         if not len(before):
             continue
+        after = rises[rises > start]
+        if len(after):
+            end = min(end, float(after[0]))
         level = float(value_at(time, column(table, "vin"), before[-1] - SAMPLE_LEAD))
         phases.append({"start": start, "end": end, "level": level})
     if not phases:
@@ -224,14 +234,15 @@ def settle_times_by_direction(time, output, holds, finals, band=SETTLE_BAND):
     return worst
 
 
-def stage_offset(phases, time, output, reference):
-    """Input-referred offset of the stage: the end of each long hold against 2 in - vcm, halved.
+def stage_offset(phases, time, output, reference, shortest=LONG_HOLD):
+    """Input-referred offset of the stage: the end of each hold longer than shortest against
+    2 in - vcm, halved.
 
     reference is the vcm port's voltage over time. The value of largest size is kept, with its sign.
     """
     offsets = []
     for phase in phases:
-        if phase["end"] - phase["start"] > LONG_HOLD:
+        if phase["end"] - phase["start"] > shortest:
             end = phase["end"] - SAMPLE_LEAD
             held = float(value_at(time, output, end))
             ideal = 2 * phase["level"] - float(value_at(time, reference, end))
@@ -301,6 +312,13 @@ def stage_figures(table):
     except MeasureError as error:
         print(f"stage: no settle_line_ns: {error}", file=sys.stderr)
     return figures
+
+
+def offset_figures(table):
+    """The stage's offset from a bench whose every hold settles (offset bench of the stage)."""
+    time, output = column(table, "time"), column(table, "vout")
+    phases = hold_phases(table)
+    return {"offset_mv": stage_offset(phases, time, output, column(table, "vcm"), SETTLED_HOLD) * 1e3}
 
 
 # loop
@@ -402,14 +420,16 @@ def startup_figures(table):
 # command
 
 def main(arguments):
-    if not arguments or arguments[0] not in ("stage", "loop", "startup"):
-        print("usage: measure.py stage|loop|startup [FOLDER]", file=sys.stderr)
+    if not arguments or arguments[0] not in ("stage", "stage_offset", "loop", "startup"):
+        print("usage: measure.py stage|stage_offset|loop|startup [FOLDER]", file=sys.stderr)
         return 2
     bench = arguments[0]
     folder = Path(arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     try:
         if bench == "stage":
             figures = stage_figures(read_table(folder / "stage.txt"))
+        elif bench == "stage_offset":
+            figures = offset_figures(read_table(folder / "stage_offset.txt"))
         elif bench == "loop":
             figures = loop_figures(folder)
         else:

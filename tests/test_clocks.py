@@ -24,14 +24,15 @@ def ramp_wave(grid, intervals):
     return np.interp(grid, times, levels)
 
 
-def write_bench(folder, fall_gaps, rise_gaps, leads, hold_on=True, glitch=None):
+def write_bench(folder, fall_gaps, rise_gaps, leads, hold_on=True, glitch=None, lags=(0.0, 0.0, 0.0)):
     """Writes clkgen_phases.dat and clkgen_supply.dat as ngspice wrdata does.
 
     Each list holds one value per period. At a rising clock p2b and then p2 go
     off, and p1eb, p1e, p1b and p1 start on after the gap. At a falling clock
     p1e and then p1eb reach 10%, p1b and then p1 leave 90% after the lead, and
     p2b and then p2 start on after the gap. A glitch on p1 or p2b, to 20% of
-    vdd, ends 0.25 ns after its family went off in the last period.
+    vdd, ends 0.25 ns after its family went off in the last period. The bench clock falls lags
+    earlier than p1e, so that p1e and p1eb are fully off 0.3 ns plus the lag after its mid-rail.
     """
     intervals = {name: [] for name in ("p1", "p1b", "p1e", "p1eb", "p2", "p2b")}
     hold_starts = {"p2b": -10.0, "p2": -10.0}
@@ -70,7 +71,8 @@ def write_bench(folder, fall_gaps, rise_gaps, leads, hold_on=True, glitch=None):
     pulses = [(rise + 20.0, 1e-3) for rise in RISES] + [(fall + 20.0, 1e-3) for fall in FALLS] + [(30.0, 1e-2)]
     for start, height in pulses:
         current += np.interp(grid, [start, start + 0.05, start + 1.0, start + 1.05], [0, height, height, 0])
-    supply = np.column_stack((grid * NS, -current, grid * NS, np.full(grid.shape, VDD)))
+    clock = ramp_wave(grid, [(rise, fall - lag) for rise, fall, lag in zip(RISES, FALLS, lags)])
+    supply = np.column_stack((grid * NS, -current, grid * NS, np.full(grid.shape, VDD), grid * NS, clock))
     np.savetxt(folder / "clkgen_supply.dat", supply, fmt="% .10e")
 
 
@@ -145,6 +147,14 @@ def test_garbled_file_fails(tmp_path):
     code, figures = run(tmp_path)
     assert code != 0
     assert figures == {}
+
+
+@pytest.mark.parametrize("lags", [(0.1, 1.0, 0.5), (0.1, 0.5, 1.0)])
+def test_release_is_the_latest_after_the_first_period(tmp_path, lags):
+    write_bench(tmp_path, fall_gaps=(1.0,) * 3, rise_gaps=(1.0,) * 3, leads=(0.5,) * 3, lags=lags)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["release_ns"] == pytest.approx(1.3, abs=1e-3)
 
 
 def test_hold_phase_never_on_fails(tmp_path):

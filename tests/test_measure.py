@@ -155,6 +155,21 @@ def test_unsettled_hold_has_no_settling_time():
     assert figures["settle_err_mv"] == pytest.approx(250 * math.exp(-2), rel=0.02)
 
 
+def test_hold_ends_where_the_adc_samples():
+    # p2 falls 2.5 ns after clk rises, and out jumps 10 mV as the adc's track switch opens
+    columns = stage_columns(tau=2e-9)
+    time = columns["time"]
+    highs, _ = clock_schedule()
+    for start, _ in highs[1:]:
+        columns["vp2"][(time >= start - 1e-9) & (time < start + 2.5e-9)] = VDD
+        columns["vout"][(time >= start) & (time < start + 2.5e-9)] += 10e-3
+    figures = measure.stage_figures(columns)
+    assert figures["settle_err_mv"] < 0.01
+    assert figures["gain_err_pct"] < 0.01
+    phases = measure.hold_phases(columns)
+    assert phases[1]["end"] == pytest.approx(highs[2][0], abs=0.2e-9)
+
+
 def test_settling_time_of_each_direction():
     # from 0.65 V the +0.1 V level rises by 0.15 V and the -0.1 V level falls by 0.25 V
     taus = [6e-9 if index % 2 else 3e-9 for index in range(10)]

@@ -44,11 +44,11 @@ With the first OTA the stage missed settle at tt (0.82 mV in the stage bench), a
 
 ## Long cascodes and the casc5 pole
 
-Lengthening M5/M6 to 2 um for gain put a pole of about 25 ns on casc5, because M5 sits in triode and its gate area is large. Settling at ff_hot then failed (0.58 mV). M5/M6 are held at 1.2 um.
+Lengthening M5/M6 to 2 um for gain put a pole of about 25 ns on casc5, because M5 sits in triode and its gate area is large. Settling at ff_hot then failed (0.58 mV). M5/M6 went back to 1.2 um in the unboosted design, and to 0.5 um once the boosters carried the gain (entry "DC gain of the classic folded cascode at 1.2 V" below).
 
 ## DC gain of the classic folded cascode at 1.2 V
 
-The locked row asks for 60 dB over the whole 0.5 Vpp range at every corner. The first cut and six later attempts (the first of them a bias change only, the others resizings of the lecture's topology within the plan's budgets) are recorded below as gain_min_db at tt, ss_hot, ss_cold, ff_cold and ff_hot. Attempts 1 to 4 come from copies of the ota_dc bench run in plain ngspice, and attempts 5 and 6 from `signoff sim signoff/trisca.toml ota_dc --corner C --schematic`.
+The locked row asks for 60 dB over the whole 0.5 Vpp range at every corner. The first cut and six later attempts (the first of them a bias change only, the others resizings of the lecture's topology within the budgets of the architecture) are recorded below as gain_min_db at tt, ss_hot, ss_cold, ff_cold and ff_hot. Attempts 1 to 4 come from copies of the ota_dc bench run in plain ngspice, and attempts 5 and 6 from `signoff sim signoff/trisca.toml ota_dc --corner C --schematic`.
 
 | Attempt | Change | gain_min_db | Stage at tt (settle_err_mv, gain_err_pct) |
 |---|---|---|---|
@@ -78,7 +78,7 @@ At ss_cold the stage, loop and startup benches reached their operating point onl
 
 ## Long-hold drift in the settling figure
 
-The output drifts through the 1 us holds of the stage bench, by about 0.28 mV/us downward at both levels at ff_hot (stage bench, `signoff sim signoff/trisca.toml stage --corner ff_hot`, schematic), from leakage into x. settle_err_mv and settle_ns take the end of that hold as the final value, as the plan defines them, so the drift enters both: at ff_hot nearly all of the 0.288 mV and about 3 ns of the 31.9 ns. Here the drift adds to the figures, but a drift back towards the side from which the output settles would subtract from them and could hide a real error. Fix: settle_err_mv also measures the distance from a line fitted to the last 400 ns of the long hold, taken back to 40 ns, and keeps the larger of the two, which never reads lower than before. In the CI run of that change (schematic) it raised ss_cold from 0.058 to 0.071 mV and ff_cold from 0.039 to 0.043 mV, where the drift had hidden part of the error, and left ff_hot at 0.288 mV; the stage bench also prints settle_line_ns, the settling time against that line (28.9 ns at ff_hot), which no row reads. Tests feed a known exponential with a drift of 0.3 mV/us in each direction. The drift itself is not fixed: it is about 0.014 mV over a 50 ns hold in use.
+The output drifts through the 1 us holds of the stage bench, by about 0.28 mV/us downward at both levels at ff_hot (stage bench, `signoff sim signoff/trisca.toml stage --corner ff_hot`, schematic), from leakage into x. settle_err_mv and settle_ns take the end of that hold as the final value, as the stage bench defines them, so the drift enters both: at ff_hot nearly all of the 0.288 mV and about 3 ns of the 31.9 ns. Here the drift adds to the figures, but a drift back towards the side from which the output settles would subtract from them and could hide a real error. Fix: settle_err_mv also measures the distance from a line fitted to the last 400 ns of the long hold, taken back to 40 ns, and keeps the larger of the two, which never reads lower than before. In the CI run of that change (schematic) it raised ss_cold from 0.058 to 0.071 mV and ff_cold from 0.039 to 0.043 mV, where the drift had hidden part of the error, and left ff_hot at 0.288 mV; the stage bench also prints settle_line_ns, the settling time against that line (28.9 ns at ff_hot), which no row reads. Tests feed a known exponential with a drift of 0.3 mV/us in each direction. The drift itself is not fixed: it is about 0.014 mV over a 50 ns hold in use.
 
 ## Leakage into the summing node
 
@@ -100,7 +100,7 @@ With no compensation, boostn's own loop had 37 to 44 degrees of phase margin and
 
 ## Cascode margins after boosting
 
-boostn holds casc6 at casc5, and casc5 can rise no higher than the gate of M7 less the drop across M5, which sits in triode. The gate of M7 is only 0.17 V at ff_hot and 0.25 V at ss_hot, so M5 and M7 cannot both saturate at ff_hot, and at ss_hot the two output stacks have about 30 mV (NMOS) and 25 mV (PMOS) of saturation margin in all at the range ends. With the first cut's XMBNC and XMBPC, M8 sat at 1 mV and M4 at −10 mV at ss_hot. XMBNC is now 7 um and XMBPC 2.7 um, which splits the margin: M6 16 mV and M8 14 mV, M4 13 mV and M10 12 mV at ss_hot, with M8 at −6 mV at ff_hot (ota_dc bench, schematic). The plan's 30 mV for M8 and M10 alone would leave M4 and M6 in triode at the range ends at ss_hot. The gain is met with more than 24 dB to spare, so the split was taken.
+boostn holds casc6 at casc5, and casc5 can rise no higher than the gate of M7 less the drop across M5, which sits in triode. The gate of M7 is only 0.17 V at ff_hot and 0.25 V at ss_hot, so M5 and M7 cannot both saturate at ff_hot, and at ss_hot the two output stacks have about 30 mV (NMOS) and 25 mV (PMOS) of saturation margin in all at the range ends. With the first cut's XMBNC and XMBPC, M8 sat at 1 mV and M4 at −10 mV at ss_hot. XMBNC is now 7 um and XMBPC 2.7 um, which splits the margin: M6 16 mV and M8 14 mV, M4 13 mV and M10 12 mV at ss_hot, with M8 at −6 mV at ff_hot (ota_dc bench, schematic). 30 mV for M8 and M10 alone would have left M4 and M6 in triode at the range ends at ss_hot. The gain was met with more than 24 dB to spare, so the split was taken at the time; the entry "Saturation margins at the range ends" below supersedes it.
 
 ## Operating points of the benches around the boosted OTA
 
@@ -108,11 +108,11 @@ With the boosters in place the loop bench failed at tt with "Transient op failed
 
 ## Boost bench and ngspice's exit status
 
-A read-through of the boost bench found that it trusted ngspice's exit status alone. ngspice exits 0 after an error inside a control block (a vector that does not exist, an analysis that stops), so a run that failed halfway could only be caught later, by a missing column. The bench now also fails any run whose log holds the word error, and a test feeds it such logs.
+The boost bench trusted ngspice's exit status alone. ngspice exits 0 after an error inside a control block (a vector that does not exist, an analysis that stops), so a run that failed halfway could only be caught later, by a missing column. The bench now also fails any run whose log holds the word error, and a test feeds it such logs.
 
 ## Floating tie strips in the first two-column core
 
-The first draw of the two-column core passed nothing: Magic's extraction of it wrote its .ext file in a second and then never finished ext2spice (stopped by hand after 11 minutes), with an infinite capacitance between each NWell and vdd and on vss. A net probe of the GDS with the klayout module and Magic's `select net` on a tie strip showed why: each tie strip's Metal1 stopped 0.05 um short of the Metal1 bridge that joins it to its supply trunk, because the strip's metal is drawn 0.05 um inside the diffusion and the bridge started at the diffusion's edge. Every well and tie strip floated. The bridges now reach 0.5 um into the strips; extraction takes about a second, and DRC and LVS of ota_core pass.
+The first draw of the two-column core passed nothing: Magic's extraction of it wrote its .ext file in a second and then did not finish ext2spice within 11 minutes, with an infinite capacitance between each NWell and vdd and on vss. A net probe of the GDS with the klayout module and Magic's `select net` on a tie strip showed why: each tie strip's Metal1 stopped 0.05 um short of the Metal1 bridge that joins it to its supply trunk, because the strip's metal is drawn 0.05 um inside the diffusion and the bridge started at the diffusion's edge. Every well and tie strip floated. The bridges now reach 0.5 um into the strips; extraction takes about a second, and DRC and LVS of ota_core pass.
 
 ## boostp's loop on the drawn core
 
@@ -122,7 +122,7 @@ A larger compensation capacitor alone (0.73 pF) met the row (62.5 degrees at ff_
 
 ## A committed symbol deleted by make
 
-A read-through before landing rebuilt the netlists after a comment in boostn.cir changed, and xschem/ota.sym vanished from the working tree, so the schematic generator's test failed. make had remade ota.sym through the pattern rule chain from ota.cir to build/xschem/ota.spice, took it for an intermediate file, and deleted it afterwards. The leaves' .sch and .sym files were then marked secondary in the Makefile. Since the schematics were redrawn by hand and became the source, no rule makes them any more.
+A rebuild of the netlists after a comment in boostn.cir changed made xschem/ota.sym vanish from the working tree, so the schematic generator's test failed. make had remade ota.sym through the pattern rule chain from ota.cir to build/xschem/ota.spice, took it for an intermediate file, and deleted it afterwards. The leaves' .sch and .sym files were then marked secondary in the Makefile. Since the schematics were redrawn by hand and became the source, no rule makes them any more.
 
 ## Sampling switches and the model's SFDR at ss_cold
 
@@ -139,3 +139,19 @@ The first CI run after the sampling switches went to two gates failed the loop b
 ## Clock generator fault after the schematics were redrawn
 
 The same CI run found that the planted clock generator fault no longer applied: its patch edited the schematic generator's source, which the hand-drawn schematics retired. The patch now moves the four feedback labels of the hold-phase gate in xschem/clkgen.sch from p1 and p1b_sense to sample_gate, which gives the same netlist as before.
+
+## The stage's own offset
+
+The end of every long hold of the stage bench sat below 2 in − vcm, by 9.1 mV at the output at tt, 10.4 mV at ss_hot and ss_cold, 11.7 mV at ss_cold_hv and 4.7 mV at ff_cold (stage bench with a fixed 1 pF load, schematic cells, revision 17557e2), while no row measured it. Over 30 mismatch samples the spread was only 0.6 mV, so the error was systematic. The auto-zero removes the OTA's offset but not the charge that the x switch leaves on x when p1e falls: x rose by 4.3 mV at that edge. With the ADC's switched capacitor on out the error grew to 12.9 mV at tt (−6.4 mV at the input, stage_offset bench), because out is then lightly loaded while it samples, and both gates of the T-switch opened together, so out's own kick reached x through the gate on x before it was off.
+
+Each attempt below is the stage_offset bench (two samples at vdd/2 ± 0.1 V, 250 ns holds into the switched ADC load, extracted core) on copies of the stage's netlist, in mV at the input.
+
+| Attempt | x switch | tt | ss_hot | ss_cold | ss_cold_hv | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| 0 | T-switch, both gates on p1e | −6.43 | | | | | |
+| 1 | gate on out moved to p1 | −3.41 | | | | | |
+| 2 | and a dummy on x, NMOS 12 um, PMOS 22 um | −1.15 | 0.01 | 0.66 | −0.36 | −1.97 | −2.28 |
+| 3 | dummy NMOS 10 um, PMOS 22 um | 0.54 | 1.20 | 1.69 | 0.95 | 0.40 | 0.40 |
+| 4 | dummy NMOS 9 um, PMOS 19 um | −0.25 | 0.34 | 0.70 | 0.03 | −0.29 | −0.09 |
+
+Moving the gate on out to p1 lets the OTA hold the middle node while x is released, so only the gate on x leaves charge there, and it halved the error. The dummy (cell tgate_dummy) is an NMOS and a PMOS with drain and source on x, switched in antiphase, whose channels form as the gate on x opens and take back part of its charge. Its two devices act apart: the NMOS sets the fast corners, where the gate's NMOS channel is deepest (a 24 um dummy NMOS gave −16.7 mV at ff_hot and −4.2 mV at ss_cold), and the PMOS shifts every corner by about 0.5 mV a micrometre (PMOS 16.5 um gave −2.76 mV at ff_hot and −0.88 mV at ss_cold). Attempt 4 is built. The row holds the stage's offset within ±2 mV at every corner on the stage bench itself, with the ADC's switched load and the ends of the range, and a 30-sample mismatch run of the stage_offset bench is judged beside the OTA's own offset row.
