@@ -92,7 +92,7 @@ A booster folding source of 112 um in four fingers carried 9.8 uA at the bias th
 
 ## First boostp collapsed
 
-The first boostp took 60 uA in its tail from vbn against 2 x 25 uA from its folding sources, because the tail had been sized from the density of XMDN per micrometre of width rather than per square. The fold nodes fell to the tail's source node and the gate of M4 sat at 0 V at every corner. The tail is now 11.4 um, 30 uA at tt.
+The first boostp took 60 uA in its tail from vbn against 2 x 25 uA from its folding sources, because the tail had been sized from the density of XMDN per micrometre of width rather than per square. The fold nodes fell to the tail's source node and the gate of M4 sat at 0 V at every corner. The tail is now 11.4 um, 35 uA at tt (operating point of the margins bench's deck, schematic).
 
 ## Booster loops ringing
 
@@ -139,3 +139,22 @@ The first CI run after the sampling switches went to two gates failed the loop b
 ## Clock generator fault after the schematics were redrawn
 
 The same CI run found that the planted clock generator fault no longer applied: its patch edited the schematic generator's source, which the hand-drawn schematics retired. The patch now moves the four feedback labels of the hold-phase gate in xschem/clkgen.sch from p1 and p1b_sense to sample_gate, which gives the same netlist as before.
+
+## Saturation margins at the range ends
+
+The margins bench now prints |vds| − |vdsat| of every device of the signal path, worst finger, at both ends of the output range. The bias-only split of the entry "Cascode margins after boosting" left several devices inside triode or under 20 mV at some corner: M7 and M8 at ff_hot, M9 and M10 at every 1.14 V corner, boostn's XCASC2 at ff_hot and boostp's XMIRROR1 at ss_cold. Each attempt below gives the lowest margin of the signal path in mV (the device in parentheses), with M5 and boostp's XMCASC1 left out because they work in triode by design (margins bench, `signoff sim signoff/trisca.toml margins --corner C --schematic`; attempt 3 also on the extracted core, with the same figures to 0.1 mV).
+
+| Attempt | Change | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_hv |
+|---|---|---|---|---|---|---|---|
+| 0 | design of ad895d9 | 14.4 (M7) | 11.0 (M9) | 4.8 (XMIRROR1) | 17.1 (M7) | −14.8 (XCASC2) | 9.8 (XMIRROR1) |
+| 1 | M4 240/0.25, M6 66/0.3, M7 and M8 96/0.3 um; every mirror of vbp at two thirds of its density (XMDP 132 um, M9 and M10 748 um, boostn's tail 198 um, boostp's sources 242 um); boostp's XMCASC1/2 36 um, boostn's XCASC1/2 8 um | 23.0 (M7) | 17.7 (M9) | 17.7 (M7) | 22.0 (M7) | 3.0 (M7) | 20.3 (M7) |
+| 2 | as 1 with M6 132/0.2 and M7, M8 96/0.15 um; XMBNC2 (1.5/0.2 um) beside XMBNC (5.1/1.2 um); XMBPC 2.6 um; boostn's XCASC1/2 10 um | 23.6 (M7) | 18.1 (M6) | 21.8 (M9) | 22.7 (M7) | 17.3 (M7) | 25.6 (M9) |
+| 3 | as 2 with M5 55/0.3 um and XMBNC 4.2 um (committed) | 21.9 (M7) | 19.1 (M6) | 21.8 (M7) | 19.6 (M7) | 19.8 (M7) | 24.6 (M7) |
+
+The two stacks at the range ends are limited by vdsat alone. At ss_hot the model gives an NMOS or PMOS device about 0.13 V of vdsat at 85 C however wide it is drawn, so the 0.32 V that each stack has at 1.14 V leaves about 50 mV for both of its devices together. Attempt 1 took the PMOS stack there: M10's vdsat is set by the density of the vbp line, so every mirror of vbp was widened by half at an unchanged current, and M4 was tripled. The split between M4 and M10 then follows vbpc over the corners within a few mV, and XMBPC at 2.6 um gives M4 23.8 mV and M10 21.9 mV at ss_hot.
+
+The NMOS stack is harder, because casc5 (which boostn copies to casc6) must fall inside that 50 mV window at ss_hot and still clear M7's vdsat by 20 mV at the other corners. Three effects moved it out of the window. With L = 1.2 um the mirror's gate sat only 22 mV above M7's vdsat at ff_hot, so M5 went deep into triode and casc5 could not rise; the shorter channel of attempt 2 raises the threshold (the reverse short-channel effect) and gave that gate 0.1 V more, at the same vdsat. A single long bias diode makes casc5 rise with temperature much faster than vdsat does, so that the cold corners fell short once ss_hot was right; XMBNC2, a short diode beside XMBNC, raises vbnc at −40 C. Finally the model gives M7 an 11 mV higher vdsat at ff_hot than at ss_hot at the same current and temperature, which a shorter M5 (attempt 3) partly follows through its own threshold. Wider devices gave little more: M6 at 176 um added 0.6 mV at ss_hot, and wider M7 and M8 lost at ff_hot what they won at ss_hot.
+
+The short mirror costs gain and settling time. At ss_hot on the extracted core, the ota_dc bench's gain_min_db fell from 84.3 dB (CI's run of acc79cf) to 75.0 dB, and the stage's settle_ns rose from 27.5 to 34.1 ns, past the 30 ns of the settle_30ns stretch row, while settle_err_mv reads 0.147 mV against the 0.4 mV row (`signoff sim signoff/trisca.toml ota_dc` and `stage --corner ss_hot`, this revision). Scratch stage runs at ss_hot on the schematic of attempt 3 traced the rise to M7 and M8: with the mirror back at 108/1.2 um settle_ns read 28.8 ns against 33.1 ns, while M4 back at 80 um, M6 at 55/0.5 um or the vbp line at its first density each changed it by 1.6 ns or less. M7 and M8 at L = 0.2 um would give up about 2 mV of margin at ff_hot, and at 0.3 um about 9 mV.
+
+The best figure is 19.1 mV (M6 at the bottom of the range at ss_hot), with M7 at 19.6 mV at ff_cold and 19.8 mV at ff_hot. Every other device of the signal path has 20 mV or more at every corner. The margin_min row stays unmet at 20 mV, and is listed in signoff/pending with this figure.

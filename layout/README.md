@@ -14,16 +14,16 @@ The rows stand in two columns on either side of the channel, so that each track 
 
 | Column | Row | Devices, left to right |
 |---|---|---|
-| left | P1 | dummy, M9/M10 interleaved A BB AA .. AA B (23 fingers each, 22/1 um), dummy |
-| left | P3 | dummy, M3/M4 in two-finger units ABBA ABBA, dummy, boostp's cascodes, XMBPC, dummy |
-| left | N1 | dummy, M5/M6 in one-finger units ABBA ABBA AB, dummy, boostp's input pair ABBA, boostp's tail, dummy |
+| left | P1 | dummy, M9/M10 interleaved A BB AA .. BB A (34 fingers each, 22/1 um), dummy |
+| left | P3 | dummy, M3 in two-finger and M4 in six-finger units ABBA ABBA, dummy, boostp's cascodes, XMBPC, dummy |
+| left | N1 | dummy, M5 in one-finger and M6 in two- and three-finger units ABBA ABBA AB, dummy, boostp's input pair ABBA, boostp's tail, dummy |
 | left | NB | dummy, boostp's cascode mirror, dummy |
-| left | N2 | dummy, M7/M8 interleaved A BB AA .. AA B (9 fingers each), dummy |
+| left | N2 | dummy, M7/M8 interleaved A BB AA .. BB A (8 fingers each, 12/0.15 um), dummy |
 | left | N3 to N5 | the input pair M1/M2 in common centroid: ABBA over BAAB over ABBA, each row between dummies |
 | right | P2 | dummy, boostp's folding sources interleaved ABBA.., the vbp mirrors of the bias generator and boostn's tail, dummy |
 | right | P4 | dummy, boostn's input pair ABBA, dummy, boostn's load, dummy |
 | right | NBN | dummy, boostn's sinks interleaved, boostn's cascodes, dummy |
-| right | N6, N7 | M0, the bias generator's NMOS branches and reference, between dummies |
+| right | N6, N7 | M0, the bias generator's NMOS branches (XMBNC and XMBNC2 side by side) and reference, between dummies |
 
 All the mirrors of vbp use 22 um fingers at l = 1 um, so that their current density matches whatever the width (doc/failures.md, PMOS current density against finger width). boostp's input pair stands beside the fold1 and fold2 trunks that it senses, and boostn's beside the casc5 and casc6 trunks. The inputs' trunks stand between the tail and the boosters' outputs, away from out. Dummies are separate kit devices with every terminal on the rail; LVS drops them.
 
@@ -48,10 +48,10 @@ Wiring capacitance of some nodes, the sum of the extracted netlist's capacitors 
 
 | Net | Wiring (fF) | Net | Wiring (fF) |
 |---|---|---|---|
-| fold1 | 183 | gate4 (boostp's output) | 59 |
-| fold2 | 177 | gate6 (boostn's output) | 52 |
-| mirror | 128 | boostp's folding nodes | 68, 71 |
-| casc5, casc6 | 77, 74 | boostn's folding nodes | 36, 31 |
-| out | 71 | inp, inn | 15, 23 |
+| fold1 | 226 | gate4 (boostp's output) | 75 |
+| fold2 | 248 | gate6 (boostn's output) | 54 |
+| mirror | 90 | boostp's folding nodes | 81, 84 |
+| casc5, casc6 | 95, 115 | boostn's folding nodes | 31, 26 |
+| out | 130 | inp, inn | 15, 23 |
 
 The cell is 164.3 um by 180.8 um (29733 um², signoff's figure ota_core.area_um2 from `signoff run signoff/trisca_core.toml --only drc,lvs` on the same script). Each figure of the stage with the extracted core is in the datasheet, with the run that made it.
