@@ -56,9 +56,9 @@ SIGNAL = {
 
 # devices in triode by design, with the reason
 TRIODE = {
-    # the diode-side cascode of a high-swing mirror carries the mirror gate's vgs less its partner's
-    # vds, which the kit's low long-channel threshold leaves under its own vdsat; only the output
-    # side's cascode sets the output resistance
+    # the diode-side cascode of a high-swing mirror has only the mirror gate's vgs less its partner's
+    # vds across it, under its own vdsat at ff_hot (m5) or at both hot corners (boostp's); only the
+    # output side's cascode sets the output resistance
     "m5": ((NMOS, "xota_mirror", "vbnc", "xota_casc5"),
            "diode-side cascode of the high-swing mirror"),
     "boostp_mcasc1": ((NMOS, "xota_xboostp_mirror", "vbnc", "xota_xboostp_low1"),

@@ -57,8 +57,8 @@ N 400 -160 400 -30 {lab=vbp}
 N 360 0 360 60 {lab=iref}
 N 400 -160 440 -160 {lab=vbp}
 C {lab_pin.sym} 440 -160 0 1 {name=l1 sig_type=std_logic lab=vbp}
-T {20 uA at the XM9 density,
-two thirds of the first cut's} 520 -325 0 0 0.2 0.2 {}
+T {20 uA at the XM9 density, two
+thirds of the first cut's density} 520 -325 0 0 0.2 0.2 {}
 T {20 uA, under two units
 because its vds is higher} 520 -25 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -300 0 0 {name=MBPC w=2.6u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X}
@@ -183,8 +183,8 @@ T {20 uA} 2940 -325 0 0 0.2 0.2 {}
 T {XM1 at 9 times its current
 density, sets the tail margin} 2940 -145 0 0 0.2 0.2 {}
 T {XM0 at 2/3 of its current density,
-in triode: 26 to 94 mV inside its
-knee over the corners, 66 mV at tt} 2940 -25 0 0 0.2 0.2 {}
+in triode, 26 to 94 mV inside its
+knee over the corners (66 mV at tt)} 2940 -25 0 0 0.2 0.2 {}
 T {reference and vbp} -20 -520 0 0 0.25 0.25 {}
 T {pmos cascode bias} 740 -520 0 0 0.25 0.25 {}
 T {quiet pmos line} 1140 -520 0 0 0.25 0.25 {}

@@ -11,10 +11,10 @@ T {matched to XM1} 600 -25 0 0 0.15 0.15 {}
 T {106 uA, sets the slew rate,
 about five times XMDN} 480 150 0 0 0.15 0.15 {}
 T {folding sources} 1110 -490 0 0 0.2 0.2 {}
-T {112 uA, 5 uA above the tail at tt; at ff_hot
+T {112 uA, 5 uA above the tail at tt. At ff_hot
 the tail takes 1 uA more, so a full slew there
-nearly turns off XM3 or XM4. 34 fingers at the
-vbp line's density for a low vdsat} 1000 -450 0 0 0.15 0.15 {}
+turns XM3 or XM4 off. 34 fingers at the vbp
+line's density for a low vdsat} 1000 -450 0 0 0.15 0.15 {}
 T {matched to XM9} 1380 -450 0 1 0.15 0.15 {}
 T {pmos cascodes} 1120 -275 0 0 0.2 0.2 {}
 T {60 uA at IC 0.8, short since the
@@ -28,9 +28,9 @@ so its gate does not slow casc5 and its
 vgs follows XM7's vdsat over process} 1000 -85 0 0 0.15 0.15 {}
 T {132/0.2 for a low vdsat at the bottom
 of the range, gate driven by xboostn} 1380 -85 0 1 0.15 0.15 {}
-T {60 uA, short: its threshold, raised at
-short L, keeps the mirror gate 0.1 V above
-vdsat at ff_hot. Costs about 4 ns of
+T {60 uA, short, because the threshold that
+rises at short L keeps the mirror gate 0.1 V
+above vdsat at ff_hot. Costs about 4 ns of
 settling at ss_hot} 920 155 0 0 0.15 0.15 {}
 T {matched to XM7} 1460 155 0 1 0.15 0.15 {}
 T {gain boosting: each booster holds the drain
