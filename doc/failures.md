@@ -155,7 +155,7 @@ The two stacks at the range ends are limited by vdsat alone. At ss_hot the model
 
 The NMOS stack is harder, because casc5 (which boostn copies to casc6) must fall inside that 50 mV window at ss_hot and still clear M7's vdsat by 20 mV at the other corners. Three effects moved it out of the window. With L = 1.2 um the mirror's gate sat only 22 mV above M7's vdsat at ff_hot, so M5 went deep into triode and casc5 could not rise; the shorter channel of attempt 2 raises the threshold (the reverse short-channel effect) and gave that gate 0.1 V more, at the same vdsat. A single long bias diode makes casc5 rise with temperature much faster than vdsat does, so that the cold corners fell short once ss_hot was right; XMBNC2, a short diode beside XMBNC, raises vbnc at −40 C. Finally the model gives M7 an 11 mV higher vdsat at ff_hot than at ss_hot at the same current and temperature, which a shorter M5 (attempt 3) partly follows through its own threshold. Wider devices gave little more: M6 at 176 um added 0.6 mV at ss_hot, and wider M7 and M8 lost at ff_hot what they won at ss_hot.
 
-The short mirror costs gain and settling time. At ss_hot on the extracted core, the ota_dc bench's gain_min_db fell from 84.3 dB (CI's run of acc79cf) to 75.0 dB, and the stage's settle_ns rose from 27.5 to 34.4 ns, past the 30 ns of the settle_30ns stretch row, while settle_err_mv reads 0.157 mV against the 0.4 mV row (`signoff sim signoff/trisca.toml ota_dc` and `stage --corner ss_hot`, this revision). Scratch stage runs at ss_hot on the schematic of attempt 3 traced the rise to M7 and M8: with the mirror back at 108/1.2 um settle_ns read 28.8 ns against 33.1 ns, while M4 back at 80 um, M6 at 55/0.5 um or the vbp line at its first density each changed it by 1.6 ns or less. M7 and M8 at L = 0.2 um would give up about 2 mV of margin at ff_hot, and at 0.3 um about 9 mV.
+The short mirror costs gain and settling time. At ss_hot on the extracted core, the ota_dc bench's gain_min_db fell from 84.3 dB (CI's run of acc79cf) to 75.0 dB, and the stage's settle_ns rose from 27.5 to 34.4 ns, past the 30 ns of the settle_30ns stretch row, while settle_err_mv reads 0.157 mV against the 0.4 mV row (`signoff sim signoff/trisca.toml ota_dc` and `stage --corner ss_hot`, this revision). The offset row's sigma over 30 samples at tt rose from 2.30 mV (CI's run of acc79cf) to 3.42 mV against its 4 mV limit (offset bench, extracted core, this revision), since the mirror's gate area fell from 130 to 14 um² a device. Scratch stage runs at ss_hot on the schematic of attempt 3 traced the rise to M7 and M8: with the mirror back at 108/1.2 um settle_ns read 28.8 ns against 33.1 ns, while M4 back at 80 um, M6 at 55/0.5 um or the vbp line at its first density each changed it by 1.6 ns or less. M7 and M8 at L = 0.2 um would give up about 2 mV of margin at ff_hot, and at 0.3 um about 9 mV.
 
 The best figure is 19.05 mV (M6 at the bottom of the range at ss_hot), with M7 at 19.6 mV at ff_cold and 19.8 mV at ff_hot. Every other device of the signal path has 20 mV or more at every corner. The margin_min row stays unmet at 20 mV, and is listed in signoff/pending with this figure.
 
