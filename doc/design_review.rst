@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below came with a failing case. The plan was fixed as shown, and no limit was eased. A second reading of the plan and the specification added case 8. Cases 9 to 13 come from the review of the gain-boosted revision, which a reviewer read with the specification, the plan and the first cut's measured figures, and case 14 from a stage simulation of the first cut. The last column names the test or run that covers each case, or says that the part is not built yet.
+The architecture was reviewed before any design work against the specification alone. Each finding below came with a failing case, the architecture was changed as shown, and no limit was eased. Case 8 comes from a second reading of the architecture against the specification, cases 9 to 13 from the review of the gain-boosted revision with the first cut's measured figures, case 14 from a stage simulation of the first cut, and cases 15 to 19 from a review of the signed-off stage (its netlists, benches, model and layout, with single benches at single corners). The fix column states the design as it is built. The last column names only a test or run that covers the case in full, and says plainly what is not covered.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - 1
      - Output stacks at an inversion coefficient of 2 to 3 with the cascode bias device at one fifth of its partner. In moderate inversion a device needs about 2UT√(IC + 1/4) + 3UT to saturate, not Vov, so at ss_hot M8 and M10 sit about 45 mV inside triode. Gain falls to about 52 dB at mid-range and 40 dB at the range ends, which also breaks the gain of two and the SFDR.
      - fatal
-     - M3 to M10 at an inversion coefficient of 1 or less. The cascode bias devices are sized from the kit's characterised VGS against current (``make characterise``) and run at 11 to 12 times their partners' current density, for 30 mV or more of margin on M8 and M10 at 85 C and at ss_cold.
-     - Row dc_gain at every corner. The margins bench prints the saturation margin of M4, M6, M8 and M10 (worst finger) at both ends of the output range, on the schematic and on the extracted core.
+     - The cascode bias devices are sized from the kit's characterised VGS against current (``make characterise``). XMBNC and XMBPC run at 13 and 10 times the current density of M6 and M4, far below a quarter of their partners' W/L per unit current, and split the stacks' margin at ss_hot (doc/failures.md, Cascode margins after boosting). The 30 mV on M8 and M10 is not reached: the margins bench reads 14.4 mV on M7 at tt and −14.8 mV on boostn's XCASC2 at ff_hot. Three resizes reached 19.05 mV, but the one that did missed the settle row (doc/failures.md, Saturation margins at the range ends).
+     - Row margin_min (20 mV, a row of the project's own) on the margins bench at every corner, which prints every device of the signal path at both range ends; it is unmet and listed in signoff/pending. Row dc_gain at every corner.
    * - 2
      - The settling error took its final value just before p2 falls, 5 to 7 ns after the 40 ns point. With τ = 5.9 ns a true error of 0.51 mV reads 0.29 mV and passes, and a slow tail is hidden.
      - serious
@@ -48,15 +48,15 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The budget is about 300 uVrms, and the 200 uVrms stretch row is not expected to be met.
      - Stretch row noise at every corner, printed by the model bench as an estimate from .noise of the OTA plus kT/C, with the kT/C, hold and auto-zero shares apart. ``tests/test_model.py::test_ktc_noise_of_two_picofarads`` and ``test_white_noise_through_the_hold_loop``.
    * - 8
-     - The plan relied on signoff's DRC alone for the two kit rules that the specification asks to be measured by a script of the project's own as well (N+ within 20 um of a substrate tie, LU.b, and the space beside wide metal).
+     - The architecture relied on signoff's DRC alone for the two kit rules that the specification asks to be measured by a script of the project's own as well (N+ within 20 um of a substrate tie, LU.b, and the space beside wide metal).
      - serious
-     - No second copy is written. The kit's main KLayout deck, which signoff's DRC runs whole on every drawn cell, holds LU.b and the wide-metal rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR, so a script of the project's own would repeat a check that the sign-off already makes. The core is drawn to both rules from the start, with a substrate tie ring around it.
-     - signoff's DRC of the drawn ota_core (signoff/trisca_core.toml) in CI, which runs the kit's main deck with both rules. The script that the specification names is not built, and stands in signoff/pending as layout-rule-script with this reason.
+     - Not built. The kit's main KLayout deck, which signoff's DRC runs whole on every drawn cell, checks the wide-line rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR as they are stated. Its LU.b flags an N+ area only when no part of it lies within 20 um of a tie, so it does not check the rule as stated, and the script that measures every part is still to be written. The core is drawn with a substrate tie ring around it.
+     - signoff's DRC of the drawn ota_core (signoff/trisca_core.toml) in CI covers the wide-line rules. LU.b as stated is not covered, and the script stands in signoff/pending as layout-rule-script.
    * - 9
      - The budget gave a 200 uA tail and 240 uA folding sources. At a fixed inversion coefficient ro falls as 1/I, the unboosted worst point falls to about 38 dB at ss_hot, and a 26 dB booster passes on only about 25 dB through a squeezed cascode.
      - serious
-     - The budget holds the built currents (106 uA tail, 113 uA sources, 60 uA a branch), and each booster must give 34 dB or more at both range ends at every corner.
-     - Row dc_gain at every corner (84.7 dB or more on the schematic). The boost bench prints each booster's own gain at both range ends (row boost_gain, 34 dB or more), and the margins bench the saturation margins of the cascodes and of the boosters' input devices (row boost_input_margin, 50 mV or more, a row of the project's own).
+     - The budget holds the built currents (a 106 uA tail, 112 uA folding sources, 60 uA a branch), and each booster must give 34 dB or more at both range ends at every corner.
+     - Rows dc_gain and boost_gain (34 dB, a row of the project's own) at every corner, on the extracted core, and row boost_input_margin (50 mV) on the margins bench.
    * - 10
      - A 40 uA booster cannot drive the first cut's cascode gates (about 0.9 and 1.3 pF) above 170 MHz at ff_cold, nor move M4's gate 100 mV within the slewing budget.
      - serious
@@ -82,3 +82,18 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - The model includes the sampling switches' tracking with their on-resistance against input level at the corner. With one transmission gate a switch, the model gave an sfdr of 65.4 dB at ss_cold, within 6 dB of the row, so each sampling switch is now two gates in parallel (71.4 dB).
      - Row sfdr at every corner, with the switch's on-resistance sweep among the model bench's block simulations. ``tests/test_model.py::test_tracking_of_a_sine_through_a_fixed_resistance``.
+   * - 15
+     - The stage's output sat 9.1 mV below 2 in − vcm at tt and 11.7 mV below at ss_cold_hv, from the charge that the x switch leaves on x when p1e falls, which the auto-zero does not remove. The offset row judges the OTA alone, and the settle and gain figures take differences, so nothing measured it.
+     - serious
+     - Only the gate on x opens with p1e. The gate on out stays closed until p1, so the OTA holds the T-switch's middle node while x is released, and a half-size dummy on x (tgate_dummy, NMOS 9 um and PMOS 19 um) takes back the gate's charge. Attempts in doc/failures.md (The stage's own offset).
+     - Row stage_offset (±2 mV at the input, a row of the project's own) on the stage bench at every corner, with the ADC's switched load, and row stage_offset_sigma (30 fixed-seed mismatch samples of the stage_offset bench at tt). ``tests/test_measure.py::test_stage_offset_is_input_referred_with_its_sign``.
+   * - 16
+     - The benches were kinder than the ADC. A switched ADC capacitor moved the offset to −13.8 mV at tt, one that closes before p1e falls corrupts the sample (61% gain error), vcm from 1 kohm and 10 pF gives 1.07 mV of settling error at tt, and no hold reached the ends of the output range, where the step from vcmi is largest.
+     - serious
+     - The stage bench loads out with the ADC's 1 pF through a transmission gate that closes 5 ns after clk falls, opens at clk's rise and holds its last sample, and its holds reach both ends of the 0.5 Vpp range. Every hold is read at the ADC's sample instant, clk's rise. The datasheet states the ADC's timing (its track switch may close no earlier than the x switch is released, which the clkgen bench prints as release_ns) and the largest vcm source, found by ``make vcm-sweep``.
+     - Rows settle, settle_30ns (stretch), function, function_tt, supply and stage_offset on that bench at every corner. ``tests/test_measure.py::test_hold_ends_where_the_adc_samples`` and ``tests/test_clocks.py::test_release_is_the_latest_after_the_first_period``. The vcm sweep is a record outside CI (doc/vcm_sweep.md).
+   * - 17
+     - At the range ends M8 was 5.8 mV and M7 11.3 mV inside triode at ff_hot, boostn's output cascode 14.8 mV, and boostp's mirror cascode 95 mV, and no row judged any margin.
+     - serious
+     - The margins bench prints every device of the signal path at both range ends, and lists with its reason each device that works in triode by design (M5, boostp's XMCASC1 and the vcmi replica's tail). Three resizes of the output stacks, the vbp line, casc5's bias and the boosters' cascodes reached 19.05 mV at worst, but the last shortened M7 and M8 to 0.15 um and missed the settle row at ss_hot with the ADC's switched load, so it was not kept (doc/failures.md, Saturation margins at the range ends).
+     - Row margin_min at every corner on the margins bench, unmet at −14.8 mV (boostn's XCASC2, ff_hot) against 20 mV and listed in signoff/pending. ``tests/test_margins.py``.

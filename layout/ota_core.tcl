@@ -54,7 +54,6 @@ set DEV {
     MQUIET {pmos vbpq vbpq vdd}         MSRCN  {pmos vbn vbpq vdd}
     MDN    {nmos vbn vbn vss}           MSRCC  {pmos vbnc vbpq vdd}
     MBNC   {nmos vbnc vbnc vss}         MSRCNB {pmos vbnb vbpq vdd}
-    MBNC2  {nmos vbnc vbnc vss}
     MBNB   {nmos vbnb vbnb vss}         MSINKC {nmos vbpc iref vss}
     MBPC   {pmos vbpc vbpc vdd}         MSRCM  {pmos vcmi vbpq vdd}
     MCM1   {nmos vcmi vcmi tailr}       MCM0   {nmos tailr vbn vss}
@@ -117,23 +116,7 @@ proc seg {name w l x y seq} {
 # Each track goes into TRACKS as {net y far-end column row}, the row named by its first item.
 set PITCH 0.8
 set TRACKS {}
-# Fingers under l = 0.25 um stand closer than the via pads of their gate risers allow (M1.b, M2.b),
-# so such a device is drawn as one kit device a finger, and its dummies at l = 0.25 um.
-proc apart {items} {
-    set out {}
-    foreach it $items {
-        lassign $it name w l seq
-        if {$l < 0.25 && [llength $seq] > 1} {
-            set k 0
-            foreach d $seq { lappend out [list ${name}_$k $w $l $d]; incr k }
-        } else {
-            lappend out $it
-        }
-    }
-    return $out
-}
 proc width {items} {
-    set items [apart $items]
     set x 0.0
     foreach it $items {
         lassign $it name w l seq
@@ -156,7 +139,6 @@ proc drops {pins tracks missing} {
     return $xs
 }
 proc row {side top sdnets gnets items} {
-    set items [apart $items]
     set wmax 0
     foreach it $items { set wmax [expr {max($wmax, [lindex $it 1])}] }
     set ytop [expr {$top - 0.4 - [llength $gnets]*$::PITCH}]
@@ -196,39 +178,38 @@ proc tie {kind x0 x1 y} {
 # NMOS; right: the bias generator, boostn and boostp's sources. PMOS rows stand at the top, in
 # an NWell a column, NMOS rows under them.
 
-# P1: M9/M10, 34 fingers each of 22 um at l = 1 um (the vbp mirror's finger), interleaved in one
-# diffusion as A BB AA .. BB A so that both drains see the same gradient; dummies at both ends.
+# P1: M9/M10, 23 fingers each of 22 um at l = 1 um (the vbp mirror's finger), interleaved in one
+# diffusion as A BB AA .. AA B so that both drains see the same gradient; dummies at both ends.
 set m9m10 [list M9]
-for {set i 0} {$i < 16} {incr i} { lappend m9m10 M10 M10 M9 M9 }
-lappend m9m10 M10 M10 M9
-# N2: the M7/M8 mirror (12 um, l = 0.15 um, 8 fingers each) interleaved the same way on vss strips.
+for {set i 0} {$i < 11} {incr i} { lappend m9m10 M10 M10 M9 M9 }
+lappend m9m10 M10
+# N2: the M7/M8 mirror (12 um, l = 1.2 um, 9 fingers each) interleaved the same way on vss strips.
 set m7m8 [list M7]
-for {set i 0} {$i < 3} {incr i} { lappend m7m8 M8 M8 M7 M7 }
-lappend m7m8 M8 M8 M7
+for {set i 0} {$i < 4} {incr i} { lappend m7m8 M8 M8 M7 M7 }
+lappend m7m8 M8
 
 set LEFT [list \
   [list P {vdd fold1 fold2} {vbp vdd} [list \
       {p1dl 22 1 DP} [list m9m10 22 1 $m9m10] {p1dr 22 1 DP}]] \
   {P {fold1 mirror fold2 out bp_f1 bp_mir bp_f2 gate4 vdd vbpc} {vbpc gate4 vdd} {
       {p3dl 10 0.25 DP}
-      {m3a 10 0.25 {M3 M3}} {m4a 10 0.25 {M4 M4 M4 M4 M4 M4}} {m4b 10 0.25 {M4 M4 M4 M4 M4 M4}}
-      {m3b 10 0.25 {M3 M3}} {m3c 10 0.25 {M3 M3}} {m4c 10 0.25 {M4 M4 M4 M4 M4 M4}}
-      {m4d 10 0.25 {M4 M4 M4 M4 M4 M4}} {m3d 10 0.25 {M3 M3}}
+      {m3a 10 0.25 {M3 M3}} {m4a 10 0.25 {M4 M4}} {m4b 10 0.25 {M4 M4}} {m3b 10 0.25 {M3 M3}}
+      {m3c 10 0.25 {M3 M3}} {m4c 10 0.25 {M4 M4}} {m4d 10 0.25 {M4 M4}} {m3d 10 0.25 {M3 M3}}
       {p3dm 10 0.25 DP}
       {pcasc1 6.65 0.25 {PCASC1 PCASC1 PCASC1 PCASC1 PCASC1}}
       {pcasc2 6.65 0.25 {PCASC2 PCASC2 PCASC2 PCASC2 PCASC2}}
-      {mbpc 2.6 0.5 MBPC} {p3dr 6.65 0.25 DP}}} \
+      {mbpc 2.7 0.5 MBPC} {p3dr 6.65 0.25 DP}}} \
   {N {mirror casc5 out casc6 bp_f1 bp_src bp_f2 vss} {vbnc gate6 fold1 fold2 vbn vss} {
       {n1dl 11 0.5 DN}
-      {m5a 11 0.3 M5} {m6a 11 0.2 {M6 M6}} {m6b 11 0.2 {M6 M6 M6}} {m5b 11 0.3 M5} {m5c 11 0.3 M5}
-      {m6c 11 0.2 {M6 M6 M6}} {m6d 11 0.2 {M6 M6}} {m5d 11 0.3 M5} {m5e 11 0.3 M5} {m6e 11 0.2 {M6 M6}}
+      {m5a 11 0.5 M5} {m6a 11 0.5 M6} {m6b 11 0.5 M6} {m5b 11 0.5 M5} {m5c 11 0.5 M5}
+      {m6c 11 0.5 M6} {m6d 11 0.5 M6} {m5d 11 0.5 M5} {m5e 11 0.5 M5} {m6e 11 0.5 M6}
       {n1dm 11 0.5 DN}
       {pin 4.5 0.25 {PIN1 PIN2 PIN2 PIN1}} {ptail 5.7 0.5 {PTAIL PTAIL}} {n1dr 5.7 0.5 DN}}} \
   {N {bp_low1 vss bp_low2 bp_mir gate4} {bp_mir vbnc vss} {
-      {nbdl 6 0.5 DN} {pmir 6 0.5 {PMIR1 PMIR2 PMIR2 PMIR1}} {pmc1 9 0.5 {PMC1 PMC1 PMC1 PMC1}} {pmc2 9 0.5 {PMC2 PMC2 PMC2 PMC2}}
+      {nbdl 6 0.5 DN} {pmir 6 0.5 {PMIR1 PMIR2 PMIR2 PMIR1}} {pmc1 9 0.5 {PMC1 PMC1}} {pmc2 9 0.5 {PMC2 PMC2}}
       {nbdr 9 0.5 DN}}} \
   [list N {casc5 vss casc6} {mirror vss} [list \
-      {n2dl 12 0.25 DN} [list m7m8 12 0.15 $m7m8] {n2dr 12 0.25 DN}]] \
+      {n2dl 12 1.2 DN} [list m7m8 12 1.2 $m7m8] {n2dr 12 1.2 DN}]] \
 ]
 # N3 to N5: the input pair M1/M2 (4 um fingers, l = 0.25 um, 6 each) in common centroid, ABBA over
 # BAAB over ABBA, on shared tail strips, each row between dummies.
@@ -240,9 +221,8 @@ foreach r {n3 n4 n5} q {{M1 M2 M2 M1} {M2 M1 M1 M2} {M1 M2 M2 M1}} {
 set RIGHT {
   {P {vdd bp_f1 bp_f2 bn_src vbp vbpq vbn vbnc vcmi vbnb} {vbp vbpq vdd} {
       {p2dl 22 1 DP}
-      {psrc 22 1 {PSRC1 PSRC2 PSRC2 PSRC1 PSRC1 PSRC2 PSRC2 PSRC1 PSRC1 PSRC2 PSRC2 PSRC1 PSRC1 PSRC2
-                  PSRC2 PSRC1 PSRC1 PSRC2 PSRC2 PSRC1 PSRC1 PSRC2}}
-      {pbias 22 1 {NTAIL NTAIL NTAIL NTAIL NTAIL NTAIL NTAIL NTAIL NTAIL MDP MDP MDP MDP MDP MDP MQUIET MQUIET
+      {psrc 22 1 {PSRC1 PSRC2 PSRC2 PSRC1 PSRC1 PSRC2 PSRC2 PSRC1 PSRC1 PSRC2 PSRC2 PSRC1 PSRC1 PSRC2}}
+      {pbias 22 1 {NTAIL NTAIL NTAIL NTAIL NTAIL NTAIL MDP MDP MDP MDP MQUIET MQUIET
                    MSRCN MSRCN MSRCN MSRCN MSRCC MSRCC MSRCC MSRCC MSRCC MSRCC MSRCC MSRCC
                    MSRCM MSRCM MSRCM MSRCM MSRCNB}}
       {p2dr 22 1 DP}}}
@@ -252,11 +232,10 @@ set RIGHT {
   {N {vss bn_f1 bn_f2 bn_load gate6} {vbnb vbnc vss} {
       {nbnl 6 0.5 DN}
       {nsink 6 0.5 {NSINK1 NSINK2 NSINK2 NSINK1 NSINK1 NSINK2 NSINK2 NSINK1 NSINK1 NSINK2}}
-      {ncasc1 10 0.5 NCASC1} {ncasc2 10 0.5 NCASC2} {nbnr 10 0.5 DN}}}
+      {ncasc1 10 0.5 {NCASC1 NCASC1}} {ncasc2 10 0.5 {NCASC2 NCASC2}} {nbnr 10 0.5 DN}}}
   {N {vss tail vbn vbnb tailr vbnc vcmi} {vbn vbnb vbnc vcmi vss} {
       {n6dl 8 0.5 DN} {m0 8 0.5 {M0 M0 M0 M0 M0}} {mdn 7.6 0.5 MDN}
-      {mcm0 6 0.5 {MBNB MCM0 MCM0}} {mcm1 1 0.25 MCM1} {mbnc 4.2 1.2 MBNC} {mbnc2 1.5 0.2 MBNC2}
-      {n6dr 1.5 0.25 DN}}}
+      {mcm0 6 0.5 {MBNB MCM0 MCM0}} {mcm1 1 0.25 MCM1} {mbnc 3.5 1.2 {MBNC MBNC}} {n6dr 3.5 1.2 DN}}}
   {N {vss iref vbp vbpq vbpc} {iref vss} {
       {n7dl 8 2 DN} {mref 8 2 {MREF MSINKC}} {msink 7.25 2 {MQS MSINK MSINK}} {n7dr 7.25 2 DN}}}
 }

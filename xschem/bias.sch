@@ -43,7 +43,7 @@ N 60 60 360 60 {lab=iref}
 N 360 60 760 60 {lab=iref}
 N 760 60 1160 60 {lab=iref}
 T {10 uA bench reference} 80 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 -300 0 0 {name=MDP w=132u l=1u ng=6 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -300 0 0 {name=MDP w=88u l=1u ng=4 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 0 0 0 {name=MSINK w=14.5u l=2u ng=2 model=sg13_lv_nmos spiceprefix=X}
 N 400 -300 400 -330 {lab=vdd}
 N 400 -330 400 -400 {lab=vdd}
@@ -57,11 +57,10 @@ N 400 -160 400 -30 {lab=vbp}
 N 360 0 360 60 {lab=iref}
 N 400 -160 440 -160 {lab=vbp}
 C {lab_pin.sym} 440 -160 0 1 {name=l1 sig_type=std_logic lab=vbp}
-T {20 uA at the XM9 density, two
-thirds of the first cut's density} 520 -325 0 0 0.2 0.2 {}
+T {20 uA at the XM9 density} 520 -325 0 0 0.2 0.2 {}
 T {20 uA, under two units
 because its vds is higher} 520 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -300 0 0 {name=MBPC w=2.6u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -300 0 0 {name=MBPC w=2.7u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MSINKC w=8u l=2u ng=1 model=sg13_lv_nmos spiceprefix=X}
 N 800 -300 800 -330 {lab=vdd}
 N 800 -330 800 -400 {lab=vdd}
@@ -75,8 +74,9 @@ N 800 -160 800 -30 {lab=vbpc}
 N 760 0 760 60 {lab=iref}
 N 800 -160 840 -160 {lab=vbpc}
 C {lab_pin.sym} 840 -160 0 1 {name=l2 sig_type=std_logic lab=vbpc}
-T {35 times the XM4 density, leaves
-XM4 24 mV and XM10 22 mV at ss_hot} 920 -325 0 0 0.2 0.2 {}
+T {10 times the XM4 density,
+splits about 25 mV at ss_hot
+between XM4 and XM10} 920 -325 0 0 0.2 0.2 {}
 T {10 uA} 920 -25 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -300 0 1 {name=MQUIET w=44u l=1u ng=2 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 0 0 0 {name=MQUIETSINK w=7.25u l=2u ng=1 model=sg13_lv_nmos spiceprefix=X}
@@ -98,12 +98,7 @@ C {lab_wire.sym} 1420 -240 0 0 {name=l3 sig_type=std_logic lab=vbp_quiet}
 T {XMDP density} 1280 -325 0 0 0.2 0.2 {}
 T {10 uA, half of XMSINK} 1320 -25 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -300 0 0 {name=MSRCC w=176u l=1u ng=8 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 0 0 0 {name=MBNC w=4.2u l=1.2u ng=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=MBNC2 w=1.5u l=0.2u ng=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 -30 0 1 {name=l40 sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} 1680 0 0 0 {name=l41 sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} 1720 30 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1720 0 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 0 0 0 {name=MBNC w=7u l=1.2u ng=2 model=sg13_lv_nmos spiceprefix=X}
 N 1600 -300 1600 -330 {lab=vdd}
 N 1600 -330 1600 -400 {lab=vdd}
 N 1600 0 1600 30 {lab=vss}
@@ -120,10 +115,9 @@ C {lab_pin.sym} 1640 -160 0 1 {name=l4 sig_type=std_logic lab=vbnc}
 T {40 uA, so that vbnc recovers
 from the output's kick early
 in the hold} 1720 -325 0 0 0.2 0.2 {}
-T {XMBNC 100 and XMBNC2 16 times the
-XM6 density. The short XMBNC2 lifts vbnc
-at -40 C, so that casc5 clears XM7's vdsat
-cold as well as hot} 1780 -25 0 0 0.2 0.2 {}
+T {13 times the XM6 density,
+splits about 30 mV at ss_hot
+between XM6 and XM8} 1720 -25 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -300 0 0 {name=MSRCNB w=22u l=1u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1980 0 0 0 {name=MBNB w=6u l=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X}
 N 2000 -300 2000 -330 {lab=vdd}
@@ -182,9 +176,8 @@ C {lab_wire.sym} 2800 -60 0 0 {name=l7 sig_type=std_logic lab=tailr}
 T {20 uA} 2940 -325 0 0 0.2 0.2 {}
 T {XM1 at 9 times its current
 density, sets the tail margin} 2940 -145 0 0 0.2 0.2 {}
-T {XM0 at 2/3 of its current density,
-in triode, 26 to 94 mV inside its
-knee over the corners (66 mV at tt)} 2940 -25 0 0 0.2 0.2 {}
+T {XM0 at 2/3 of its current
+density, held just below its knee} 2940 -25 0 0 0.2 0.2 {}
 T {reference and vbp} -20 -520 0 0 0.25 0.25 {}
 T {pmos cascode bias} 740 -520 0 0 0.25 0.25 {}
 T {quiet pmos line} 1140 -520 0 0 0.25 0.25 {}

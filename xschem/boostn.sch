@@ -15,9 +15,8 @@ T {cascodes and pmos mirror} 1090 -425 0 0 0.2 0.2 {}
 T {short, for a mirror pole far
 above the crossover} 960 -345 0 0 0.15 0.15 {}
 T {matched to XLOAD1} 1400 -345 0 1 0.15 0.15 {}
-T {8 uA, one 10 um finger, so that the
-fold nodes sit low enough for XCASC2
-to stay saturated at ff_hot} 1040 -205 0 0 0.15 0.15 {}
+T {8 uA, wide so that the fold
+nodes sit above casc5} 1040 -205 0 0 0.15 0.15 {}
 T {matched to XCASC1} 1320 -205 0 1 0.15 0.15 {}
 T {folding sinks} 1040 -45 0 0 0.2 0.2 {}
 T {24 uA, five xmbnb fingers,
@@ -90,7 +89,7 @@ C {opin.sym} 1800 -270 0 0 {name=p4 lab=out}
 C {ipin.sym} -160 -360 0 0 {name=p5 lab=vbp}
 C {ipin.sym} -160 20 0 0 {name=p6 lab=vbnb}
 C {ipin.sym} -160 -120 0 0 {name=p7 lab=vbnc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -360 0 0 {name=TAIL w=198u l=1u ng=9 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -360 0 0 {name=TAIL w=132u l=1u ng=6 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -200 0 0 {name=IN1 w=17u l=0.25u ng=2 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -200 0 1 {name=IN2 w=17u l=0.25u ng=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -360 0 1 {name=l1 sig_type=std_logic lab=vdd}
@@ -99,8 +98,8 @@ C {lab_pin.sym} 420 -200 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_wire.sym} 300 -260 0 0 {name=l4 sig_type=std_logic lab=source}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 -360 0 1 {name=LOAD1 w=5u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -360 0 0 {name=LOAD2 w=5u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 -180 0 0 {name=CASC1 w=10u l=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 -180 0 1 {name=CASC2 w=10u l=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 -180 0 0 {name=CASC1 w=20u l=0.5u ng=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 -180 0 1 {name=CASC2 w=20u l=0.5u ng=2 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 20 0 0 {name=SINK1 w=30u l=0.5u ng=5 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 20 0 1 {name=SINK2 w=30u l=0.5u ng=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -360 0 0 {name=l5 sig_type=std_logic lab=vdd}

@@ -9,21 +9,19 @@ sit about 0.18 V below vdd} 200 -80 0 0 0.2 0.2 {}
 T {17 uA, small gates on the folding
 nodes of the ota} 130 -45 0 1 0.15 0.15 {}
 T {matched to XIN1} 600 -25 0 0 0.15 0.15 {}
-T {35 uA, near the xm0 density} 480 150 0 0 0.15 0.15 {}
+T {35 uA at the xm0 density} 480 150 0 0 0.15 0.15 {}
 T {folding sources} 1150 -490 0 0 0.2 0.2 {}
-T {36 uA, xm9 density and finger width, so
+T {34 uA, xm9 density and finger width, so
 the fold nodes share xm9's margin} 1000 -450 0 0 0.15 0.15 {}
 T {matched to XSOURCE1} 1420 -450 0 1 0.15 0.15 {}
 T {cascodes} 1170 -275 0 0 0.2 0.2 {}
-T {19 uA, three quarters of the xm3 density: its gm
+T {17 uA, two thirds of the xm3 density: its gm
 sets the fold nodes' pole, kept past the
 loop's crossover with the drawn wiring} 1000 -225 0 0 0.15 0.15 {}
 T {matched to XCASC1} 1420 -225 0 1 0.15 0.15 {}
 T {high-swing cascode mirror, since a simple
 mirror leaves the gain under 34 dB} 1000 -128 0 0 0.2 0.2 {}
-T {19 uA at 0.8 times the xm5 density,
-wide so that xmirror1 clears its knee
-at ss_cold} 1000 -85 0 0 0.15 0.15 {}
+T {near the xm5 density at 17 uA} 1000 -85 0 0 0.15 0.15 {}
 T {matched to XMCASC1} 1420 -85 0 1 0.15 0.15 {}
 T {short, for a mirror pole far above
 the crossover} 920 155 0 0 0.15 0.15 {}
@@ -108,8 +106,8 @@ C {lab_pin.sym} 260 0 0 1 {name=l1 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 160 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 300 60 0 0 {name=l4 sig_type=std_logic lab=source}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 -420 0 0 {name=SOURCE1 w=242u l=1u ng=11 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -420 0 1 {name=SOURCE2 w=242u l=1u ng=11 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 -420 0 0 {name=SOURCE1 w=154u l=1u ng=7 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -420 0 1 {name=SOURCE2 w=154u l=1u ng=7 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -420 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1480 -420 0 0 {name=l6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1600 -420 0 1 {name=l7 sig_type=std_logic lab=vbp}
@@ -120,8 +118,8 @@ C {lab_pin.sym} 1480 -200 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 -200 0 0 {name=l10 sig_type=std_logic lab=vbpc}
 C {lab_wire.sym} 560 -330 0 0 {name=l11 sig_type=std_logic lab=fold1}
 C {lab_wire.sym} 760 -290 0 0 {name=l12 sig_type=std_logic lab=fold2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 -60 0 0 {name=MCASC1 w=36u l=0.5u ng=4 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 -60 0 1 {name=MCASC2 w=36u l=0.5u ng=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -60 0 0 {name=MCASC1 w=18u l=0.5u ng=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 -60 0 1 {name=MCASC2 w=18u l=0.5u ng=2 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 140 0 1 {name=MIRROR1 w=12u l=0.5u ng=2 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 140 0 0 {name=MIRROR2 w=12u l=0.5u ng=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 -60 0 1 {name=l13 sig_type=std_logic lab=vss}

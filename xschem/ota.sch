@@ -11,27 +11,24 @@ T {matched to XM1} 600 -25 0 0 0.15 0.15 {}
 T {106 uA, sets the slew rate,
 about five times XMDN} 480 150 0 0 0.15 0.15 {}
 T {folding sources} 1110 -490 0 0 0.2 0.2 {}
-T {112 uA, 5 uA above the tail at tt. At ff_hot
-the tail takes 1 uA more, so a full slew there
-turns XM3 or XM4 off. 34 fingers at the vbp
-line's density for a low vdsat} 1000 -450 0 0 0.15 0.15 {}
+T {113 uA at IC 1, 7 uA above the tail at tt.
+At ff_hot the tail takes 1 uA more (120.6
+against 119.7 uA), so a full slew there
+turns XM3 or XM4 off} 1000 -450 0 0 0.15 0.15 {}
 T {matched to XM9} 1380 -450 0 1 0.15 0.15 {}
 T {pmos cascodes} 1120 -275 0 0 0.2 0.2 {}
 T {60 uA at IC 0.8, short since the
 gain is in the booster, small gate
 and folding-node load} 1000 -225 0 0 0.15 0.15 {}
-T {three times XM3 for a low vdsat at the
-top of the range, gate driven by xboostp} 1380 -225 0 1 0.15 0.15 {}
+T {matched to XM3,
+gate driven by xboostp} 1380 -225 0 1 0.15 0.15 {}
 T {high-swing cascode mirror} 1000 -125 0 0 0.2 0.2 {}
-T {60 uA, in triode at ff_hot only, short
-so its gate does not slow casc5 and its
-vgs follows XM7's vdsat over process} 1000 -85 0 0 0.15 0.15 {}
-T {132/0.2 for a low vdsat at the bottom
-of the range, gate driven by xboostn} 1380 -85 0 1 0.15 0.15 {}
-T {60 uA, short, because the threshold that
-rises at short L keeps the mirror gate 0.1 V
-above vdsat at ff_hot. Costs about 4 ns of
-settling at ss_hot} 920 155 0 0 0.15 0.15 {}
+T {60 uA at IC 0.7, sits in triode,
+short so its gate does not slow casc5} 1000 -85 0 0 0.15 0.15 {}
+T {matched to XM5,
+gate driven by xboostn} 1380 -85 0 1 0.15 0.15 {}
+T {60 uA at IC 0.8, L traded against
+the mirror doublet} 920 155 0 0 0.15 0.15 {}
 T {matched to XM7} 1460 155 0 1 0.15 0.15 {}
 T {gain boosting: each booster holds the drain
 of a current source at its mirror partner's} 1640 -510 0 0 0.2 0.2 {}
@@ -125,22 +122,22 @@ C {lab_pin.sym} 260 0 0 1 {name=l1 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 160 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 300 60 0 0 {name=l4 sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 -420 0 0 {name=M9 w=748u l=1u ng=34 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -420 0 1 {name=M10 w=748u l=1u ng=34 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 -420 0 0 {name=M9 w=506u l=1u ng=23 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -420 0 1 {name=M10 w=506u l=1u ng=23 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -420 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1440 -420 0 0 {name=l6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1560 -420 0 1 {name=l7 sig_type=std_logic lab=vbp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 -200 0 0 {name=M3 w=80u l=0.25u ng=8 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -200 0 1 {name=M4 w=240u l=0.25u ng=24 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -200 0 1 {name=M4 w=80u l=0.25u ng=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -200 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1440 -200 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 -200 0 0 {name=l10 sig_type=std_logic lab=vbpc}
 C {lab_wire.sym} 560 -330 0 0 {name=l11 sig_type=std_logic lab=fold1}
 C {lab_wire.sym} 760 -290 0 0 {name=l12 sig_type=std_logic lab=fold2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 -60 0 0 {name=M5 w=55u l=0.3u ng=5 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -60 0 1 {name=M6 w=132u l=0.2u ng=12 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 140 0 1 {name=M7 w=96u l=0.15u ng=8 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 140 0 0 {name=M8 w=96u l=0.15u ng=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -60 0 0 {name=M5 w=55u l=0.5u ng=5 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -60 0 1 {name=M6 w=55u l=0.5u ng=5 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 140 0 1 {name=M7 w=108u l=1.2u ng=9 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 140 0 0 {name=M8 w=108u l=1.2u ng=9 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 -60 0 1 {name=l13 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1440 -60 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 140 0 0 {name=l15 sig_type=std_logic lab=vss}

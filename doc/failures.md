@@ -92,7 +92,7 @@ A booster folding source of 112 um in four fingers carried 9.8 uA at the bias th
 
 ## First boostp collapsed
 
-The first boostp took 60 uA in its tail from vbn against 2 x 25 uA from its folding sources, because the tail had been sized from the density of XMDN per micrometre of width rather than per square. The fold nodes fell to the tail's source node and the gate of M4 sat at 0 V at every corner. The tail is now 11.4 um, 35 uA at tt (operating point of the margins bench's deck, schematic).
+The first boostp took 60 uA in its tail from vbn against 2 x 25 uA from its folding sources, because the tail had been sized from the density of XMDN per micrometre of width rather than per square. The fold nodes fell to the tail's source node and the gate of M4 sat at 0 V at every corner. The tail is now 11.4 um, which carries 35 uA at tt.
 
 ## Booster loops ringing
 
@@ -100,7 +100,7 @@ With no compensation, boostn's own loop had 37 to 44 degrees of phase margin and
 
 ## Cascode margins after boosting
 
-boostn holds casc6 at casc5, and casc5 can rise no higher than the gate of M7 less the drop across M5, which sits in triode. The gate of M7 is only 0.17 V at ff_hot and 0.25 V at ss_hot, so M5 and M7 cannot both saturate at ff_hot, and at ss_hot the two output stacks have about 30 mV (NMOS) and 25 mV (PMOS) of saturation margin in all at the range ends. With the first cut's XMBNC and XMBPC, M8 sat at 1 mV and M4 at −10 mV at ss_hot. XMBNC is now 7 um and XMBPC 2.7 um, which splits the margin: M6 16 mV and M8 14 mV, M4 13 mV and M10 12 mV at ss_hot, with M8 at −6 mV at ff_hot (ota_dc bench, schematic). 30 mV for M8 and M10 alone would have left M4 and M6 in triode at the range ends at ss_hot. The gain was met with more than 24 dB to spare, so the split was taken at the time; the entry "Saturation margins at the range ends" below supersedes it.
+boostn holds casc6 at casc5, and casc5 can rise no higher than the gate of M7 less the drop across M5, which sits in triode. The gate of M7 is only 0.17 V at ff_hot and 0.25 V at ss_hot, so M5 and M7 cannot both saturate at ff_hot, and at ss_hot the two output stacks have about 30 mV (NMOS) and 25 mV (PMOS) of saturation margin in all at the range ends. With the first cut's XMBNC and XMBPC, M8 sat at 1 mV and M4 at −10 mV at ss_hot. XMBNC is now 7 um and XMBPC 2.7 um, which splits the margin: M6 16 mV and M8 14 mV, M4 13 mV and M10 12 mV at ss_hot, with M8 at −6 mV at ff_hot (ota_dc bench, schematic). 30 mV for M8 and M10 alone would have left M4 and M6 in triode at the range ends at ss_hot. The gain was met with more than 24 dB to spare, so the split was taken. It is still the design; the entry "Saturation margins at the range ends" below records the resizes that aimed at 20 mV on every device.
 
 ## Operating points of the benches around the boosted OTA
 
@@ -149,19 +149,15 @@ The margins bench now prints |vds| − |vdsat| of every device of the signal pat
 | 0 | design of ad895d9 | 14.4 (M7) | 11.0 (M9) | 4.8 (XMIRROR1) | 17.1 (M7) | −14.8 (XCASC2) | 9.8 (XMIRROR1) |
 | 1 | M4 240/0.25, M6 66/0.3, M7 and M8 96/0.3 um; every mirror of vbp at two thirds of its density (XMDP 132 um, M9 and M10 748 um, boostn's tail 198 um, boostp's sources 242 um); boostp's XMCASC1/2 36 um, boostn's XCASC1/2 8 um | 23.0 (M7) | 17.7 (M9) | 17.7 (M7) | 22.0 (M7) | 3.0 (M7) | 20.3 (M7) |
 | 2 | as 1 with M6 132/0.2 and M7, M8 96/0.15 um; XMBNC2 (1.5/0.2 um) beside XMBNC (5.1/1.2 um); XMBPC 2.6 um; boostn's XCASC1/2 10 um | 23.6 (M7) | 18.1 (M6) | 21.8 (M9) | 22.7 (M7) | 17.3 (M7) | 25.6 (M9) |
-| 3 | as 2 with M5 55/0.3 um and XMBNC 4.2 um (committed) | 21.9 (M7) | 19.05 (M6) | 21.8 (M7) | 19.6 (M7) | 19.8 (M7) | 24.6 (M7) |
+| 3 | as 2 with M5 55/0.3 um and XMBNC 4.2 um | 21.9 (M7) | 19.05 (M6) | 21.8 (M7) | 19.6 (M7) | 19.8 (M7) | 24.6 (M7) |
 
 The two stacks at the range ends are limited by vdsat alone. At ss_hot the model gives an NMOS or PMOS device about 0.13 V of vdsat at 85 C however wide it is drawn, so the 0.32 V that each stack has at 1.14 V leaves about 50 mV for both of its devices together. Attempt 1 took the PMOS stack there: M10's vdsat is set by the density of the vbp line, so every mirror of vbp was widened by half at an unchanged current, and M4 was tripled. The split between M4 and M10 then follows vbpc over the corners within a few mV, and XMBPC at 2.6 um gives M4 23.8 mV and M10 21.9 mV at ss_hot.
 
 The NMOS stack is harder, because casc5 (which boostn copies to casc6) must fall inside that 50 mV window at ss_hot and still clear M7's vdsat by 20 mV at the other corners. Three effects moved it out of the window. With L = 1.2 um the mirror's gate sat only 22 mV above M7's vdsat at ff_hot, so M5 went deep into triode and casc5 could not rise; the shorter channel of attempt 2 raises the threshold (the reverse short-channel effect) and gave that gate 0.1 V more, at the same vdsat. A single long bias diode makes casc5 rise with temperature much faster than vdsat does, so that the cold corners fell short once ss_hot was right; XMBNC2, a short diode beside XMBNC, raises vbnc at −40 C. Finally the model gives M7 an 11 mV higher vdsat at ff_hot than at ss_hot at the same current and temperature, which a shorter M5 (attempt 3) partly follows through its own threshold. Wider devices gave little more: M6 at 176 um added 0.6 mV at ss_hot, and wider M7 and M8 lost at ff_hot what they won at ss_hot.
 
-The short mirror costs gain and settling time. At ss_hot on the extracted core, the ota_dc bench's gain_min_db fell from 84.3 dB (CI's run of acc79cf) to 75.0 dB, and the stage's settle_ns rose from 27.5 to 34.4 ns, past the 30 ns of the settle_30ns stretch row, while settle_err_mv reads 0.157 mV against the 0.4 mV row (`signoff sim signoff/trisca.toml ota_dc` and `stage --corner ss_hot`, this revision). The offset row's sigma over 30 samples at tt rose from 2.30 mV (CI's run of acc79cf) to 3.42 mV against its 4 mV limit (offset bench, extracted core, this revision), since the mirror's gate area fell from 130 to 14 um² a device. Scratch stage runs at ss_hot on the schematic of attempt 3 traced the rise to M7 and M8: with the mirror back at 108/1.2 um settle_ns read 28.8 ns against 33.1 ns, while M4 back at 80 um, M6 at 55/0.5 um or the vbp line at its first density each changed it by 1.6 ns or less. M7 and M8 at L = 0.2 um would give up about 2 mV of margin at ff_hot, and at 0.3 um about 9 mV.
+The short mirror costs gain and settling time. At ss_hot on the extracted core, the ota_dc bench's gain_min_db fell from 84.3 dB (CI's run of acc79cf) to 75.0 dB, and the stage's settle_ns rose from 27.5 to 34.4 ns, past the 30 ns of the settle_30ns stretch row, while settle_err_mv reads 0.157 mV against the 0.4 mV row (`signoff sim signoff/trisca.toml ota_dc` and `stage --corner ss_hot` on revision a3e6ff0, with the stage bench of that revision, which had a fixed 1 pF load). The offset row's sigma over 30 samples at tt rose from 2.30 mV (CI's run of acc79cf) to 3.42 mV against its 4 mV limit (offset bench, extracted core, revision a3e6ff0), since the mirror's gate area fell from 130 to 14 um² a device. Scratch stage runs at ss_hot on the schematic of attempt 3 traced the rise to M7 and M8: with the mirror back at 108/1.2 um settle_ns read 28.8 ns against 33.1 ns, while M4 back at 80 um, M6 at 55/0.5 um or the vbp line at its first density each changed it by 1.6 ns or less. M7 and M8 at L = 0.2 um would give up about 2 mV of margin at ff_hot, and at 0.3 um about 9 mV.
 
-The best figure is 19.05 mV (M6 at the bottom of the range at ss_hot), with M7 at 19.6 mV at ff_cold and 19.8 mV at ff_hot. Every other device of the signal path has 20 mV or more at every corner. The margin_min row stays unmet at 20 mV, and is listed in signoff/pending with this figure.
-
-## Short fingers in the drawn rows
-
-The first draw of the resized core failed DRC with 22 Metal1 (M1.b) and 25 Metal2 (M2.b) spacing errors. The script wires each finger's gate through a riser with a 0.38 um via pad, and fingers of M7 and M8 at l = 0.15 um (0.53 um apart) and of M6 at 0.2 um (0.58 um apart) left 0.15 and 0.2 um between those pads, against 0.18 and 0.21 um. A single-finger dummy at l = 0.15 um had the same fault between its two strips, which both drop to vss. Every device shorter than 0.25 um is now drawn one finger a kit device, and its dummies at l = 0.25 um. DRC and LVS of ota_core pass (`signoff run signoff/trisca_core.toml`, SIGNOFF PASS).
+Attempt 3 reached 19.05 mV (M6 at the bottom of the range at ss_hot), with M7 at 19.6 mV at ff_cold and 19.8 mV at ff_hot and every other device of the signal path at 20 mV or more. Its drawing needed every device shorter than 0.25 um drawn one finger a kit device, because the gate risers' via pads of fingers 0.53 um apart broke the Metal1 and Metal2 spacing rules (M1.b, M2.b). It was not kept. On the stage bench with the ADC's switched load and holds at both ends of the range, it missed the settle row at ss_hot with 0.572 mV (settle_ns 41.9 ns, gain error 0.141%; `signoff sim signoff/trisca.toml stage --corner ss_hot`, extracted core, revision 2b16b6c), where the design of attempt 0 reads 0.148 mV (the same bench on revision f73f54f). The core is therefore the design of attempt 0, whose lowest margin is −14.8 mV (boostn's XCASC2 at ff_hot). The margin_min row stays unmet and is listed in signoff/pending with that figure. A resize that keeps M7 and M8 long is the next step, since the short mirror is what cost the settling.
 
 ## The stage's own offset
 

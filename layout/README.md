@@ -14,18 +14,18 @@ The rows stand in two columns on either side of the channel, so that each track 
 
 | Column | Row | Devices, left to right |
 |---|---|---|
-| left | P1 | dummy, M9/M10 interleaved A BB AA .. BB A (34 fingers each, 22/1 um), dummy |
-| left | P3 | dummy, M3 in two-finger and M4 in six-finger units ABBA ABBA, dummy, boostp's cascodes, XMBPC, dummy |
-| left | N1 | dummy, M5 and M6 (one finger a device) in units ABBA ABBA AB, M6's units of two and three fingers, dummy, boostp's input pair ABBA, boostp's tail, dummy |
+| left | P1 | dummy, M9/M10 interleaved A BB AA .. AA B (23 fingers each, 22/1 um), dummy |
+| left | P3 | dummy, M3/M4 in two-finger units ABBA ABBA, dummy, boostp's cascodes, XMBPC, dummy |
+| left | N1 | dummy, M5/M6 in one-finger units ABBA ABBA AB, dummy, boostp's input pair ABBA, boostp's tail, dummy |
 | left | NB | dummy, boostp's cascode mirror, dummy |
-| left | N2 | dummy, M7/M8 interleaved A BB AA .. BB A (8 fingers each, 12/0.15 um, one finger a device), dummy |
+| left | N2 | dummy, M7/M8 interleaved A BB AA .. AA B (9 fingers each), dummy |
 | left | N3 to N5 | the input pair M1/M2 in common centroid: ABBA over BAAB over ABBA, each row between dummies |
 | right | P2 | dummy, boostp's folding sources interleaved ABBA.., the vbp mirrors of the bias generator and boostn's tail, dummy |
 | right | P4 | dummy, boostn's input pair ABBA, dummy, boostn's load, dummy |
 | right | NBN | dummy, boostn's sinks interleaved, boostn's cascodes, dummy |
-| right | N6, N7 | M0, the bias generator's NMOS branches (XMBNC and XMBNC2 side by side) and reference, between dummies |
+| right | N6, N7 | M0, the bias generator's NMOS branches and reference, between dummies |
 
-All the mirrors of vbp use 22 um fingers at l = 1 um, so that their current density matches whatever the width (doc/failures.md, PMOS current density against finger width). boostp's input pair stands beside the fold1 and fold2 trunks that it senses, and boostn's beside the casc5 and casc6 trunks. The inputs' trunks stand between the tail and the boosters' outputs, away from out. Dummies are separate kit devices with every terminal on the rail; LVS drops them. A device shorter than 0.25 um (M6, M7, M8, XMBNC2) is drawn one finger a kit device, because its gate risers' via pads would otherwise stand closer than Metal1 and Metal2 spacing allows; its dummies are drawn at 0.25 um for the same reason.
+All the mirrors of vbp use 22 um fingers at l = 1 um, so that their current density matches whatever the width (doc/failures.md, PMOS current density against finger width). boostp's input pair stands beside the fold1 and fold2 trunks that it senses, and boostn's beside the casc5 and casc6 trunks. The inputs' trunks stand between the tail and the boosters' outputs, away from out. Dummies are separate kit devices with every terminal on the rail; LVS drops them.
 
 The compensation capacitors (boostp's 0.6 pF to vdd, 20 um square; boostn's 0.3 pF to vss, 14 um square) sit above the left column over no device, and reach their trunks in Metal5 and TopMetal1.
 
@@ -48,10 +48,10 @@ Wiring capacitance of some nodes, the sum of the extracted netlist's capacitors 
 
 | Net | Wiring (fF) | Net | Wiring (fF) |
 |---|---|---|---|
-| fold1 | 226 | gate4 (boostp's output) | 75 |
-| fold2 | 248 | gate6 (boostn's output) | 55 |
-| mirror | 93 | boostp's folding nodes | 81, 84 |
-| casc5, casc6 | 114, 156 | boostn's folding nodes | 31, 26 |
-| out | 159 | inp, inn | 15, 23 |
+| fold1 | 183 | gate4 (boostp's output) | 59 |
+| fold2 | 177 | gate6 (boostn's output) | 52 |
+| mirror | 128 | boostp's folding nodes | 68, 71 |
+| casc5, casc6 | 77, 74 | boostn's folding nodes | 36, 31 |
+| out | 71 | inp, inn | 15, 23 |
 
-The cell is 212.6 um by 180.8 um (38469 um², signoff's figure ota_core.area_um2 from `signoff run signoff/trisca_core.toml --only drc,lvs` on the same script). Each figure of the stage with the extracted core is in the datasheet, with the run that made it.
+The cell is 164.3 um by 180.8 um (29733 um², signoff's figure ota_core.area_um2 from `signoff run signoff/trisca_core.toml --only drc,lvs` on the same script). Each figure of the stage with the extracted core is in the datasheet, with the run that made it.
