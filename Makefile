@@ -5,7 +5,7 @@ CELLS := ota_core tgate caps clkgen
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cells layout layout-plot test signoff stage crossings characterise clean model-records plots
+.PHONY: all netlists cells layout layout-plot test signoff stage psrr crossings vcm-sweep characterise clean model-records plots
 
 all: cells layout
 
@@ -60,6 +60,12 @@ stage: deps cells layout
 	signoff sim signoff/trisca.toml stage --corner tt
 	python3 scripts/plot_stage.py build/signoff/trisca.sim.stage/spec/stage/tt/stage.txt doc/plots/stage_tt.png
 
+# signoff run leaves out a bench that no row reads, so the supply rejection is printed here
+PSRR_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_cold_hv
+
+psrr: deps cells layout
+	signoff sim signoff/trisca.toml psrr --corner $(PSRR_CORNERS) -j 2 --out build/psrr
+
 # crossing runs on the extracted core, kept out of ci
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := ota_dc boost tgate_ron clkgen stage loop
@@ -73,6 +79,19 @@ crossings: deps cells layout
 	    >build/crossings/$$1.log 2>&1 || echo "$$bench $$corner: signoff sim exited $$?" >>build/crossings/$$1.log' run
 	cd build/crossings && cat $(CROSSING_RUNS:%=%.log) >summary.txt
 	! grep -q 'signoff sim exited' build/crossings/summary.txt
+
+# the stage over the vcm source's resistance, kept out of ci
+# signoff sim exits non-zero when a row is missed, which the sweep expects at the larger sources; the
+# script fails instead when a run printed no figures
+VCM_CORNERS := tt,ss_hot
+VCM_SOURCES := 100,200,300,500,700,1000
+
+vcm-sweep: deps cells layout
+	@mkdir -p build
+	signoff sim signoff/trisca.toml stage --corner $(VCM_CORNERS) --at rvcm=$(VCM_SOURCES) -j 2 \
+	  --out build/vcm_sweep >build/vcm_sweep.log 2>&1 || echo "signoff sim exited $$?" >&2
+	python3 scripts/vcm_sweep.py build/vcm_sweep.log build/vcm_sweep $(VCM_CORNERS) $(VCM_SOURCES) >build/vcm_sweep.md
+	mv build/vcm_sweep.md doc/vcm_sweep.md
 
 # the model's long records and the datasheet's curves, from the folders of the last make signoff (or make test)
 SPEC_RUN := build/signoff/trisca/spec
