@@ -168,9 +168,9 @@ N 2100 260 2120 260 {}
 N 2100 420 2120 420 {}
 N 2100 260 2100 420 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2360 260 0 0 {name=M24 w=6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {two gates, about 90 fF, 0.10 to 0.20 ns edges at tt} 2400 215 0 0 0.15 0.15 {}
+T {one gate and its dummy, about 70 fF, 0.09 to 0.19 ns edges at tt} 2400 215 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2360 420 0 0 {name=M23 w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {two gates, about 90 fF, 0.10 to 0.20 ns edges at tt} 2400 460 0 0 0.15 0.15 {}
+T {one gate and its dummy, about 70 fF, 0.09 to 0.19 ns edges at tt} 2400 460 0 0 0.15 0.15 {}
 N 2380 0 2380 230 {}
 N 2390 0 2390 260 {}
 N 2380 260 2390 260 {}
@@ -227,9 +227,9 @@ T {sampling delay chain} 1110 -130 0 0 0.25 0.25 {}
 T {early phase drivers} 2080 -130 0 0 0.25 0.25 {}
 T {bottom-plate lead} 2640 -130 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2140 1140 0 0 {name=M20 w=6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {two gates, about 90 fF, 0.10 to 0.20 ns edges at tt} 2180 1095 0 0 0.15 0.15 {}
+T {one gate and its dummy, about 70 fF, 0.09 to 0.19 ns edges at tt} 2180 1095 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2140 1300 0 0 {name=M19 w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {two gates, about 90 fF, 0.10 to 0.20 ns edges at tt} 2180 1340 0 0 0.15 0.15 {}
+T {one gate and its dummy, about 70 fF, 0.09 to 0.19 ns edges at tt} 2180 1340 0 0 0.15 0.15 {}
 N 2160 880 2160 1110 {}
 N 2170 880 2170 1140 {}
 N 2160 1140 2170 1140 {}
@@ -342,9 +342,9 @@ N 3290 1400 3370 1400 {}
 N 3570 730 3570 1140 {}
 N 3570 1140 3610 1140 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 260 0 0 {name=M38 w=6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {four gates, about 180 fF, 0.17 to 0.26 ns edges at tt} 3940 215 0 0 0.15 0.15 {}
+T {five gates, about 215 fF, 0.21 to 0.30 ns edges at tt} 3940 215 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 420 0 0 {name=M37 w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {four gates, about 180 fF, 0.17 to 0.26 ns edges at tt} 3940 460 0 0 0.15 0.15 {}
+T {five gates, about 215 fF, 0.21 to 0.30 ns edges at tt} 3940 460 0 0 0.15 0.15 {}
 N 3920 0 3920 230 {}
 N 3930 0 3930 260 {}
 N 3920 260 3930 260 {}
@@ -356,9 +356,9 @@ N 3860 260 3880 260 {}
 N 3860 420 3880 420 {}
 N 3860 260 3860 420 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 1140 0 0 {name=M44 w=6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {four gates, about 180 fF, 0.17 to 0.26 ns edges at tt} 3940 1095 0 0 0.15 0.15 {}
+T {five gates, about 215 fF, 0.21 to 0.30 ns edges at tt} 3940 1095 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 1300 0 0 {name=M43 w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {four gates, about 180 fF, 0.17 to 0.26 ns edges at tt} 3940 1340 0 0 0.15 0.15 {}
+T {five gates, about 215 fF, 0.21 to 0.30 ns edges at tt} 3940 1340 0 0 0.15 0.15 {}
 N 3920 880 3920 1110 {}
 N 3930 880 3930 1140 {}
 N 3920 1140 3930 1140 {}
