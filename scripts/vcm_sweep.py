@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "trisca.limits.toml"
 REPORT = "doc/vcm_sweep.md"
-FIGURES = ("settle_err_mv", "settle_ns", "gain_err_pct")
+FIGURES = ("settle_err_mv", "settle_ns", "gain_err_pct", "offset_mv")
 RUN_LINE = re.compile(r"^stage (\S+) rvcm=(\S+): (.*)$")
 FIGURE = re.compile(r"(\w+)=(\S+?),?(?=\s|$)")
 
@@ -74,7 +74,10 @@ def table(runs, corners, resistances):
         for name in FIGURES:
             for corner in corners:
                 value = runs[(corner, resistance)].get(name)
-                cells.append("not settled" if value is None else f"{value:.3f}")
+                if value is None:
+                    cells.append("not settled" if name == "settle_ns" else "not printed")
+                else:
+                    cells.append(f"{value:.3f}")
         lines.append("| " + " | ".join(cells) + " |")
     return lines
 
@@ -102,8 +105,10 @@ def report(text, netlist_words, corners, resistances, rows):
         "# vcm source sweep",
         "",
         "Each hold phase returns Cs to vcm and dumps its charge there, so the ADC's reference must "
-        "recover within the hold. The stage bench drives vcm from vdd/2 through the source resistance "
-        "rvcm with 10 pF at the port, and the table gives its settle and function figures over rvcm.",
+        "recover within the hold. The stage bench drives vcm from an ideal vdd/2 through the source "
+        "resistance rvcm with 10 pF at the port, and loads out with the ADC's switched 1 pF. The table "
+        "gives the bench's settle, function and offset figures over rvcm (settle_err_mv and settle_ns "
+        "against the 1 us holds, gain_err_pct of the hold samples, offset_mv input-referred).",
         "",
         f"The runs are `signoff sim signoff/trisca.toml stage --corner {','.join(corners)} "
         f"--at rvcm={','.join(f'{value:g}' for value in resistances)}` on revision {revision()}, "
