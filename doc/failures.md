@@ -178,3 +178,7 @@ Each attempt below is the stage_offset bench (two samples at vdd/2 ± 0.1 V, 250
 | 4 | dummy NMOS 9 um, PMOS 19 um | −0.25 | 0.34 | 0.70 | 0.03 | −0.29 | −0.09 |
 
 Moving the gate on out to p1 lets the OTA hold the middle node while x is released, so only the gate on x leaves charge there, and it halved the error. The dummy (cell tgate_dummy) is an NMOS and a PMOS with drain and source on x, switched in antiphase, whose channels form as the gate on x opens and take back part of its charge. Its two devices act apart: the NMOS sets the fast corners, where the gate's NMOS channel is deepest (a 24 um dummy NMOS gave −16.7 mV at ff_hot and −4.2 mV at ss_cold), and the PMOS shifts every corner by about 0.5 mV a micrometre (PMOS 16.5 um gave −2.76 mV at ff_hot and −0.88 mV at ss_cold). Attempt 4 is built. The row holds the stage's offset within ±2 mV at every corner on the stage bench itself, with the ADC's switched load and the ends of the range, and a 30-sample mismatch run of the stage_offset bench is judged beside the OTA's own offset row.
+
+## Supply rejection bench left out of signoff run
+
+The psrr bench prints the rejection of a 10 mV tone on vdd in the hold samples (psrr_db, hold_tone_mv), and no row of the specification reads it. signoff run does not run such a bench: a scratch configuration with one bench under a row and one without printed "note: not run, as no row uses them" for the second, and a goal that named the second bench's figure failed with "this run measured no figure". The specification sets no limit for the supply rejection, so the bench gets no row. `make psrr` runs it at the six corners through signoff sim instead.
