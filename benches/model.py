@@ -8,19 +8,36 @@ from pathlib import Path
 import numpy as np
 
 from boost import bench_paths, check_present, simulate
-from measure import MeasureError, column, read_table, stage_figures
+from measure import MeasureError, column, crossings, read_table, stage_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import trisca  # noqa: E402
 from trisca import ModelError  # noqa: E402
 
-GAIN_LEVELS = np.linspace(-0.3, 0.3, 25)
+GAIN_POINTS = 25
+# the servo cannot hold the output at the limits themselves, where the gain has fallen to nothing;
+# inside the stage's range it must hold every level within LEVEL_TOLERANCE
+GAIN_MARGIN = 0.05
+HELD_RANGE = 0.3
+LEVEL_TOLERANCE = 1e-3
+# the output range in which the open-loop gain stays above the dc_gain row
+GAIN_FLOOR = 1000
 DRIVE_SPAN = 0.3
 SWING_DRIVE = 0.3
-LEAK_LEVELS = (-0.2, 0.2)
-STAGE_TARGETS = (-0.2, 0.2)
+LEAK_LEVELS = (-0.25, 0.25)
+# the stage bench's long holds, as output levels from vcm
+STAGE_TARGETS = (-0.25, -0.2, 0.2, 0.25)
 ADC_LOAD = "w=25.8u l=25.8u"
+# the stage bench closes the adc's switch this long after clk falls
+ADC_DELAY = 5e-9
+LOAD_FREQUENCY = 1e6
+SWITCH_LEVELS = (-0.15, -0.075, 0.0, 0.075, 0.15)
+SOURCE_RESISTANCE = 100.0
+CLOCK_PERIOD = 100e-9
+CHARGE_SPAN = 10e-9
+PHASES = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b")
+ON_IN = {"hold": ("p2",), "sampling": ("p1", "p1e"), "open": ()}
 
 
 def cap(farads):
@@ -29,16 +46,52 @@ def cap(farads):
     return f"w={side:.2f}u l={side:.2f}u"
 
 
-# the sampling phase adds Cs + Cf on x to the hold-phase load of the servo deck, less its Cf (1 - beta)
-SAMPLING_EXTRA = 1.4e-12
+def phase_sources(state, prefix=""):
+    """DC sources for the six clock phases of one state, on nets prefix + phase."""
+    on = ON_IN[state]
+    lines = []
+    for phase in PHASES:
+        active = phase.rstrip("b") in on
+        high = active != phase.endswith("b")
+        lines.append(f"v{prefix}{phase} {prefix}{phase} 0 {{vdd}}" if high else f"v{prefix}{phase} {prefix}{phase} 0 0")
+    return "\n".join(lines)
 
 
-def servo(load):
-    """ota_core open loop in the servo of the ota_dc bench, with the load of one phase."""
-    extra = f"xsampling out 0 cap_cmim {cap(SAMPLING_EXTRA)}\n" if load == "sampling" else ""
-    return f""".param offset=0 input_ac=1
-.include {ROOT / "benches" / "ota_servo.spi"}
-{extra}"""
+def network(state):
+    """The stage around its OTA in one phase: switches, capacitors and the adc's load on out.
+
+    x carries the input of a second ota_core whose output is held, so that it sees the OTA's
+    own input capacitance, and a 1 Gohm tie to that core's vcmi for its operating point.
+    """
+    track, trackb = ("{vdd}", "0") if state == "hold" else ("0", "{vdd}")
+    return f"""* the stage's network in its {state} phase, on out
+.include {ROOT / "spice" / "trisca.spice"}
+.include {ROOT / "benches" / "adc.spi"}
+vsource in_ideal 0 {{vdd/2}}
+rsource in_ideal in {SOURCE_RESISTANCE:g}
+vload out load 0
+xnetwork vdd 0 in vcm load x a b p1 p1b p1e p1eb p2 p2b trisca_switches
+xcapacitors x a b 0 caps
+xadc load track trackb vdd 0 adc_load
+vtrack track 0 {track}
+vtrackb trackb 0 {trackb}
+irefx vdd irefx 10u
+xinput vdd 0 vcmix x outx irefx vcmix ota_core
+voutx outx 0 {{vdd/2}}
+rtie x vcmix 1g
+{phase_sources(state)}
+"""
+
+
+def servo(state):
+    """ota_core open loop in the servo of the ota_dc bench, loaded by the stage's network in one
+    phase instead of the bench's typed capacitors."""
+    lines = (ROOT / "benches" / "ota_servo.spi").read_text().splitlines()
+    kept = [line for line in lines if not (line.split() and line.split()[0].lower().startswith("x")
+                                           and "cap_cmim" in line.split() and "out" in line.split()[1:3])]
+    if len(kept) == len(lines):
+        raise MeasureError("no typed load on out in ota_servo.spi")
+    return ".param offset=0 input_ac=1\n" + "\n".join(kept) + "\n" + network(state)
 
 
 def open_loop_deck(header, netlist, load, table, noise_table=None):
@@ -62,14 +115,23 @@ echo "vcmi_v = $&vcmi_v"
 ac dec 40 1 10g
 let gain_re = real(v(out) / (v(inp) - v(inn)))
 let gain_im = imag(v(out) / (v(inp) - v(inn)))
-wrdata {table} gain_re gain_im
+let x_re = real(v(x) / (v(inp) - v(inn)))
+let x_im = imag(v(x) / (v(inp) - v(inn)))
+let load_re = real(i(vload) / v(out))
+let load_im = imag(i(vload) / v(out))
+wrdata {table} gain_re gain_im x_re x_im load_re load_im
 {noise}.endc
 .end
 """
 
 
-def gain_deck(header, netlist):
-    levels = " ".join(f"{level:.4f}" for level in GAIN_LEVELS)
+def gain_levels(swing, vdd):
+    """Servo levels (from vdd/2) across the OTA's output limits, GAIN_MARGIN inside them."""
+    return np.linspace(swing[0] + GAIN_MARGIN, swing[1] - GAIN_MARGIN, GAIN_POINTS) - vdd / 2
+
+
+def gain_deck(header, netlist, shifts):
+    levels = " ".join(f"{level:.4f}" for level in shifts)
     return f"""ota open-loop dc gain across the output
 .include {header}
 .include {netlist}
@@ -197,6 +259,105 @@ wrdata {table} level resistance
 """
 
 
+def capacitor_deck(header, netlist, vcmi):
+    omega = f"(2 * pi * {LOAD_FREQUENCY:g})"
+    levels = " ".join(f"{level:.4f}" for level in SWITCH_LEVELS)
+    return f"""capacitors of the stage and the capacitance on its nodes, at {LOAD_FREQUENCY:g} Hz
+.include {header}
+.include {netlist}
+.include {ROOT / "spice" / "trisca.spice"}
+.include {ROOT / "benches" / "adc.spi"}
+vsup vdd 0 {{vdd}}
+.param level=0
+
+* Cs and Cf, each bottom plate driven in turn with x held
+xfirst first_x first_a first_b 0 caps
+vfirst_x first_x 0 {vcmi:.6f}
+vfirst_a first_a 0 dc {{vdd/2}} ac 1
+vfirst_b first_b 0 {{vdd/2}}
+xsecond second_x second_a second_b 0 caps
+vsecond_x second_x 0 {vcmi:.6f}
+vsecond_a second_a 0 {{vdd/2}}
+vsecond_b second_b 0 dc {{vdd/2}} ac 1
+
+* x in the hold phase, out held
+xhold_switches vdd 0 hold_in vcm hold_out hold_x hold_a hold_b hp1 hp1b hp1e hp1eb hp2 hp2b trisca_switches
+xhold_caps hold_x hold_a hold_b 0 caps
+vhold_x hold_x 0 dc {vcmi:.6f} ac 1
+vhold_out hold_out 0 {vcmi:.6f}
+vhold_in hold_in 0 {{vdd/2}}
+{phase_sources("hold", "h")}
+
+* a with every switch open, in and a at one level: what each sampling switch charges
+xopen_switches vdd 0 open_in vcm open_out open_x open_a open_b op1 op1b op1e op1eb op2 op2b trisca_switches
+xopen_caps open_x open_a open_b 0 caps
+vopen_a open_a 0 dc {{vdd/2+level}} ac 1
+vopen_in open_in 0 {{vdd/2+level}}
+vopen_x open_x 0 {vcmi:.6f}
+vopen_out open_out 0 {vcmi:.6f}
+{phase_sources("open", "o")}
+
+.control
+foreach shift {levels}
+  alterparam level = $shift
+  reset
+  ac lin 1 {LOAD_FREQUENCY:g} {LOAD_FREQUENCY:g}
+  let charged = -imag(i(vopen_a)) / {omega}
+  echo "charged $shift $&charged"
+  let sampling_f = imag(i(vfirst_x)) / {omega}
+  let bottom_f = -imag(i(vfirst_a)) / {omega} - sampling_f
+  let feedback_f = imag(i(vsecond_x)) / {omega}
+  let summing_f = -imag(i(vhold_x)) / {omega}
+  echo "sampling_f = $&sampling_f"
+  echo "feedback_f = $&feedback_f"
+  echo "bottom_f = $&bottom_f"
+  echo "summing_f = $&summing_f"
+  destroy all
+end
+.endc
+.end
+"""
+
+
+def clock_deck(header, netlist, vcmi, table):
+    """The clock generator from the bench clock, loaded by the stage's switches, out held at vcmi
+    and x loaded by the OTA's input: the phases' edges, and the levels from which the x switch's
+    charge is found."""
+    return f"""clock generator edges and the charge of the x switch
+.include {header}
+.include {netlist}
+.include {ROOT / "spice" / "trisca.spice"}
+.include {ROOT / "benches" / "adc.spi"}
+vsup vdd 0 {{vdd}}
+vclock clock_source 0 pulse(0 {{vdd}} 10n 0.5n 0.5n 49.5n {CLOCK_PERIOD * 1e9:g}n)
+rclock clock_source clk 50
+xgen vdd 0 clk p1 p1b p1e p1eb p2 p2b clkgen
+vsource in_ideal 0 {{vdd/2}}
+rsource in_ideal in {SOURCE_RESISTANCE:g}
+xswitches vdd 0 in vcm out x a b p1 p1b p1e p1eb p2 p2b trisca_switches
+xcapacitors x a b 0 caps
+vout out 0 {vcmi:.6f}
+irefx vdd irefx 10u
+xinput vdd 0 vcmix x outx irefx vcmix ota_core
+voutx outx 0 {{vdd/2}}
+rtie x vcmix 1g
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 230n 0 20p
+let vclk = v(clk)
+let vp1e = v(p1e)
+let vp2 = v(p2)
+let vsup = v(vdd)
+let vx = v(x)
+let va = v(a)
+let vb = v(b)
+wrdata {table} vclk vp1e vp2 vsup vx va vb
+.endc
+.end
+"""
+
+
 def stage_deck(header, netlist):
     """benches/stage.sp on this corner's header and netlist."""
     lines = (ROOT / "benches" / "stage.sp").read_text().splitlines()
@@ -235,18 +396,38 @@ def points(log, tag, count, width):
     return np.array(rows)
 
 
-def complex_gain(table):
-    return column(table, "gain_re") + 1j * column(table, "gain_im")
+def complex_gain(table, name="gain"):
+    return column(table, f"{name}_re") + 1j * column(table, f"{name}_im")
 
 
-def read_gain(log):
-    """Output levels and gains; an OTA of low gain falls short of the servo's levels, and its gain
-    counts at the level that it reached."""
-    levels = points(log, "level", len(GAIN_LEVELS), 2)
-    gains = points(log, "gain", len(GAIN_LEVELS), 1)
+def read_gain(log, centre, count=GAIN_POINTS):
+    """Output levels and gains. Near the output limits the servo falls short of its level and the
+    gain counts at the level reached; within HELD_RANGE of centre it must reach every level."""
+    levels = points(log, "level", count, 2)
+    gains = points(log, "gain", count, 1)
     if np.any(np.diff(levels[:, 0]) <= 0):
         raise MeasureError("dc gain: the output levels reached do not rise with the servo's")
+    held = np.abs(levels[:, 0] - centre) <= HELD_RANGE
+    if not np.any(held):
+        raise MeasureError("dc gain: no level within the stage's range")
+    if np.any(levels[held, 1] > LEVEL_TOLERANCE):
+        worst = float(np.max(levels[held, 1]))
+        raise MeasureError(f"dc gain: the servo missed a level in the stage's range by {worst * 1e3:.2f} mV")
     return levels[:, 0], gains[:, 0]
+
+
+def gain_range(levels, gains, floor=GAIN_FLOOR):
+    """Lowest and highest output level of the run of levels around the middle whose gain is above floor."""
+    middle = len(levels) // 2
+    if gains[middle] < floor:
+        raise MeasureError("the open-loop gain at mid-range is below the floor")
+    low = middle
+    while low > 0 and gains[low - 1] >= floor:
+        low -= 1
+    high = middle
+    while high < len(levels) - 1 and gains[high + 1] >= floor:
+        high += 1
+    return float(levels[low]), float(levels[high])
 
 
 # runs
@@ -259,8 +440,58 @@ def logged(folder, name, _):
     return path.read_text()
 
 
+def capacitances(log):
+    """Capacitors and node capacitances that the capacitor deck echoed."""
+    found = {name: echoed(log, f"{name}_f") for name in ("sampling", "feedback", "bottom", "summing")}
+    if min(found.values()) <= 0:
+        raise MeasureError(f"capacitance not positive: {found}")
+    charged = points(log, "charged", len(SWITCH_LEVELS), 2)
+    if np.any(charged[:, 1] <= 0):
+        raise MeasureError("charged capacitance not positive")
+    found["charged"] = charged
+    return found
+
+
+def clock_figures(table, capacitors, input_capacitance):
+    """Delays of p2 from the clock's edges, and the x switch's charge, from the clock deck's table.
+
+    The charge is what x holds after the hold phase has begun beyond what it held at the end of
+    the sampling phase, counted from the plates' voltages with the capacitances at the corner.
+    """
+    time = column(table, "time")
+    half = column(table, "vsup") / 2
+    falls = crossings(time, column(table, "vclk"), half, rising=False)
+    rises = crossings(time, column(table, "vclk"), half, rising=True)
+    holds = crossings(time, column(table, "vp2"), half, rising=True)
+    releases = crossings(time, column(table, "vp2"), half, rising=False)
+    opens = crossings(time, column(table, "vp1e"), half, rising=False)
+    if not len(falls):
+        raise MeasureError("the clock deck has no falling clock edge")
+    fall = falls[0]
+    after = lambda edges, edge: edges[edges > edge]
+    if not (len(after(holds, fall)) and len(after(opens, fall)) and len(after(rises, fall))):
+        raise MeasureError("the clock deck has no hold phase after the clock falls")
+    hold = after(holds, fall)[0]
+    rise = after(rises, fall)[0]
+    if not len(after(releases, rise)):
+        raise MeasureError("p2 does not fall after the clock rises")
+    release = after(releases, rise)[0]
+    opened = after(opens, fall)[0]
+
+    before = opened - 1e-9
+    settled = hold + CHARGE_SPAN
+    if before < time[0] or settled > rise:
+        raise MeasureError("the clock deck's hold is too short to find the x switch's charge")
+    change = {name: float(np.interp(settled, time, column(table, name)) - np.interp(before, time, column(table, name)))
+              for name in ("vx", "va", "vb")}
+    island = capacitors["summing"] + input_capacitance
+    charge = island * change["vx"] - capacitors["sampling"] * change["va"] - capacitors["feedback"] * change["vb"]
+    return {"hold_delay": hold - fall, "release_delay": release - rise, "x_charge": charge}
+
+
 def block_simulations(header, netlist, folder, run=simulate):
-    """The model's parameters at this corner, from its block simulations (run=logged rereads them)."""
+    """The model's OTA, switch and stage parameters at this corner, from its block simulations
+    (run=logged rereads them)."""
     log = run(folder, "open_hold", open_loop_deck(header, netlist, "hold", "open_hold.txt", "noise.txt"))
     vcmi = echoed(log, "vcmi_v")
     hold = read_table(folder / "open_hold.txt")
@@ -272,35 +503,87 @@ def block_simulations(header, netlist, folder, run=simulate):
         if not np.allclose(column(other, "frequency"), frequency):
             raise MeasureError("the open-loop and noise runs have different frequencies")
 
-    levels, dc_gain = read_gain(run(folder, "gain", gain_deck(header, netlist)))
     log = run(folder, "drive", drive_deck(header, netlist, "drive.txt"))
     drive = read_table(folder / "drive.txt")
-    log_leak = run(folder, "leak", leak_deck(header, netlist))
-    leak = points(log_leak, "leak", len(LEAK_LEVELS), 2)
+    swing = (echoed(log, "swing_low_v"), echoed(log, "swing_high_v"))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    levels, dc_gain = read_gain(run(folder, "gain", gain_deck(header, netlist, gain_levels(swing, vdd))), vdd / 2)
+    leak = points(run(folder, "leak", leak_deck(header, netlist)), "leak", len(LEAK_LEVELS), 2)
     run(folder, "switch", switch_deck(header, netlist, "switch.txt"))
     switch = read_table(folder / "switch.txt")
 
-    ota = trisca.Ota(frequency=frequency, hold_gain=complex_gain(hold), sampling_gain=complex_gain(sampling),
+    # the sampling loop closes on x, behind the x switch, and the noise that it freezes is x's
+    ota = trisca.Ota(frequency=frequency, hold_gain=complex_gain(hold), sampling_gain=complex_gain(sampling, "x"),
                      levels=levels, dc_gain=dc_gain, drive=column(drive, "v-sweep"),
-                     current=column(drive, "current"),
-                     swing=(echoed(log, "swing_low_v"), echoed(log, "swing_high_v")),
+                     current=column(drive, "current"), swing=swing,
                      input_capacitance=echoed(log, "cin_f"), noise_density=column(noise, "density"),
                      vcmi=vcmi)
     switch_model = trisca.Switch(levels=column(switch, "level"), resistance=column(switch, "resistance"))
-    return ota, switch_model, leak, echoed(log, "gm_s")
+
+    capacitors = capacitances(run(folder, "capacitors", capacitor_deck(header, netlist, vcmi)))
+    run(folder, "clock", clock_deck(header, netlist, vcmi, "clock.txt"))
+    clock = clock_figures(read_table(folder / "clock.txt"), capacitors, ota.input_capacitance)
+    parameters = {"leak": leak, "capacitors": capacitors, "clock": clock, "gm_ac": echoed(log, "gm_s"),
+                  "hold_load": load_capacitance(hold), "sampling_load": load_capacitance(sampling)}
+    return ota, switch_model, parameters
 
 
-def corner_stage(leak):
+def load_capacitance(table, frequency=10e6):
+    """Capacitance of the load on out at frequency, from the open-loop deck's admittance columns."""
+    admittance = column(table, "load_re") + 1j * column(table, "load_im")
+    return float(np.interp(frequency, column(table, "frequency"), admittance.imag) / (2 * np.pi * frequency))
+
+
+def corner_stage(parameters):
     vdd = float(os.environ["SIGNOFF_VDD"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
-    stage = trisca.Stage(vdd=vdd, temperature=temperature)
+    capacitors, clock, leak = parameters["capacitors"], parameters["clock"], parameters["leak"]
+    stage = trisca.Stage(vdd=vdd, temperature=temperature, sampling=capacitors["sampling"],
+                         feedback=capacitors["feedback"],
+                         summing_parasitic=capacitors["summing"] - capacitors["sampling"] - capacitors["feedback"],
+                         bottom_parasitic=capacitors["bottom"], source_resistance=SOURCE_RESISTANCE,
+                         charged_levels=vdd / 2 + capacitors["charged"][:, 0], charged=capacitors["charged"][:, 1],
+                         x_charge=clock["x_charge"], hold_delay=clock["hold_delay"],
+                         release_delay=clock["release_delay"], adc_delay=ADC_DELAY)
     # charge leaking into x is taken up by Cf, so the output moves the other way
     stage.drift_levels = leak[:, 0]
     stage.drift = -leak[:, 1] / stage.feedback
     return stage
 
 
-def model_figures(ota, switch, stage):
+def stage_offset(ota, stage, targets=STAGE_TARGETS):
+    """Input-referred offset (V) of the stage at the end of the stage bench's long holds, the
+    value of largest size with its sign."""
+    inputs = stage.vcm + np.array(targets) / 2
+    held = trisca.hold_output(ota, stage, inputs, inputs) + stage.drift_at(stage.vcm + np.array(targets)) * trisca.LONG_HOLD
+    offsets = (held - (2 * inputs - stage.vcm)) / 2
+    return float(max(offsets, key=abs))
+
+
+def model_settling(loop, stage, targets=STAGE_TARGETS):
+    """The model's worst settling time (s) for each direction over the stage bench's holds, each
+    after an adc sample of the mirrored level."""
+    worst = {}
+    for target in targets:
+        level = stage.vcm + target
+        settled = trisca.hold_settling_time(loop, stage, level, stage.vcm - target)
+        name = trisca.direction(loop, level)
+        worst[name] = max(worst.get(name, 0.0), settled)
+    return worst
+
+
+def agreement(model, transistors):
+    """Difference (s or ns) of model and transistors in each direction, and the larger."""
+    differences = {}
+    for name in ("rise", "fall"):
+        if name in model and f"settle_{name}_ns" in transistors:
+            differences[name] = abs(model[name] - transistors[f"settle_{name}_ns"])
+    if not differences:
+        raise MeasureError("the model and the stage share no settling direction")
+    return differences
+
+
+def model_figures(ota, switch, stage, parameters=None):
     loop = trisca.HoldLoop(ota, stage)
     record = trisca.tone_record(ota, stage, switch, loop)
     spectrum = np.abs(np.fft.rfft(record - np.mean(record)))
@@ -315,23 +598,59 @@ def model_figures(ota, switch, stage):
         "unity_mhz": ota.unity_frequency() / 1e6,
         "beta": stage.beta(ota),
         "cin_ff": ota.input_capacitance * 1e15,
+        "cs_pf": stage.sampling * 1e12,
+        "cf_pf": stage.feedback * 1e12,
+        "summing_parasitic_ff": stage.summing_parasitic * 1e15,
+        "charged_max_pf": float(np.max(stage.charged_at(stage.vcm + np.array(SWITCH_LEVELS)))) * 1e12,
         "slew_up_ua": np.max(ota.current) * 1e6,
         "slew_down_ua": -np.min(ota.current) * 1e6,
         "swing_low_v": ota.swing[0],
         "swing_high_v": ota.swing[1],
-        "gain_low_db": 20 * np.log10(np.min(ota.dc_gain)),
+        "gain_low_db": 20 * np.log10(np.min(np.interp(stage.vcm + np.linspace(-0.25, 0.25, 51), ota.levels,
+                                                      ota.dc_gain))),
         "ron_sample_max_ohm": float(np.max(switch.at(stage.vcm + np.linspace(-0.15, 0.15, 31)))),
         "drift_mv_us": float(max(stage.drift, key=abs)) * 1e-3,
+        "x_charge_fc": stage.x_charge * 1e15,
+        "hold_delay_ns": stage.hold_delay * 1e9,
+        "release_delay_ns": stage.release_delay * 1e9,
+        "sample_time_ns": stage.sample_time * 1e9,
+        "model_offset_mv": stage_offset(ota, stage) * 1e3,
     }
+    figures["gain_range_low_v"], figures["gain_range_high_v"] = gain_range(ota.levels, ota.dc_gain)
+    if parameters:
+        figures["hold_load_pf"] = parameters["hold_load"] * 1e12
+        figures["sampling_load_pf"] = parameters["sampling_load"] * 1e12
     for name, value in noise.items():
         figures[f"noise_{name}_uvrms"] = value * 1e6
     # an OTA that does not settle within the run leaves model_settle_ns unprinted
     try:
-        settling = {target: trisca.hold_settling_time(loop, stage, stage.vcm + target) for target in STAGE_TARGETS}
-        figures["model_settle_ns"] = trisca.worst(settling)[1] * 1e9
+        settling = model_settling(loop, stage)
+        figures["model_settle_ns"] = max(settling.values()) * 1e9
+        for name, value in settling.items():
+            figures[f"model_settle_{name}_ns"] = value * 1e9
     except ModelError as error:
         print(f"model: no model_settle_ns: {error}", file=sys.stderr)
     return figures, record
+
+
+def comparison(figures, transistors):
+    """The stage bench's figures beside the model's, and settle_diff_ns, the larger difference of
+    the two directions; a stage or model that never settles leaves it unprinted."""
+    compared = {}
+    if "offset_mv" in transistors:
+        compared["stage_offset_mv"] = transistors["offset_mv"]
+    model = {name: figures[f"model_settle_{name}_ns"] for name in ("rise", "fall")
+             if f"model_settle_{name}_ns" in figures}
+    if "settle_ns" not in transistors or not model:
+        print("model: no settle_diff_ns, since the model or the stage did not settle", file=sys.stderr)
+        return compared
+    compared["stage_settle_ns"] = transistors["settle_ns"]
+    differences = agreement(model, transistors)
+    for name, difference in differences.items():
+        compared[f"stage_settle_{name}_ns"] = transistors[f"settle_{name}_ns"]
+        compared[f"settle_diff_{name}_ns"] = difference
+    compared["settle_diff_ns"] = max(differences.values())
+    return compared
 
 
 def main():
@@ -344,22 +663,16 @@ def main():
     try:
         check_present(header, netlist)
         header, netlist = header.resolve(), netlist.resolve()
-        ota, switch, leak, gm = block_simulations(header, netlist, folder)
-        figures, record = model_figures(ota, switch, corner_stage(leak))
+        ota, switch, parameters = block_simulations(header, netlist, folder)
+        figures, record = model_figures(ota, switch, corner_stage(parameters), parameters)
         np.savetxt(folder / "tone.txt", record, header="hold outputs of the model's tone record (V)")
-        figures["gm1_ac_ms"] = gm * 1e3
+        figures["gm1_ac_ms"] = parameters["gm_ac"] * 1e3
         simulate(folder, "stage", stage_deck(header, netlist))
-        transistors = stage_figures(read_table(folder / "stage.txt"))
+        figures.update(comparison(figures, stage_figures(read_table(folder / "stage.txt"))))
     except (MeasureError, ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    # a stage or model that never settles leaves settle_diff_ns unprinted, so that its row fails alone
-    if "settle_ns" in transistors and "model_settle_ns" in figures:
-        figures["stage_settle_ns"] = transistors["settle_ns"]
-        figures["settle_diff_ns"] = abs(figures["model_settle_ns"] - transistors["settle_ns"])
-    else:
-        print("model: no settle_diff_ns, since the model or the stage did not settle", file=sys.stderr)
     print("note: noise_uvrms is an estimate from the OTA's .noise and kT/C; ngspice has no periodic noise analysis")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -2,7 +2,7 @@
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy import integrate, signal
+from scipy import integrate, interpolate, signal
 
 BOLTZMANN = 1.380649e-23
 CELSIUS = 273.15
@@ -15,7 +15,6 @@ CAP_UNITS = 4
 
 SETTLE_BAND = 0.4e-3
 LONG_HOLD = 1e-6
-HOLD_TIME = 48e-9
 SAMPLE_RATE = 10e6
 TONE_CYCLES = 103
 TONE_SAMPLES = 1024
@@ -115,6 +114,16 @@ class Stage:
     # output drift in a hold from the summing node's leakage, V/s, by output level
     drift_levels: np.ndarray = field(default_factory=lambda: np.array([0.0, 1.0]))
     drift: np.ndarray = field(default_factory=lambda: np.zeros(2))
+    # capacitance that each sampling switch charges, by level; Cs and its bottom plate where not given
+    charged_levels: np.ndarray = None
+    charged: np.ndarray = None
+    # charge that the x switch leaves on x when it opens
+    x_charge: float = 0.0
+    # clk's fall to p2's rise, and clk's rise to p2's fall
+    hold_delay: float = 0.0
+    release_delay: float = 2e-9
+    adc_capacitance: float = 1e-12
+    adc_delay: float = 5e-9
 
     @property
     def vcm(self):
@@ -125,6 +134,25 @@ class Stage:
 
     def drift_at(self, level):
         return np.interp(level, self.drift_levels, self.drift)
+
+    def charged_at(self, level):
+        if self.charged is None:
+            return self.sampling + self.bottom_parasitic
+        return np.interp(level, self.charged_levels, self.charged)
+
+    @property
+    def sample_time(self):
+        """Time from p2's rise to the adc's sample at clk's rise, which must fall inside the hold."""
+        time = 0.5 / SAMPLE_RATE - self.hold_delay
+        if time <= 0 or self.release_delay <= 0:
+            raise ModelError(f"the adc samples outside the hold (p2 rises {self.hold_delay * 1e9:.2f} ns after "
+                             f"clk falls and falls {self.release_delay * 1e9:.2f} ns after clk rises)")
+        return time
+
+    @property
+    def adc_close(self):
+        """Time from p2's rise to the closing of the adc's switch; at once if it closes first."""
+        return max(self.adc_delay - self.hold_delay, 0.0)
 
 
 # open-loop response
@@ -205,11 +233,12 @@ class HoldLoop:
         denominator = np.real(np.poly(poles * 1e-9) / np.prod(-poles * 1e-9))
         self.a, self.b, self.c, self.d = signal.tf2ss(numerator, denominator)
 
-    def settle(self, step, duration=60e-9, points=3001, linear=False):
+    def settle(self, step, duration=60e-9, points=3001, linear=False, share=None):
         """Output against time for a hold that starts at rest, step away from its target.
 
         linear=True takes the pair's small-signal transconductance at every drive, so the
-        output never slews.
+        output never slews. share = (time, capacitance, voltage) connects a capacitor charged to
+        voltage (from the start) to the output at time: its charge enters the output at once.
         """
         b, c = self.b[:, 0], self.c[0]
 
@@ -217,12 +246,27 @@ class HoldLoop:
             drive = -self.beta * (c @ state - step)
             return self.a @ state + b * (self.gm * drive if linear else self.ota.pair_current(drive))
 
+        def run(start, end, state, times):
+            if end <= start:
+                return state, np.empty((len(state), 0))
+            solution = integrate.solve_ivp(slope, (start, end), state, method="LSODA", t_eval=times,
+                                           rtol=1e-8, atol=1e-12, max_step=0.02)
+            if not solution.success:
+                raise ModelError(f"hold-phase settling did not integrate: {solution.message}")
+            return solution.y[:, -1] if solution.y.shape[1] else state, solution.y
+
         times = np.linspace(0, duration * 1e9, points)
-        solution = integrate.solve_ivp(slope, (0, times[-1]), np.zeros(len(b)), method="LSODA", t_eval=times,
-                                       rtol=1e-8, atol=1e-12, max_step=0.02)
-        if not solution.success:
-            raise ModelError(f"hold-phase settling did not integrate: {solution.message}")
-        return times * 1e-9, c @ solution.y
+        state = np.zeros(len(b))
+        if share is None:
+            _, states = run(0, times[-1], state, times)
+            return times * 1e-9, c @ states
+        instant = min(share[0] * 1e9, times[-1])
+        before = times[times < instant]
+        end, early = run(0, instant, state, np.append(before, instant))
+        # Z(s) is worked in ns, so a charge enters the state scaled by 1e9
+        charge = share[1] * (share[2] - c @ end)
+        _, late = run(instant, times[-1], end + b * charge * 1e9, times[times >= instant])
+        return times * 1e-9, np.concatenate((c @ early[:, :len(before)], c @ late))
 
     def final(self, step):
         """Output that the linear loop settles to for step."""
@@ -242,12 +286,23 @@ def settling_time(times, output, final, band=SETTLE_BAND):
     return float(times[last] + (times[last + 1] - times[last]) * e0 / (e0 - e1))
 
 
-def hold_settling_time(loop, stage, target, band=SETTLE_BAND):
-    """Time for the hold that ends at target, drift included, against the output that a long hold reaches."""
+def adc_share(stage, previous, start):
+    """The adc's charge sharing for a hold that starts at start and follows a sample at previous."""
+    return stage.adc_close, stage.adc_capacitance, previous - start
+
+
+def hold_settling_time(loop, stage, target, previous, band=SETTLE_BAND):
+    """Time for the hold that ends at target after an adc sample at previous, drift included,
+    against the output that a long hold reaches."""
     step = target - loop.ota.vcmi
-    times, output = loop.settle(step)
+    times, output = loop.settle(step, share=adc_share(stage, previous, loop.ota.vcmi))
     drift = stage.drift_at(target)
     return settling_time(times, output + drift * times, loop.final(step) + drift * LONG_HOLD, band)
+
+
+def direction(loop, target):
+    """rise or fall: where the hold's target lies against its start at vcmi."""
+    return "rise" if target > loop.ota.vcmi else "fall"
 
 
 def worst(values):
@@ -271,12 +326,13 @@ def input_for_output(ota, level):
 def hold_output(ota, stage, sampled_a, sampled_b, sampling=None, feedback=None):
     """Output of a hold from the voltages sampled on a (Cs) and b (Cf).
 
-    Charge balance at x: out = v_b + (Cs / Cf)(v_a - vcm) - (1 / beta)(u(out) - u(vcmi)), with
-    u the OTA input of the previous function. Solved by iteration, since 1 / (beta A) is small.
+    Charge balance at x: out = v_b + (Cs / Cf)(v_a - vcm) - q / Cf - (1 / beta)(u(out) - u(vcmi)),
+    with q the x switch's charge and u the OTA input of the previous function. Solved by
+    iteration, since 1 / (beta A) is small.
     """
     sampling = stage.sampling if sampling is None else sampling
     feedback = stage.feedback if feedback is None else feedback
-    ideal = sampled_b + sampling / feedback * (sampled_a - stage.vcm)
+    ideal = sampled_b + sampling / feedback * (sampled_a - stage.vcm) - stage.x_charge / feedback
     total = sampling + feedback + stage.summing_parasitic + ota.input_capacitance
     output = np.array(ideal, dtype=float)
     for _ in range(20):
@@ -289,10 +345,9 @@ def hold_output(ota, stage, sampled_a, sampled_b, sampling=None, feedback=None):
 def track(switch, stage, source, instants, span=15e-9, step=5e-12):
     """Voltage on one sampling capacitor at each instant, tracking source(t) through the switch.
 
-    Both gates share the source resistance, so each sees twice it; the capacitor starts span
+    Both switches share the source resistance, so each sees twice it; the capacitor starts span
     before the instant at the source's value, and span is many time constants.
     """
-    capacitance = stage.sampling + stage.bottom_parasitic
     count = int(round(span / step))
     times = np.asarray(instants) - span
     voltage = source(times)
@@ -300,7 +355,7 @@ def track(switch, stage, source, instants, span=15e-9, step=5e-12):
     def slope(time, held):
         driving = source(time)
         resistance = switch.at((driving + held) / 2) + 2 * stage.source_resistance
-        return (driving - held) / (resistance * capacitance)
+        return (driving - held) / (resistance * stage.charged_at(held))
 
     for _ in range(count):
         k1 = slope(times, voltage)
@@ -321,9 +376,21 @@ def capacitor_draw(seed):
     return float(units[:CAP_UNITS].sum()), float(units[CAP_UNITS:].sum())
 
 
+def residual_table(loop, stage, targets, previous):
+    """What a hold has not settled at the adc's sample, by target (rows) and previous sample (columns)."""
+    table = np.empty((len(targets), len(previous)))
+    for row, target in enumerate(targets):
+        step = target - loop.ota.vcmi
+        for column, before in enumerate(previous):
+            _, settling = loop.settle(step, duration=stage.sample_time, points=2,
+                                      share=adc_share(stage, before, loop.ota.vcmi))
+            table[row, column] = settling[-1] - loop.final(step)
+    return table
+
+
 def tone_record(ota, stage, switch, loop, seed=1, samples=TONE_SAMPLES, cycles=TONE_CYCLES,
-                amplitude=TONE_AMPLITUDE):
-    """Hold outputs for an output sine of amplitude around vcm, cycles in samples."""
+                amplitude=TONE_AMPLITUDE, grid=(17, 5)):
+    """Hold outputs at the adc's sample for an output sine of amplitude around vcm, cycles in samples."""
     frequency = cycles / samples * SAMPLE_RATE
     instants = np.arange(samples) / SAMPLE_RATE
 
@@ -334,13 +401,13 @@ def tone_record(ota, stage, switch, loop, seed=1, samples=TONE_SAMPLES, cycles=T
     sampling, feedback = capacitor_draw(seed)
     output = hold_output(ota, stage, sampled, sampled, sampling, feedback)
 
-    # what a hold has not settled by the time the adc samples it, and the drift until then
-    steps = np.linspace(ota.swing[0], ota.swing[1], 25) - ota.vcmi
-    residual = []
-    for step in steps:
-        times, settling = loop.settle(step, duration=HOLD_TIME, points=481)
-        residual.append(settling[-1] - loop.final(step))
-    output = output + np.interp(output - ota.vcmi, steps, residual) + stage.drift_at(output) * HOLD_TIME
+    # the settling residual at the sample, with the adc holding the previous sample, and the drift
+    span = stage.vcm + 1.1 * amplitude * np.array([-1, 1])
+    targets = np.linspace(*span, grid[0])
+    previous = np.linspace(*span, grid[1])
+    residual = interpolate.RegularGridInterpolator((targets, previous), residual_table(loop, stage, targets, previous))
+    before = np.roll(output, 1)
+    output = output + residual(np.column_stack((output, before))) + stage.drift_at(output) * stage.sample_time
     return np.clip(output, *ota.swing)
 
 

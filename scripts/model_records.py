@@ -35,9 +35,9 @@ def corner_of(folder):
 
 def records(folder):
     os.environ["SIGNOFF_VDD"], os.environ["SIGNOFF_TEMP"] = corner_of(folder)
-    ota, switch, leak, _ = model.block_simulations(folder / "header.spice", folder / "cells.spice", folder,
-                                                   run=model.logged)
-    stage = model.corner_stage(leak)
+    ota, switch, parameters = model.block_simulations(folder / "header.spice", folder / "cells.spice", folder,
+                                                      run=model.logged)
+    stage = model.corner_stage(parameters)
     loop = trisca.HoldLoop(ota, stage)
 
     record = trisca.tone_record(ota, stage, switch, loop, samples=LONG_SAMPLES, cycles=LONG_CYCLES)
@@ -57,11 +57,12 @@ def records(folder):
     ideal = 2 * ends - stage.vcm
     finite = trisca.hold_output(ota, stage, ends, ends) - ideal
     residual, slewing = [], []
-    for target in ideal:
+    for target, previous in zip(ideal, ideal[::-1]):
         step = target - ota.vcmi
-        times, output = loop.settle(step, duration=trisca.HOLD_TIME, points=961)
+        share = trisca.adc_share(stage, previous, ota.vcmi)
+        times, output = loop.settle(step, duration=stage.sample_time, points=961, share=share)
         residual.append(abs(output[-1] - loop.final(step)))
-        _, linear = loop.settle(step, duration=trisca.HOLD_TIME, points=961, linear=True)
+        _, linear = loop.settle(step, duration=stage.sample_time, points=961, linear=True, share=share)
         slewing.append(trisca.settling_time(times, output, loop.final(step))
                        - trisca.settling_time(times, linear, loop.final(step)))
     noise = trisca.output_noise(ota, stage)
@@ -78,9 +79,11 @@ def records(folder):
         "residual_uv": max(residual) * 1e6,
         "slewing_ns": max(slewing) * 1e9,
         "swing": ota.swing,
+        "gain_range": model.gain_range(ota.levels, ota.dc_gain),
         "end_gain_db": 20 * np.log10(np.interp(ideal, ota.levels, ota.dc_gain).min()),
+        "sample_ns": stage.sample_time * 1e9,
         "noise": noise,
-        "leak_uv": float(np.max(np.abs(stage.drift_at(ideal)))) * trisca.HOLD_TIME * 1e6,
+        "leak_uv": float(np.max(np.abs(stage.drift_at(ideal)))) * stage.sample_time * 1e6,
     }
 
 
@@ -108,18 +111,20 @@ def main(folders):
               f"| {figures['gain']:.5f} | {figures['linearity_uv']:.1f} uV |")
 
     print("\n## Error budget at the ends of the 0.5 Vpp output range\n")
-    print("| Corner | Finite gain | Capacitor mismatch, sigma (this draw) | Settling residual at the hold's end "
-          "| Slewing | OTA output limits | Lowest gain in range | kT/C | OTA noise, hold and auto-zero | Leakage in a hold |")
-    print("|---|---|---|---|---|---|---|---|---|---|")
+    print("| Corner | Finite gain | Capacitor mismatch, sigma (this draw) | Settling residual at the ADC's sample "
+          "| Slewing | OTA output limits | Gain above 60 dB | Lowest gain in range | kT/C "
+          "| OTA noise, hold and auto-zero | Leakage in a hold |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|")
     for folder, figures in results.items():
         if isinstance(figures, Exception):
-            print(f"| {folder.name} | failed: {figures} | | | | | | | | |")
+            print(f"| {folder.name} | failed: {figures} | | | | | | | | | |")
             continue
         noise = figures["noise"]
         print(f"| {folder.name} | {figures['finite_gain_mv'] * 1e3:.1f} uV "
               f"| {figures['mismatch_sigma_pct']:.4f}% ({figures['mismatch_draw_pct']:+.4f}%) "
-              f"| {figures['residual_uv']:.2f} uV | {figures['slewing_ns']:.1f} ns "
-              f"| {figures['swing'][0]:.2f} to {figures['swing'][1]:.2f} V | {figures['end_gain_db']:.1f} dB "
+              f"| {figures['residual_uv']:.2f} uV ({figures['sample_ns']:.1f} ns) | {figures['slewing_ns']:.1f} ns "
+              f"| {figures['swing'][0]:.2f} to {figures['swing'][1]:.2f} V "
+              f"| {figures['gain_range'][0]:.2f} to {figures['gain_range'][1]:.2f} V | {figures['end_gain_db']:.1f} dB "
               f"| {noise['ktc'] * 1e6:.0f} uVrms | {noise['hold'] * 1e6:.0f} and {noise['sample'] * 1e6:.0f} uVrms "
               f"| {figures['leak_uv']:.2f} uV |")
     return 1 if any(isinstance(figures, Exception) for figures in results.values()) else 0
