@@ -5,7 +5,7 @@ CELLS := ota_core tgate caps clkgen
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cells layout layout-plot test signoff stage crossings characterise clean model-records plots
+.PHONY: all netlists cells layout layout-plot test signoff stage crossings sine-check characterise clean model-records plots
 
 all: cells layout
 
@@ -73,6 +73,20 @@ crossings: deps cells layout
 	    >build/crossings/$$1.log 2>&1 || echo "$$bench $$corner: signoff sim exited $$?" >>build/crossings/$$1.log' run
 	cd build/crossings && cat $(CROSSING_RUNS:%=%.log) >summary.txt
 	! grep -q 'signoff sim exited' build/crossings/summary.txt
+
+# a transistor sine at two corners beside the model's at the same tone, kept out of ci
+SINE_CORNERS := tt ss_cold
+SINE_RUNS := $(SINE_CORNERS:%=sine.%) $(SINE_CORNERS:%=model.%)
+
+sine-check: deps cells layout
+	@mkdir -p build/sine
+	printf '%s\n' $(SINE_RUNS) | xargs -n 1 -P 2 sh -c '\
+	  bench=$${1%%.*}; corner=$${1#*.}; config=signoff/trisca.toml; \
+	  [ $$bench = sine ] && config=benches/sine.toml; \
+	  signoff sim $$config $$bench --corner $$corner --out build/sine/$$1 \
+	    >build/sine/$$1.log 2>&1 || echo "$$bench $$corner: signoff sim exited $$?" >>build/sine/$$1.log' run
+	! grep -q 'signoff sim exited' $(SINE_RUNS:%=build/sine/%.log)
+	python3 scripts/sine_check.py build/sine $(SINE_CORNERS) >doc/sine_check.md
 
 # the model's long records and the datasheet's curves, from the folders of the last make signoff (or make test)
 SPEC_RUN := build/signoff/trisca/spec

@@ -25,6 +25,8 @@ LEVEL_TOLERANCE = 1e-3
 GAIN_FLOOR = 1000
 DRIVE_SPAN = 0.3
 SWING_DRIVE = 0.3
+# output levels (from vdd/2) of the hold-phase open loop besides vdd/2, for the boosters' doublets
+LOOP_LEVELS = (-0.25, 0.25)
 LEAK_LEVELS = (-0.25, 0.25)
 # the stage bench's long holds, as output levels from vcm
 STAGE_TARGETS = (-0.25, -0.2, 0.2, 0.25)
@@ -35,9 +37,11 @@ LOAD_FREQUENCY = 1e6
 SWITCH_LEVELS = (-0.15, -0.075, 0.0, 0.075, 0.15)
 SOURCE_RESISTANCE = 100.0
 CLOCK_PERIOD = 100e-9
-CHARGE_SPAN = 10e-9
+# the x switch's charge is read this long into the hold, once x is back near vcmi
+CHARGE_SPAN = 30e-9
+CHARGE_INPUTS = (-0.125, 0.0, 0.125)
 PHASES = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b")
-ON_IN = {"hold": ("p2",), "sampling": ("p1", "p1e"), "open": ()}
+ON_IN = {"hold": ("p2",), "sampling": ("p1", "p1e")}
 
 
 def cap(farads):
@@ -83,7 +87,7 @@ rtie x vcmix 1g
 """
 
 
-def servo(state):
+def servo(state, offset=0.0):
     """ota_core open loop in the servo of the ota_dc bench, loaded by the stage's network in one
     phase instead of the bench's typed capacitors."""
     lines = (ROOT / "benches" / "ota_servo.spi").read_text().splitlines()
@@ -91,10 +95,10 @@ def servo(state):
                                            and "cap_cmim" in line.split() and "out" in line.split()[1:3])]
     if len(kept) == len(lines):
         raise MeasureError("no typed load on out in ota_servo.spi")
-    return ".param offset=0 input_ac=1\n" + "\n".join(kept) + "\n" + network(state)
+    return f".param offset={offset:g} input_ac=1\n" + "\n".join(kept) + "\n" + network(state)
 
 
-def open_loop_deck(header, netlist, load, table, noise_table=None):
+def open_loop_deck(header, netlist, load, table, noise_table=None, offset=0.0):
     noise = ""
     if noise_table:
         noise = f"""noise v(out) vin dec 40 1 10g
@@ -102,10 +106,10 @@ setplot noise1
 let density = inoise_spectrum
 wrdata {noise_table} density
 """
-    return f"""ota open loop with the {load}-phase load
+    return f"""ota open loop with the {load}-phase load, output at vdd/2 {offset:+g} V
 .include {header}
 .include {netlist}
-{servo(load)}
+{servo(load, offset)}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -288,21 +292,21 @@ vhold_out hold_out 0 {vcmi:.6f}
 vhold_in hold_in 0 {{vdd/2}}
 {phase_sources("hold", "h")}
 
-* a with every switch open, in and a at one level: what each sampling switch charges
-xopen_switches vdd 0 open_in vcm open_out open_x open_a open_b op1 op1b op1e op1eb op2 op2b trisca_switches
-xopen_caps open_x open_a open_b 0 caps
-vopen_a open_a 0 dc {{vdd/2+level}} ac 1
-vopen_in open_in 0 {{vdd/2+level}}
-vopen_x open_x 0 {vcmi:.6f}
-vopen_out open_out 0 {vcmi:.6f}
-{phase_sources("open", "o")}
+* a in the sampling phase with in held at the same level: what each sampling switch charges
+xtrack_switches vdd 0 track_in vcm track_out track_x track_a track_b tp1 tp1b tp1e tp1eb tp2 tp2b trisca_switches
+xtrack_caps track_x track_a track_b 0 caps
+vtrack_a track_a 0 dc {{vdd/2+level}} ac 1
+vtrack_in track_in 0 {{vdd/2+level}}
+vtrack_x track_x 0 {vcmi:.6f}
+vtrack_out track_out 0 {vcmi:.6f}
+{phase_sources("sampling", "t")}
 
 .control
 foreach shift {levels}
   alterparam level = $shift
   reset
   ac lin 1 {LOAD_FREQUENCY:g} {LOAD_FREQUENCY:g}
-  let charged = -imag(i(vopen_a)) / {omega}
+  let charged = -imag(i(vtrack_a)) / {omega}
   echo "charged $shift $&charged"
   let sampling_f = imag(i(vfirst_x)) / {omega}
   let bottom_f = -imag(i(vfirst_a)) / {omega} - sampling_f
@@ -319,32 +323,30 @@ end
 """
 
 
-def clock_deck(header, netlist, vcmi, table):
-    """The clock generator from the bench clock, loaded by the stage's switches, out held at vcmi
-    and x loaded by the OTA's input: the phases' edges, and the levels from which the x switch's
-    charge is found."""
-    return f"""clock generator edges and the charge of the x switch
+def clock_deck(header, netlist, vcmi, table, level):
+    """The stage's own phases from the bench clock with its input held at vdd/2 + level: the edges
+    of the phases, and the plates' voltages from which the x switch's charge is found."""
+    return f"""stage phases from the clock generator with the input at vdd/2 {level:+g} V, for the x switch's charge
 .include {header}
 .include {netlist}
 .include {ROOT / "spice" / "trisca.spice"}
 .include {ROOT / "benches" / "adc.spi"}
 vsup vdd 0 {{vdd}}
-vclock clock_source 0 pulse(0 {{vdd}} 10n 0.5n 0.5n 49.5n {CLOCK_PERIOD * 1e9:g}n)
+* the clock starts high, so that the operating point has the ota in its unity-gain loop
+vclock clock_source 0 pulse({{vdd}} 0 60n 0.5n 0.5n 49.5n {CLOCK_PERIOD * 1e9:g}n)
 rclock clock_source clk 50
-xgen vdd 0 clk p1 p1b p1e p1eb p2 p2b clkgen
-vsource in_ideal 0 {{vdd/2}}
+vsource in_ideal 0 {{vdd/2{level:+g}}}
 rsource in_ideal in {SOURCE_RESISTANCE:g}
+xgen vdd 0 clk p1 p1b p1e p1eb p2 p2b clkgen
 xswitches vdd 0 in vcm out x a b p1 p1b p1e p1eb p2 p2b trisca_switches
 xcapacitors x a b 0 caps
-vout out 0 {vcmi:.6f}
-irefx vdd irefx 10u
-xinput vdd 0 vcmix x outx irefx vcmix ota_core
-voutx outx 0 {{vdd/2}}
-rtie x vcmix 1g
+iref vdd iref 10u
+xcore vdd 0 vcmi x out iref vcmi ota_core
+.nodeset v(out)={vcmi:.4f} v(x)={vcmi:.4f}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 230n 0 20p
+tran 10p 118n 0 20p
 let vclk = v(clk)
 let vp1e = v(p1e)
 let vp2 = v(p2)
@@ -452,41 +454,46 @@ def capacitances(log):
     return found
 
 
-def clock_figures(table, capacitors, input_capacitance):
-    """Delays of p2 from the clock's edges, and the x switch's charge, from the clock deck's table.
+def clock_figures(tables, capacitors, input_capacitance):
+    """Delays of p2 from the clock's edges, and the x switch's charge at each input level, from the
+    clock decks' tables (one a level, in the order of CHARGE_INPUTS).
 
-    The charge is what x holds after the hold phase has begun beyond what it held at the end of
-    the sampling phase, counted from the plates' voltages with the capacitances at the corner.
+    The charge is what x holds, CHARGE_SPAN into the hold, beyond what it held at the end of the
+    sampling phase, counted from the plates' voltages with the capacitances at the corner. The
+    edges are those of the first table.
     """
-    time = column(table, "time")
-    half = column(table, "vsup") / 2
-    falls = crossings(time, column(table, "vclk"), half, rising=False)
-    rises = crossings(time, column(table, "vclk"), half, rising=True)
-    holds = crossings(time, column(table, "vp2"), half, rising=True)
-    releases = crossings(time, column(table, "vp2"), half, rising=False)
-    opens = crossings(time, column(table, "vp1e"), half, rising=False)
-    if not len(falls):
-        raise MeasureError("the clock deck has no falling clock edge")
-    fall = falls[0]
-    after = lambda edges, edge: edges[edges > edge]
-    if not (len(after(holds, fall)) and len(after(opens, fall)) and len(after(rises, fall))):
-        raise MeasureError("the clock deck has no hold phase after the clock falls")
-    hold = after(holds, fall)[0]
-    rise = after(rises, fall)[0]
-    if not len(after(releases, rise)):
-        raise MeasureError("p2 does not fall after the clock rises")
-    release = after(releases, rise)[0]
-    opened = after(opens, fall)[0]
-
-    before = opened - 1e-9
-    settled = hold + CHARGE_SPAN
-    if before < time[0] or settled > rise:
-        raise MeasureError("the clock deck's hold is too short to find the x switch's charge")
-    change = {name: float(np.interp(settled, time, column(table, name)) - np.interp(before, time, column(table, name)))
-              for name in ("vx", "va", "vb")}
+    delays, charges = [], []
     island = capacitors["summing"] + input_capacitance
-    charge = island * change["vx"] - capacitors["sampling"] * change["va"] - capacitors["feedback"] * change["vb"]
-    return {"hold_delay": hold - fall, "release_delay": release - rise, "x_charge": charge}
+    for table in tables:
+        time = column(table, "time")
+        half = column(table, "vsup") / 2
+        falls = crossings(time, column(table, "vclk"), half, rising=False)
+        rises = crossings(time, column(table, "vclk"), half, rising=True)
+        holds = crossings(time, column(table, "vp2"), half, rising=True)
+        releases = crossings(time, column(table, "vp2"), half, rising=False)
+        opens = crossings(time, column(table, "vp1e"), half, rising=False)
+        if not len(falls):
+            raise MeasureError("the clock deck has no falling clock edge")
+        fall = falls[0]
+
+        def after(edges, edge):
+            later = edges[edges > edge]
+            if not len(later):
+                raise MeasureError("the clock deck has no whole hold phase after the clock falls")
+            return later[0]
+
+        hold, rise, opened = after(holds, fall), after(rises, fall), after(opens, fall)
+        delays.append((hold - fall, after(releases, rise) - rise))
+        before, settled = opened - 1e-9, hold + CHARGE_SPAN
+        if before < time[0] or settled > rise:
+            raise MeasureError("the clock deck's hold is too short to find the x switch's charge")
+        change = {node: float(np.interp(settled, time, column(table, f"v{node}"))
+                              - np.interp(before, time, column(table, f"v{node}"))) for node in "xab"}
+        charges.append(island * change["x"] - capacitors["sampling"] * change["a"]
+                       - capacitors["feedback"] * change["b"])
+    if not charges:
+        raise MeasureError("no clock deck to read")
+    return {"hold_delay": delays[0][0], "release_delay": delays[0][1], "x_charge": np.array(charges)}
 
 
 def block_simulations(header, netlist, folder, run=simulate):
@@ -503,27 +510,43 @@ def block_simulations(header, netlist, folder, run=simulate):
         if not np.allclose(column(other, "frequency"), frequency):
             raise MeasureError("the open-loop and noise runs have different frequencies")
 
-    log = run(folder, "drive", drive_deck(header, netlist, "drive.txt"))
+    drive_log = run(folder, "drive", drive_deck(header, netlist, "drive.txt"))
     drive = read_table(folder / "drive.txt")
-    swing = (echoed(log, "swing_low_v"), echoed(log, "swing_high_v"))
+    swing = (echoed(drive_log, "swing_low_v"), echoed(drive_log, "swing_high_v"))
     vdd = float(os.environ["SIGNOFF_VDD"])
     levels, dc_gain = read_gain(run(folder, "gain", gain_deck(header, netlist, gain_levels(swing, vdd))), vdd / 2)
     leak = points(run(folder, "leak", leak_deck(header, netlist)), "leak", len(LEAK_LEVELS), 2)
     run(folder, "switch", switch_deck(header, netlist, "switch.txt"))
     switch = read_table(folder / "switch.txt")
 
+    # hold-phase open loop at the other levels
+    gains = []
+    for index, offset in enumerate(LOOP_LEVELS):
+        run(folder, f"open_level{index}", open_loop_deck(header, netlist, "hold", f"open_level{index}.txt",
+                                                         offset=offset))
+        table = read_table(folder / f"open_level{index}.txt")
+        if not np.allclose(column(table, "frequency"), frequency):
+            raise MeasureError("the open-loop runs have different frequencies")
+        gains.append(complex_gain(table))
+    order = np.argsort(list(LOOP_LEVELS) + [0.0])
+    hold_levels = vdd / 2 + np.array(list(LOOP_LEVELS) + [0.0])[order]
+    hold_gains = np.array(gains + [complex_gain(hold)])[order]
+
     # the sampling loop closes on x, behind the x switch, and the noise that it freezes is x's
     ota = trisca.Ota(frequency=frequency, hold_gain=complex_gain(hold), sampling_gain=complex_gain(sampling, "x"),
                      levels=levels, dc_gain=dc_gain, drive=column(drive, "v-sweep"),
                      current=column(drive, "current"), swing=swing,
-                     input_capacitance=echoed(log, "cin_f"), noise_density=column(noise, "density"),
-                     vcmi=vcmi)
+                     input_capacitance=echoed(drive_log, "cin_f"), noise_density=column(noise, "density"),
+                     vcmi=vcmi, hold_levels=hold_levels, hold_gains=hold_gains)
     switch_model = trisca.Switch(levels=column(switch, "level"), resistance=column(switch, "resistance"))
 
     capacitors = capacitances(run(folder, "capacitors", capacitor_deck(header, netlist, vcmi)))
-    run(folder, "clock", clock_deck(header, netlist, vcmi, "clock.txt"))
-    clock = clock_figures(read_table(folder / "clock.txt"), capacitors, ota.input_capacitance)
-    parameters = {"leak": leak, "capacitors": capacitors, "clock": clock, "gm_ac": echoed(log, "gm_s"),
+    tables = []
+    for index, level in enumerate(CHARGE_INPUTS):
+        run(folder, f"clock{index}", clock_deck(header, netlist, vcmi, f"clock{index}.txt", level))
+        tables.append(read_table(folder / f"clock{index}.txt"))
+    clock = clock_figures(tables, capacitors, ota.input_capacitance)
+    parameters = {"leak": leak, "capacitors": capacitors, "clock": clock, "gm_ac": echoed(drive_log, "gm_s"),
                   "hold_load": load_capacitance(hold), "sampling_load": load_capacitance(sampling)}
     return ota, switch_model, parameters
 
@@ -543,7 +566,8 @@ def corner_stage(parameters):
                          summing_parasitic=capacitors["summing"] - capacitors["sampling"] - capacitors["feedback"],
                          bottom_parasitic=capacitors["bottom"], source_resistance=SOURCE_RESISTANCE,
                          charged_levels=vdd / 2 + capacitors["charged"][:, 0], charged=capacitors["charged"][:, 1],
-                         x_charge=clock["x_charge"], hold_delay=clock["hold_delay"],
+                         charge_levels=vdd / 2 + np.array(CHARGE_INPUTS), x_charge=clock["x_charge"],
+                         hold_delay=clock["hold_delay"],
                          release_delay=clock["release_delay"], adc_delay=ADC_DELAY)
     # charge leaking into x is taken up by Cf, so the output moves the other way
     stage.drift_levels = leak[:, 0]
@@ -560,12 +584,13 @@ def stage_offset(ota, stage, targets=STAGE_TARGETS):
     return float(max(offsets, key=abs))
 
 
-def model_settling(loop, stage, targets=STAGE_TARGETS):
+def model_settling(loops, stage, targets=STAGE_TARGETS):
     """The model's worst settling time (s) for each direction over the stage bench's holds, each
-    after an adc sample of the mirrored level."""
+    after an adc sample of the mirrored level, on the loop nearest each level."""
     worst = {}
     for target in targets:
         level = stage.vcm + target
+        loop = trisca.nearest(loops, level)
         settled = trisca.hold_settling_time(loop, stage, level, stage.vcm - target)
         name = trisca.direction(loop, level)
         worst[name] = max(worst.get(name, 0.0), settled)
@@ -584,8 +609,8 @@ def agreement(model, transistors):
 
 
 def model_figures(ota, switch, stage, parameters=None):
-    loop = trisca.HoldLoop(ota, stage)
-    record = trisca.tone_record(ota, stage, switch, loop)
+    loops = trisca.level_loops(ota, stage)
+    record = trisca.tone_record(ota, stage, switch, loops)
     spectrum = np.abs(np.fft.rfft(record - np.mean(record)))
     carrier = spectrum[trisca.TONE_CYCLES]
     noise = trisca.output_noise(ota, stage)
@@ -610,7 +635,8 @@ def model_figures(ota, switch, stage, parameters=None):
                                                       ota.dc_gain))),
         "ron_sample_max_ohm": float(np.max(switch.at(stage.vcm + np.linspace(-0.15, 0.15, 31)))),
         "drift_mv_us": float(max(stage.drift, key=abs)) * 1e-3,
-        "x_charge_fc": stage.x_charge * 1e15,
+        "x_charge_fc": float(np.mean(stage.x_charge)) * 1e15,
+        "x_charge_spread_fc": float(np.ptp(stage.x_charge)) * 1e15,
         "hold_delay_ns": stage.hold_delay * 1e9,
         "release_delay_ns": stage.release_delay * 1e9,
         "sample_time_ns": stage.sample_time * 1e9,
@@ -624,7 +650,7 @@ def model_figures(ota, switch, stage, parameters=None):
         figures[f"noise_{name}_uvrms"] = value * 1e6
     # an OTA that does not settle within the run leaves model_settle_ns unprinted
     try:
-        settling = model_settling(loop, stage)
+        settling = model_settling(loops, stage)
         figures["model_settle_ns"] = max(settling.values()) * 1e9
         for name, value in settling.items():
             figures[f"model_settle_{name}_ns"] = value * 1e9

@@ -9,7 +9,9 @@ from measure import MeasureError, column, crossings, read_table, value_at
 
 SAMPLES = 64
 CYCLES = 7
-# the adc's capacitor is read this long after its switch opens
+# out is read this long before clk rises, because the adc's switch starts to open at the rise and
+# its charge kicks out; the adc's capacitor is read this long after
+SAMPLE_LEAD = 1e-9
 HELD_DELAY = 2e-9
 
 
@@ -38,7 +40,7 @@ def harmonics(record, cycles=CYCLES):
 
 
 def sine_figures(table):
-    figures = harmonics(samples_at_rises(table, "vout"))
+    figures = harmonics(samples_at_rises(table, "vout", delay=-SAMPLE_LEAD))
     held = harmonics(samples_at_rises(table, "vadc", delay=HELD_DELAY))
     figures.update({f"adc_{name}": value for name, value in held.items()})
     return figures

@@ -21,10 +21,13 @@ TONE_SAMPLES = 1024
 TONE_AMPLITUDE = 0.25
 NOISE_FLOOR_FREQUENCY = 10e3
 
-# the fitted response is checked up to this multiple of the OTA's unity-gain frequency
+# the fitted response is checked up to this multiple of the OTA's unity-gain frequency; the
+# boosters' slow doublet leaves a tail of about 10 uV at the adc's sample, and only a fit within
+# 0.1 % keeps it
 FIT_SPAN = 10
-FIT_TOLERANCE = 0.01
-MAX_POLES = 7
+FIT_TOLERANCE = 0.001
+FIT_LIMIT = 0.01
+MAX_POLES = 12
 
 
 class ModelError(Exception):
@@ -44,6 +47,9 @@ class Ota:
     input_capacitance: float
     noise_density: np.ndarray
     vcmi: float
+    # the hold-phase gain at other output levels, one row a level
+    hold_levels: np.ndarray = None
+    hold_gains: np.ndarray = None
 
     def __post_init__(self):
         for name in ("frequency", "hold_gain", "sampling_gain", "noise_density"):
@@ -57,6 +63,11 @@ class Ota:
             raise ModelError("dc gain not positive")
         if self.swing[0] >= self.swing[1]:
             raise ModelError(f"swing {self.swing} is empty")
+        if self.hold_levels is not None:
+            if np.shape(self.hold_gains) != (len(self.hold_levels), len(self.frequency)):
+                raise ModelError("hold gains: not one row of every frequency at each level")
+            if np.any(np.diff(self.hold_levels) <= 0):
+                raise ModelError("hold gain levels not rising")
 
     @property
     def balance(self):
@@ -117,8 +128,9 @@ class Stage:
     # capacitance that each sampling switch charges, by level; Cs and its bottom plate where not given
     charged_levels: np.ndarray = None
     charged: np.ndarray = None
-    # charge that the x switch leaves on x when it opens
-    x_charge: float = 0.0
+    # charge that the x switch leaves on x when it opens, by sampled input level
+    charge_levels: np.ndarray = field(default_factory=lambda: np.array([0.0, 1.0]))
+    x_charge: np.ndarray = field(default_factory=lambda: np.zeros(2))
     # clk's fall to p2's rise, and clk's rise to p2's fall
     hold_delay: float = 0.0
     release_delay: float = 2e-9
@@ -134,6 +146,11 @@ class Stage:
 
     def drift_at(self, level):
         return np.interp(level, self.drift_levels, self.drift)
+
+    def charge_at(self, level):
+        """The x switch's charge, on the polynomial of degree up to two through its levels."""
+        fit = np.polyfit(self.charge_levels - self.vcm, self.x_charge, min(2, len(self.x_charge) - 1))
+        return np.polyval(fit, np.asarray(level) - self.vcm)
 
     def charged_at(self, level):
         if self.charged is None:
@@ -201,15 +218,22 @@ def closed_loop_poles(zeros, poles, dc, beta):
 
 def fitted_open_loop(frequency, gain, unity, beta):
     """The lowest-order fit of gain that stays within FIT_TOLERANCE of the data up to FIT_SPAN times
-    the unity-gain frequency, and whose hold-phase loop is stable."""
+    the unity-gain frequency with a stable hold-phase loop; where none does, the closest such fit
+    of up to MAX_POLES poles, which must stay within FIT_LIMIT."""
     band = frequency <= FIT_SPAN * unity
+    closest = None
     for poles in range(1, MAX_POLES + 1):
         zeros, fitted_poles, dc = rational_fit(frequency[band], gain[band], poles - 1, poles)
         error = np.max(np.abs(response(zeros, fitted_poles, dc, frequency[band]) / gain[band] - 1))
-        if error <= FIT_TOLERANCE and np.all(fitted_poles.real < 0) and np.all(closed_loop_poles(
-                zeros, fitted_poles, dc, beta).real < 0):
+        if not (np.all(fitted_poles.real < 0) and np.all(closed_loop_poles(zeros, fitted_poles, dc, beta).real < 0)):
+            continue
+        if error <= FIT_TOLERANCE:
             return zeros, fitted_poles, dc
-    raise ModelError(f"no fit of up to {MAX_POLES} poles follows the open-loop gain within {FIT_TOLERANCE * 100:.0f}%")
+        if closest is None or error < closest[0]:
+            closest = (error, zeros, fitted_poles, dc)
+    if closest is None or closest[0] > FIT_LIMIT:
+        raise ModelError(f"no fit of up to {MAX_POLES} poles follows the open-loop gain within {FIT_LIMIT * 100:g}%")
+    return closest[1:]
 
 
 # hold phase
@@ -221,12 +245,13 @@ class HoldLoop:
     its input auto-zeroed, so every voltage is counted from the sampling-phase output.
     """
 
-    def __init__(self, ota, stage):
+    def __init__(self, ota, stage, gain=None):
         self.ota, self.beta = ota, stage.beta(ota)
         self.gm = ota.gm
         if self.gm <= 0:
             raise ModelError("input pair transconductance not positive")
-        zeros, poles, dc = fitted_open_loop(ota.frequency, ota.hold_gain, ota.unity_frequency(), self.beta)
+        gain = ota.hold_gain if gain is None else gain
+        zeros, poles, dc = fitted_open_loop(ota.frequency, gain, ota.unity_frequency(), self.beta)
         self.zeros, self.poles, self.dc_gain = zeros, poles, dc
         # Z(s) = A(s) / gm in rad/ns
         numerator = dc / self.gm * np.real(np.poly(zeros * 1e-9) / np.prod(-zeros * 1e-9))
@@ -272,6 +297,18 @@ class HoldLoop:
         """Output that the linear loop settles to for step."""
         loop = self.beta * self.dc_gain
         return step * loop / (1 + loop)
+
+
+def level_loops(ota, stage):
+    """Hold loops at the output levels of ota.hold_levels, or the one of ota.hold_gain at vcmi."""
+    if ota.hold_levels is None:
+        return [(ota.vcmi, HoldLoop(ota, stage))]
+    return [(float(level), HoldLoop(ota, stage, gain)) for level, gain in zip(ota.hold_levels, ota.hold_gains)]
+
+
+def nearest(loops, level):
+    """The loop of loops (level, loop) nearest level."""
+    return min(loops, key=lambda entry: abs(entry[0] - level))[1]
 
 
 def settling_time(times, output, final, band=SETTLE_BAND):
@@ -332,7 +369,7 @@ def hold_output(ota, stage, sampled_a, sampled_b, sampling=None, feedback=None):
     """
     sampling = stage.sampling if sampling is None else sampling
     feedback = stage.feedback if feedback is None else feedback
-    ideal = sampled_b + sampling / feedback * (sampled_a - stage.vcm) - stage.x_charge / feedback
+    ideal = sampled_b + sampling / feedback * (sampled_a - stage.vcm) - stage.charge_at(sampled_a) / feedback
     total = sampling + feedback + stage.summing_parasitic + ota.input_capacitance
     output = np.array(ideal, dtype=float)
     for _ in range(20):
@@ -376,21 +413,38 @@ def capacitor_draw(seed):
     return float(units[:CAP_UNITS].sum()), float(units[CAP_UNITS:].sum())
 
 
-def residual_table(loop, stage, targets, previous):
-    """What a hold has not settled at the adc's sample, by target (rows) and previous sample (columns)."""
+def residual_table(loops, stage, targets, previous):
+    """What a hold has not settled at the adc's sample, by target (rows) and previous sample (columns).
+
+    loops is a list of (level, loop); each target takes the residuals of the loops either side of
+    it, weighted by distance, since the boosters' doublets move with the output level.
+    """
+    levels = np.array([level for level, _ in loops])
+    tables = np.empty((len(loops), len(targets), len(previous)))
+    for index, (_, loop) in enumerate(loops):
+        for row, target in enumerate(targets):
+            step = target - loop.ota.vcmi
+            for column, before in enumerate(previous):
+                _, settling = loop.settle(step, duration=stage.sample_time, points=2,
+                                          share=adc_share(stage, before, loop.ota.vcmi))
+                tables[index, row, column] = settling[-1] - loop.final(step)
+    if len(loops) == 1:
+        return tables[0]
     table = np.empty((len(targets), len(previous)))
     for row, target in enumerate(targets):
-        step = target - loop.ota.vcmi
-        for column, before in enumerate(previous):
-            _, settling = loop.settle(step, duration=stage.sample_time, points=2,
-                                      share=adc_share(stage, before, loop.ota.vcmi))
-            table[row, column] = settling[-1] - loop.final(step)
+        for column in range(len(previous)):
+            table[row, column] = np.interp(target, levels, tables[:, row, column])
     return table
 
 
-def tone_record(ota, stage, switch, loop, seed=1, samples=TONE_SAMPLES, cycles=TONE_CYCLES,
-                amplitude=TONE_AMPLITUDE, grid=(17, 5)):
-    """Hold outputs at the adc's sample for an output sine of amplitude around vcm, cycles in samples."""
+def tone_record(ota, stage, switch, loops, seed=1, samples=TONE_SAMPLES, cycles=TONE_CYCLES,
+                amplitude=TONE_AMPLITUDE, grid=(17, 5), settling=True):
+    """Hold outputs at the adc's sample for an output sine of amplitude around vcm, cycles in samples.
+
+    loops is a HoldLoop or a list of (level, HoldLoop); settling=False leaves out what the holds
+    have not settled at the sample."""
+    if isinstance(loops, HoldLoop):
+        loops = [(ota.vcmi, loops)]
     frequency = cycles / samples * SAMPLE_RATE
     instants = np.arange(samples) / SAMPLE_RATE
 
@@ -401,11 +455,14 @@ def tone_record(ota, stage, switch, loop, seed=1, samples=TONE_SAMPLES, cycles=T
     sampling, feedback = capacitor_draw(seed)
     output = hold_output(ota, stage, sampled, sampled, sampling, feedback)
 
+    if not settling:
+        return np.clip(output, *ota.swing)
+
     # the settling residual at the sample, with the adc holding the previous sample, and the drift
     span = stage.vcm + 1.1 * amplitude * np.array([-1, 1])
     targets = np.linspace(*span, grid[0])
     previous = np.linspace(*span, grid[1])
-    residual = interpolate.RegularGridInterpolator((targets, previous), residual_table(loop, stage, targets, previous))
+    residual = interpolate.RegularGridInterpolator((targets, previous), residual_table(loops, stage, targets, previous))
     before = np.roll(output, 1)
     output = output + residual(np.column_stack((output, before))) + stage.drift_at(output) * stage.sample_time
     return np.clip(output, *ota.swing)

@@ -139,7 +139,7 @@ def test_fit_finds_two_known_poles():
 
 
 def test_fit_fails_on_a_response_it_cannot_follow():
-    gain = 1e4 / (1 + 1j * FREQUENCY / 1e4) * np.exp(-1j * FREQUENCY * 20e-9)
+    gain = 1e4 / (1 + 1j * FREQUENCY / 1e4) * np.exp(-1j * FREQUENCY * 200e-9)
     with pytest.raises(ModelError):
         trisca.fitted_open_loop(FREQUENCY, gain, 1e8, 0.5)
 
@@ -394,9 +394,9 @@ def test_tone_adds_the_drift_until_the_sample():
 def test_x_charge_lowers_the_output():
     ota = single_pole_ota()
     ota.dc_gain = np.full(ota.levels.shape, np.inf)
-    stage = ideal_stage(x_charge=3e-15)
-    output = trisca.hold_output(ota, stage, np.array([0.7]), np.array([0.7]))
-    assert output[0] == pytest.approx(0.8 - 3e-3, abs=1e-12)
+    stage = ideal_stage(charge_levels=np.array([0.5, 0.7]), x_charge=np.array([1e-15, 3e-15]))
+    output = trisca.hold_output(ota, stage, np.array([0.7, 0.6]), np.array([0.7, 0.6]))
+    assert output == pytest.approx([0.8 - 3e-3, 0.6 - 2e-3], abs=1e-12)
 
 
 # sample instant and the adc's charge
@@ -431,3 +431,28 @@ def test_adc_charge_shares_with_the_load():
 def test_direction_against_the_start_at_vcmi(target, name):
     loop = trisca.HoldLoop(single_pole_ota(vcmi=0.6), ideal_stage())
     assert trisca.direction(loop, target) == name
+
+
+# hold loops at several output levels
+
+def test_residual_of_each_level_is_weighted_by_distance():
+    stage = ideal_stage(hold_delay=0.0)
+    slow = trisca.HoldLoop(single_pole_ota(dc_gain=1e6, unity=10e6, drive_span=0.5), stage)
+    fast = trisca.HoldLoop(single_pole_ota(dc_gain=1e6, unity=1e9, drive_span=0.5), stage)
+    targets, previous = np.array([0.4, 0.5, 0.8]), np.array([0.6, 0.7])
+    alone = trisca.residual_table([(0.6, slow)], stage, targets, previous)
+    mixed = trisca.residual_table([(0.4, slow), (0.8, fast)], stage, targets, previous)
+    # the fast loop has settled; the slow one leaves (target - vcmi) exp(-50 ns / 31.8 ns)
+    assert alone[:, 0] == pytest.approx(-(targets - 0.6) * np.exp(-50e-9 * 2 * np.pi * 5e6), rel=1e-3)
+    assert mixed[:, 1] == pytest.approx(alone[:, 1] * np.array([1.0, 0.75, 0.0]), abs=1e-9)
+
+
+def test_nearest_loop_is_taken():
+    assert trisca.nearest([(0.35, "low"), (0.6, "middle"), (0.85, "high")], 0.8) == "high"
+    assert trisca.nearest([(0.35, "low"), (0.6, "middle"), (0.85, "high")], 0.4) == "low"
+
+
+def test_ota_with_gains_of_other_levels_that_do_not_fit_fails():
+    ota = single_pole_ota()
+    with pytest.raises(ModelError):
+        trisca.Ota(**{**ota.__dict__, "hold_levels": np.array([0.35, 0.85]), "hold_gains": ota.hold_gain[None, :]})

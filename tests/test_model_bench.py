@@ -83,8 +83,7 @@ def test_servo_loses_its_typed_load():
     assert "trisca_switches" in deck and "adc_load" in deck
 
 
-@pytest.mark.parametrize("state, high", [("hold", {"p1b", "p1eb", "p2"}), ("sampling", {"p1", "p1e", "p2b"}),
-                                         ("open", {"p1b", "p1eb", "p2b"})])
+@pytest.mark.parametrize("state, high", [("hold", {"p1b", "p1eb", "p2"}), ("sampling", {"p1", "p1e", "p2b"})])
 def test_phase_sources_of_each_state(state, high):
     lines = model.phase_sources(state).splitlines()
     assert {line.split()[1] for line in lines if line.endswith("{vdd}")} == high
@@ -142,15 +141,16 @@ def test_negative_capacitance_fails():
         model.capacitances(capacitor_log(charged=-1e-12))
 
 
-def clock_table(hold_delay=4.5e-9, release_delay=2.3e-9, x_step=10e-3, b_step=20e-3):
+def clock_table(hold_delay=4.5e-9, release_delay=2.3e-9, x_steps=(10e-3, 12e-3, 14e-3), b_step=20e-3):
     time = np.linspace(0, 230e-9, 23001)
     clock = np.where((time > 10e-9) & (time < 60e-9) | (time > 110e-9) & (time < 160e-9), 1.2, 0.0)
     p1e = np.where((time > 10e-9) & (time < 62e-9) | (time > 110e-9) & (time < 162e-9), 1.2, 0.0)
     p2 = np.where((time > 60e-9 + hold_delay) & (time < 110e-9 + release_delay)
                   | (time > 160e-9 + hold_delay) & (time < 210e-9 + release_delay), 1.2, 0.0)
     opened = time > 62e-9
-    return {"time": time, "vclk": clock, "vp1e": p1e, "vp2": p2, "vsup": np.full(time.shape, 1.2),
-            "vx": 0.62 + x_step * opened, "va": np.full(time.shape, 0.6), "vb": 0.6 + b_step * opened}
+    return [{"time": time, "vclk": clock, "vp1e": p1e, "vp2": p2, "vsup": np.full(time.shape, 1.2),
+             "vx": 0.62 + step * opened, "va": np.full(time.shape, 0.6), "vb": 0.6 + b_step * opened}
+            for step in x_steps]
 
 
 def test_clock_figures_of_known_edges_and_charge():
@@ -158,15 +158,15 @@ def test_clock_figures_of_known_edges_and_charge():
     figures = model.clock_figures(clock_table(), capacitors, 0.1e-12)
     assert figures["hold_delay"] == pytest.approx(4.5e-9, abs=0.02e-9)
     assert figures["release_delay"] == pytest.approx(2.3e-9, abs=0.02e-9)
-    # 2.1 pF of island up 10 mV, less Cf's bottom plate up 20 mV
-    assert figures["x_charge"] == pytest.approx(2.1e-12 * 10e-3 - 1e-12 * 20e-3, rel=1e-6)
+    # 2.1 pF of island up 10, 12 and 14 mV, less Cf's bottom plate up 20 mV
+    assert figures["x_charge"] == pytest.approx(2.1e-12 * np.array([10e-3, 12e-3, 14e-3]) - 1e-12 * 20e-3, rel=1e-6)
 
 
 def test_clock_without_a_hold_fails():
-    table = clock_table()
-    table["vp2"] = np.zeros(table["time"].shape)
+    tables = clock_table()
+    tables[1]["vp2"] = np.zeros(tables[1]["time"].shape)
     with pytest.raises(MeasureError):
-        model.clock_figures(table, {"sampling": 1e-12, "feedback": 1e-12, "summing": 2e-12}, 0.1e-12)
+        model.clock_figures(tables, {"sampling": 1e-12, "feedback": 1e-12, "summing": 2e-12}, 0.1e-12)
 
 
 def test_load_capacitance_from_the_admittance():
@@ -182,7 +182,7 @@ def parameters():
     return {"leak": np.array([[0.35, 2e-12], [0.85, -1e-12]]),
             "capacitors": {"sampling": 1.01e-12, "feedback": 0.99e-12, "bottom": 1.5e-14, "summing": 2.05e-12,
                            "charged": np.column_stack((levels, 1.1e-12 + 0.1e-12 * levels))},
-            "clock": {"hold_delay": 4.5e-9, "release_delay": 2.3e-9, "x_charge": 7e-15},
+            "clock": {"hold_delay": 4.5e-9, "release_delay": 2.3e-9, "x_charge": np.array([6e-15, 7e-15, 9e-15])},
             "gm_ac": 1e-3, "hold_load": 2e-12, "sampling_load": 2.5e-12}
 
 
@@ -197,7 +197,7 @@ def test_corner_stage_of_known_parameters(monkeypatch):
     assert stage.drift_at(0.35) == pytest.approx(-2e-12 / 0.99e-12)
     assert stage.drift_at(0.85) == pytest.approx(1e-12 / 0.99e-12)
     assert stage.charged_at(0.75) == pytest.approx(1.1e-12 + 0.1e-12 * 0.15)
-    assert stage.x_charge == 7e-15 and stage.sample_time == pytest.approx(45.5e-9)
+    assert stage.charge_at(0.6625) == pytest.approx(8e-15) and stage.sample_time == pytest.approx(45.5e-9)
 
 
 def ideal_ota(unity=100e6, dc_gain=1e5, vcmi=0.62):
@@ -217,7 +217,8 @@ def ideal_stage(**changes):
 
 def test_stage_offset_is_the_x_charge_over_twice_cf():
     ota = ideal_ota(dc_gain=1e9)
-    assert model.stage_offset(ota, ideal_stage(x_charge=8e-15)) == pytest.approx(-4e-3, rel=1e-4)
+    stage = ideal_stage(x_charge=np.full(2, 8e-15))
+    assert model.stage_offset(ota, stage) == pytest.approx(-4e-3, rel=1e-4)
 
 
 def test_stage_offset_keeps_the_largest_with_its_sign():
@@ -230,7 +231,7 @@ def test_stage_offset_keeps_the_largest_with_its_sign():
 def test_model_settling_by_direction_is_the_worst():
     ota = ideal_ota(vcmi=0.62)
     loop = trisca.HoldLoop(ota, ideal_stage())
-    settling = model.model_settling(loop, ideal_stage())
+    settling = model.model_settling([(0.62, loop)], ideal_stage())
     tau = 1 / (2 * np.pi * 50e6)
     # the largest step of each direction sets it: 0.85 - 0.62 up and 0.62 - 0.35 down
     assert settling["rise"] == pytest.approx(tau * np.log(0.23 / 0.4e-3), rel=0.01)
@@ -258,7 +259,7 @@ def test_comparison_without_settling_leaves_the_row_out():
 
 def test_model_figures_of_an_ideal_stage():
     ota = ideal_ota()
-    stage = ideal_stage(x_charge=2e-15, source_resistance=0.0)
+    stage = ideal_stage(x_charge=np.full(2, 2e-15), source_resistance=0.0)
     switch = trisca.Switch(levels=np.array([0.0, 0.6, 1.2]), resistance=np.full(3, 20.0))
     figures, record = model.model_figures(ota, switch, stage)
     assert figures["beta"] == pytest.approx(0.5)
@@ -279,7 +280,7 @@ def test_main_prints_the_comparison(monkeypatch, tmp_path, capsys):
     (tmp_path / "cells.spice").write_text("")
     switch = trisca.Switch(levels=np.array([0.0, 0.6, 1.2]), resistance=np.full(3, 20.0))
     known = parameters()
-    known["clock"]["x_charge"] = 0.0
+    known["clock"]["x_charge"] = np.zeros(3)
     monkeypatch.setattr(model, "block_simulations", lambda *_: (ideal_ota(), switch, known))
     monkeypatch.setattr(model, "simulate", lambda *_: "")
     monkeypatch.setattr(model, "read_table", lambda _: {})

@@ -30,9 +30,9 @@ def test_known_second_harmonic_is_found():
 def test_samples_are_taken_at_the_clock_rise():
     table = sine_table()
     rises = np.arange(69) * 100e-9 + 20e-9
-    samples = sine.samples_at_rises(table, "vout")
+    samples = sine.samples_at_rises(table, "vout", delay=-1e-9)
     assert len(samples) == sine.SAMPLES
-    assert samples == pytest.approx(np.interp(rises[-64:], table["time"], table["vout"]), abs=1e-4)
+    assert samples == pytest.approx(np.interp(rises[-64:] - 1e-9, table["time"], table["vout"]), abs=1e-4)
 
 
 def test_too_few_periods_fail():
@@ -43,3 +43,11 @@ def test_too_few_periods_fail():
 def test_record_without_a_carrier_fails():
     with pytest.raises(MeasureError):
         sine.harmonics(np.full(64, 0.6))
+
+
+def test_output_is_read_before_the_adc_switch_opens():
+    table = sine_table()
+    rises = np.arange(69) * 100e-9 + 20e-9
+    table["vout"] = table["vout"] + 0.01 * (((table["time"] - 20e-9) % 100e-9) < 0.5e-9)
+    assert sine.sine_figures(table)["sfdr_db"] == pytest.approx(sine.harmonics(
+        np.interp(rises[-64:] - 1e-9, table["time"], table["vout"]))["sfdr_db"], abs=1e-3)
