@@ -89,13 +89,13 @@ rtie x vcmix 1g
 
 def servo(state, offset=0.0):
     """ota_core open loop in the servo of the ota_dc bench, loaded by the stage's network in one
-    phase instead of the bench's typed capacitors."""
+    phase instead of the bench's typed capacitors, or unloaded for state None."""
     lines = (ROOT / "benches" / "ota_servo.spi").read_text().splitlines()
     kept = [line for line in lines if not (line.split() and line.split()[0].lower().startswith("x")
                                            and "cap_cmim" in line.split() and "out" in line.split()[1:3])]
     if len(kept) == len(lines):
         raise MeasureError("no typed load on out in ota_servo.spi")
-    return f".param offset={offset:g} input_ac=1\n" + "\n".join(kept) + "\n" + network(state)
+    return f".param offset={offset:g} input_ac=1\n" + "\n".join(kept) + "\n" + (network(state) if state else "")
 
 
 def open_loop_deck(header, netlist, load, table, noise_table=None, offset=0.0):
@@ -136,10 +136,11 @@ def gain_levels(swing, vdd):
 
 def gain_deck(header, netlist, shifts):
     levels = " ".join(f"{level:.4f}" for level in shifts)
+    # the load is capacitive, so the gain at 2 Hz is the unloaded OTA's
     return f"""ota open-loop dc gain across the output
 .include {header}
 .include {netlist}
-{servo("hold")}
+{servo(None)}
 .control
 foreach shift {levels}
   alterparam offset = $shift

@@ -7,6 +7,7 @@ usage: model_records.py RUN_FOLDER [RUN_FOLDER ...] >REPORT
 import os
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -38,9 +39,9 @@ def records(folder):
     ota, switch, parameters = model.block_simulations(folder / "header.spice", folder / "cells.spice", folder,
                                                       run=model.logged)
     stage = model.corner_stage(parameters)
-    loop = trisca.HoldLoop(ota, stage)
+    loops = trisca.level_loops(ota, stage)
 
-    record = trisca.tone_record(ota, stage, switch, loop, samples=LONG_SAMPLES, cycles=LONG_CYCLES)
+    record = trisca.tone_record(ota, stage, switch, loops, samples=LONG_SAMPLES, cycles=LONG_CYCLES)
     spectrum = np.abs(np.fft.rfft(record - np.mean(record)))
     carrier = spectrum[LONG_CYCLES]
     harmonics = {order: 20 * np.log10(spectrum[order * LONG_CYCLES] / carrier) for order in (2, 3)}
@@ -55,9 +56,12 @@ def records(folder):
     # error budget at the ends of the output range
     ends = stage.vcm + np.array([-1, 1]) * trisca.TONE_AMPLITUDE / 2
     ideal = 2 * ends - stage.vcm
-    finite = trisca.hold_output(ota, stage, ends, ends) - ideal
+    # finite gain alone, without the x switch's charge
+    uncharged = replace(stage, x_charge=np.zeros(len(stage.x_charge)))
+    finite = trisca.hold_output(ota, uncharged, ends, ends) - ideal
     residual, slewing = [], []
     for target, previous in zip(ideal, ideal[::-1]):
+        loop = trisca.nearest(loops, target)
         step = target - ota.vcmi
         share = trisca.adc_share(stage, previous, ota.vcmi)
         times, output = loop.settle(step, duration=stage.sample_time, points=961, share=share)
@@ -84,6 +88,7 @@ def records(folder):
         "sample_ns": stage.sample_time * 1e9,
         "noise": noise,
         "leak_uv": float(np.max(np.abs(stage.drift_at(ideal)))) * stage.sample_time * 1e6,
+        "offset_mv": model.stage_offset(ota, stage) * 1e3,
     }
 
 
@@ -113,11 +118,11 @@ def main(folders):
     print("\n## Error budget at the ends of the 0.5 Vpp output range\n")
     print("| Corner | Finite gain | Capacitor mismatch, sigma (this draw) | Settling residual at the ADC's sample "
           "| Slewing | OTA output limits | Gain above 60 dB | Lowest gain in range | kT/C "
-          "| OTA noise, hold and auto-zero | Leakage in a hold |")
-    print("|---|---|---|---|---|---|---|---|---|---|---|")
+          "| OTA noise, hold and auto-zero | Leakage in a hold | Stage offset, input-referred |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|")
     for folder, figures in results.items():
         if isinstance(figures, Exception):
-            print(f"| {folder.name} | failed: {figures} | | | | | | | | | |")
+            print(f"| {folder.name} | failed: {figures} | | | | | | | | | | |")
             continue
         noise = figures["noise"]
         print(f"| {folder.name} | {figures['finite_gain_mv'] * 1e3:.1f} uV "
@@ -126,7 +131,7 @@ def main(folders):
               f"| {figures['swing'][0]:.2f} to {figures['swing'][1]:.2f} V "
               f"| {figures['gain_range'][0]:.2f} to {figures['gain_range'][1]:.2f} V | {figures['end_gain_db']:.1f} dB "
               f"| {noise['ktc'] * 1e6:.0f} uVrms | {noise['hold'] * 1e6:.0f} and {noise['sample'] * 1e6:.0f} uVrms "
-              f"| {figures['leak_uv']:.2f} uV |")
+              f"| {figures['leak_uv']:.2f} uV | {figures['offset_mv']:.2f} mV |")
     return 1 if any(isinstance(figures, Exception) for figures in results.values()) else 0
 
 

@@ -295,3 +295,9 @@ def test_main_prints_the_comparison(monkeypatch, tmp_path, capsys):
     assert float(printed["settle_diff_ns"]) == pytest.approx(max(abs(fall - 30.0), abs(rise - 25.0)), abs=1e-4)
     assert float(printed["stage_offset_mv"]) == -4.0
     assert float(printed["sample_time_ns"]) == pytest.approx(45.5)
+
+
+def test_gain_deck_runs_the_unloaded_servo(tmp_path):
+    deck = model.gain_deck(tmp_path / "header.spice", tmp_path / "cells.spice", np.array([-0.1, 0.1]))
+    assert "XCL" not in deck and "trisca_switches" not in deck
+    assert "foreach shift -0.1000 0.1000" in deck

@@ -139,3 +139,19 @@ The first CI run after the sampling switches went to two gates failed the loop b
 ## Clock generator fault after the schematics were redrawn
 
 The same CI run found that the planted clock generator fault no longer applied: its patch edited the schematic generator's source, which the hand-drawn schematics retired. The patch now moves the four feedback labels of the hold-phase gate in xschem/clkgen.sch from p1 and p1b_sense to sample_gate, which gives the same netlist as before.
+
+## The model's second harmonic at tt
+
+The first model gave an sfdr of 96.9 dB at tt, while a transistor sine (0.5 Vpp output at 1.094 MHz, 7 cycles in 64 samples) reads 84.2 dB, all of it second harmonic (sine bench at tt, extracted core). The error of each transistor sample against 2 in − vcm, with in read 1.5 ns after clk falls, holds the whole 15.4 uV of the second harmonic, so it arises in the stage and not at its input. The model had taken the charge that the x switch leaves on x from a block simulation with the stage's output held by an ideal source, which gave 7.4 fC at tt and no dependence on the signal. With the OTA itself driving out, as in the stage, the x switch leaves 13.3 fC, because the channel's charge no longer escapes into a source of zero impedance, and the charge rises by 0.03 fC at both ends of the input range against mid-range. That curvature, taken up by Cf, is a second harmonic of about 15 uV at the output. The model now takes the charge from three runs of the stage's own phases (clock generator, switches, capacitors and OTA) with the input held at vdd/2 and vdd/2 ± 0.125 V, and reads 82.9 dB at tt (HD2 −82.9 dBc).
+
+## Sampling the transistor sine at the clock's rise
+
+The first transistor sine read out at the crossing of clk's rise and gave 50.6 dB at tt. The bench's ADC switch starts to open at that edge, and its channel charge kicks out by up to a few millivolts with the signal. out is now read 1 ns before clk rises. The ADC's held sample itself reads 59.6 dB at tt (HD3 −59.6 dBc, HD2 −65.4 dBc), which is the charge of the bench's single ADC gate and not of the stage.
+
+## Noise of the sampling loop with the stage's own network
+
+With the stage's network in place of the typed capacitors, the open-loop gain of the sampling phase no longer falls below about 0.1 above 1 GHz, because out then drives Cs and Cf through the x switch and the sampling switches, which look resistive there. Carried by A/(1 + A) to the output, the OTA's noise gave an auto-zero share of 450 uVrms at tt instead of 268. The charge that the auto-zero freezes is x's, behind the x switch, so the model now takes the sampling loop's gain at x, which rolls off as before and gives 320 uVrms.
+
+## Open-loop fit and the boosters' slow doublet
+
+The transistor stage at tt still moves 12 uV towards its final value between 40 ns and 200 ns into a hold at vdd/2 − 0.2 V, and 3 uV at vdd/2 + 0.2 V, through the slow doublet of the boosters. The open-loop fit within 1% had no pole below 90 MHz besides the dominant one and left a residual under 2 uV at the ADC's sample. A fit within 0.1% (ten poles at tt) keeps the doublet, and runs of the open loop at vdd/2 ± 0.25 V give its change with the output level. Where no fit of up to twelve poles comes within 0.1% with a stable loop, the model takes the closest stable fit, which must stay within 1%.
