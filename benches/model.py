@@ -28,8 +28,10 @@ SWING_DRIVE = 0.3
 # output levels (from vdd/2) of the hold-phase open loop besides vdd/2, for the boosters' doublets
 LOOP_LEVELS = (-0.25, 0.25)
 LEAK_LEVELS = (-0.25, 0.25)
-# the stage bench's long holds, as output levels from vcm
+# the stage bench's long holds, as output levels from vcm, and its fast holds after the first, each
+# with the level of the sample that the adc holds when its switch closes
 STAGE_TARGETS = (-0.25, -0.2, 0.2, 0.25)
+STAGE_HOLDS = ((-0.2, 0.2), (0.25, -0.2), (-0.25, 0.25), (0.25, -0.25), (-0.2, 0.25), (0.2, -0.2), (-0.25, 0.2))
 ADC_LOAD = "w=25.8u l=25.8u"
 # the stage bench closes the adc's switch this long after clk falls
 ADC_DELAY = 5e-9
@@ -585,14 +587,14 @@ def stage_offset(ota, stage, targets=STAGE_TARGETS):
     return float(max(offsets, key=abs))
 
 
-def model_settling(loops, stage, targets=STAGE_TARGETS):
-    """The model's worst settling time (s) for each direction over the stage bench's holds, each
-    after an adc sample of the mirrored level, on the loop nearest each level."""
+def model_settling(loops, stage, holds=STAGE_HOLDS):
+    """The model's worst settling time (s) for each direction over the stage bench's fast holds,
+    on the loop nearest each level."""
     worst = {}
-    for target in targets:
+    for target, previous in holds:
         level = stage.vcm + target
         loop = trisca.nearest(loops, level)
-        settled = trisca.hold_settling_time(loop, stage, level, stage.vcm - target)
+        settled = trisca.hold_settling_time(loop, stage, level, stage.vcm + previous)
         name = trisca.direction(loop, level)
         worst[name] = max(worst.get(name, 0.0), settled)
     return worst

@@ -11,9 +11,11 @@ iref vref iref dc 10u
 vclk clk_source 0 pulse({vdd} 0 70n 0.5n 0.5n 49.5n 100n)
 rclk clk_source clk 50
 
-* adc switch: closes 5 ns after clk falls, opens at clk's rise
-vtrack track 0 pulse(0 {vdd} 75n 0.5n 0.5n 44.5n 100n)
-vtrackb trackb 0 pulse({vdd} 0 75n 0.5n 0.5n 44.5n 100n)
+* the adc tracks from 5 ns after clk falls until clk rises
+vtrack track_source 0 pulse(0 {vdd} 75n 0.5n 0.5n 44.5n 100n)
+rtrack track_source track 50
+vtrackb trackb_source 0 pulse({vdd} 0 75n 0.5n 0.5n 44.5n 100n)
+rtrackb trackb_source trackb 50
 
 * input: vdd/2 + 0.125 V sin(2 pi 7/64 10 MHz t) through 100 ohm
 vin in_source 0 sin({vdd/2} 0.125 1.09375meg)
@@ -24,6 +26,7 @@ xadc out track trackb vdd 0 adc_load
 
 * the unity-gain sampling loop needs a start near its solution for the operating point
 .nodeset v(out)={vdd/2} v(xdut.x)={vdd/2}
+.ic v(xadc.sample)={vdd/2}
 
 .control
 set wr_singlescale

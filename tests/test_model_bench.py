@@ -301,3 +301,14 @@ def test_gain_deck_runs_the_unloaded_servo(tmp_path):
     deck = model.gain_deck(tmp_path / "header.spice", tmp_path / "cells.spice", np.array([-0.1, 0.1]))
     assert "XCL" not in deck and "trisca_switches" not in deck
     assert "foreach shift -0.1000 0.1000" in deck
+
+
+@pytest.mark.parametrize("holds", [((-0.25, 0.25), (-0.25, -0.2)), ((-0.25, -0.2), (-0.25, 0.25))])
+def test_model_settling_takes_the_adc_sample_that_is_furthest(holds):
+    ota = ideal_ota(vcmi=0.62)
+    stage = ideal_stage(adc_capacitance=1e-12, hold_delay=4e-9)
+    loop = trisca.HoldLoop(ota, stage)
+    far = trisca.hold_settling_time(loop, stage, 0.35, 0.85)
+    near = trisca.hold_settling_time(loop, stage, 0.35, 0.4)
+    assert far > near + 0.5e-9
+    assert model.model_settling([(0.62, loop)], stage, holds)["fall"] == pytest.approx(far)
