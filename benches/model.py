@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: the OTA and sampling switch simulated at the corner, the model on them, and one stage transient."""
+"""Model bench: the stage's blocks simulated at the corner, the model on them, and one stage transient."""
 import os
 import re
 import sys
@@ -44,12 +44,6 @@ CHARGE_SPAN = 30e-9
 CHARGE_INPUTS = (-0.125, 0.0, 0.125)
 PHASES = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b")
 ON_IN = {"hold": ("p2",), "sampling": ("p1", "p1e")}
-
-
-def cap(farads):
-    """cap_cmim of about farads, square."""
-    side = np.sqrt(farads / trisca.CAP_DENSITY)
-    return f"w={side:.2f}u l={side:.2f}u"
 
 
 def phase_sources(state, prefix=""):

@@ -268,6 +268,7 @@ def test_model_figures_of_an_ideal_stage():
     assert figures["sample_time_ns"] == pytest.approx(50.0)
     tau = 1 / (2 * np.pi * 50e6)
     assert figures["model_settle_fall_ns"] == pytest.approx(tau * np.log(0.27 / 0.4e-3) * 1e9, rel=0.01)
+    assert figures["model_settle_ns"] == figures["model_settle_fall_ns"] > figures["model_settle_rise_ns"]
     assert figures["noise_ktc_uvrms"] == pytest.approx(np.sqrt(2 * trisca.BOLTZMANN * 300.15 / 1e-12) * 1e6, rel=1e-3)
     assert np.std(record) == pytest.approx(trisca.TONE_AMPLITUDE / np.sqrt(2), rel=1e-3)
 
