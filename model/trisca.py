@@ -198,6 +198,22 @@ def rational_fit(frequency, gain, zeros=4, poles=5, iterations=30):
     return fitted_zeros, fitted_poles, float(numerator[0])
 
 
+def stable_fit(frequency, gain, zeros, poles, dc):
+    """The fit with each right-half-plane pole reflected into the left half plane and the zeros and
+    gain refitted to gain on those poles. A fit of high order can place a nearly cancelled pole and
+    zero on the wrong side, which a time-domain run would let grow."""
+    if np.all(poles.real < 0):
+        return zeros, poles, dc
+    scale = 2 * np.pi * 1e8
+    poles = np.where(poles.real > 0, -poles.conj(), poles)
+    s = 2j * np.pi * frequency / scale
+    denominator = np.prod([1 - s / (pole / scale) for pole in poles], axis=0)
+    columns = np.array([s ** k for k in range(len(zeros) + 1)]).T / (gain * denominator)[:, None]
+    solution, *_ = np.linalg.lstsq(np.vstack([columns.real, columns.imag]),
+                                   np.concatenate([np.ones(len(s)), np.zeros(len(s))]), rcond=None)
+    return np.roots(solution[::-1]) * scale, poles, float(solution[0])
+
+
 def response(zeros, poles, dc, frequency):
     s = 2j * np.pi * np.asarray(frequency)
     value = np.full(s.shape, dc, dtype=complex)
@@ -223,7 +239,8 @@ def fitted_open_loop(frequency, gain, unity, beta):
     band = frequency <= FIT_SPAN * unity
     closest = None
     for poles in range(1, MAX_POLES + 1):
-        zeros, fitted_poles, dc = rational_fit(frequency[band], gain[band], poles - 1, poles)
+        zeros, fitted_poles, dc = stable_fit(frequency[band], gain[band],
+                                             *rational_fit(frequency[band], gain[band], poles - 1, poles))
         error = np.max(np.abs(response(zeros, fitted_poles, dc, frequency[band]) / gain[band] - 1))
         if not (np.all(fitted_poles.real < 0) and np.all(closed_loop_poles(zeros, fitted_poles, dc, beta).real < 0)):
             continue

@@ -456,3 +456,11 @@ def test_ota_with_gains_of_other_levels_that_do_not_fit_fails():
     ota = single_pole_ota()
     with pytest.raises(ModelError):
         trisca.Ota(**{**ota.__dict__, "hold_levels": np.array([0.35, 0.85]), "hold_gains": ota.hold_gain[None, :]})
+
+
+def test_right_half_plane_pole_of_a_fit_is_reflected():
+    poles = np.array([-2 * np.pi * 1e4, -2 * np.pi * 300e6])
+    gain = trisca.response(np.array([]), poles, 1e4, FREQUENCY)
+    zeros, fitted, dc = trisca.stable_fit(FREQUENCY, gain, np.array([]), poles * np.array([1, -1]), 1e4)
+    assert sorted(fitted.real) == pytest.approx(sorted(poles), rel=1e-9)
+    assert trisca.response(zeros, fitted, dc, FREQUENCY) == pytest.approx(gain, rel=1e-6)

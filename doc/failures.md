@@ -171,3 +171,7 @@ With the stage's network in place of the typed capacitors, the open-loop gain of
 ## Open-loop fit and the boosters' slow doublet
 
 The transistor stage at tt still moves 12 uV towards its final value between 40 ns and 200 ns into a hold at vdd/2 − 0.2 V, and 3 uV at vdd/2 + 0.2 V, through the slow doublet of the boosters. The open-loop fit within 1% had no pole below 90 MHz besides the dominant one and left a residual under 2 uV at the ADC's sample. A fit within 0.1% (ten poles at tt) keeps the doublet, and runs of the open loop at vdd/2 ± 0.25 V give its change with the output level. Where no fit of up to twelve poles comes within 0.1% with a stable loop, the model takes the closest stable fit, which must stay within 1%.
+
+## Unstable fits at ff_hot
+
+The first model bench at ff_hot with the closer fit failed: no fit of up to twelve poles came within 1% with a stable loop. The fits of ten to twelve poles followed the open loop within 0.003%, but each put one nearly cancelled pole and zero in the right half plane, where a time-domain run lets them grow, and every lower order missed the slow doublet by 0.6 to 1.1%. A right-half-plane pole of a fit is now reflected into the left half plane and the zeros and gain are refitted on those poles. At ff_hot the fit of ten poles then comes within 0.03% with a stable loop at all three output levels, and the fits at tt, where no pole needed it, are unchanged.
