@@ -58,12 +58,16 @@ def phase_sources(state, prefix=""):
 
 
 def network(state):
-    """The stage around its OTA in one phase: switches, capacitors and the adc's load on out.
+    """The stage around its OTA in one phase: switches, capacitors and, in the hold phase, the
+    adc's load on out.
 
     x carries the input of a second ota_core whose output is held, so that it sees the OTA's
-    own input capacitance, and a 1 Gohm tie to that core's vcmi for its operating point.
+    own input capacitance, and a 1 Gohm tie to that core's vcmi for its operating point. The adc's
+    switch is open in the sampling phase, and its floating capacitor there left the operating
+    point without a solution at ss_cold, so the sampling phase goes without it.
     """
-    track, trackb = ("{vdd}", "0") if state == "hold" else ("0", "{vdd}")
+    adc = ("xadc load track trackb vdd 0 adc_load\nvtrack track 0 {vdd}\nvtrackb trackb 0 0\n"
+           if state == "hold" else "")
     return f"""* the stage's network in its {state} phase, on out
 .include {ROOT / "spice" / "trisca.spice"}
 .include {ROOT / "benches" / "adc.spi"}
@@ -72,13 +76,11 @@ rsource in_ideal in {SOURCE_RESISTANCE:g}
 vload out load 0
 xnetwork vdd 0 in vcm load x a b p1 p1b p1e p1eb p2 p2b trisca_switches
 xcapacitors x a b 0 caps
-xadc load track trackb vdd 0 adc_load
-vtrack track 0 {track}
-vtrackb trackb 0 {trackb}
-irefx vdd irefx 10u
+{adc}irefx vdd irefx 10u
 xinput vdd 0 vcmix x outx irefx vcmix ota_core
 voutx outx 0 {{vdd/2}}
 rtie x vcmix 1g
+.nodeset v(out)={{vdd/2+offset}}
 {phase_sources(state)}
 """
 
@@ -500,7 +502,9 @@ def block_simulations(header, netlist, folder, run=simulate):
     vcmi = echoed(log, "vcmi_v")
     hold = read_table(folder / "open_hold.txt")
     noise = read_table(folder / "noise.txt")
-    run(folder, "open_sampling", open_loop_deck(header, netlist, "sampling", "open_sampling.txt"))
+    # the sampling phase holds out at vcmi
+    run(folder, "open_sampling", open_loop_deck(header, netlist, "sampling", "open_sampling.txt",
+                                                offset=vcmi - float(os.environ["SIGNOFF_VDD"]) / 2))
     sampling = read_table(folder / "open_sampling.txt")
     frequency = column(hold, "frequency")
     for other in (sampling, noise):

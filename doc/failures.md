@@ -175,3 +175,7 @@ The transistor stage at tt still moves 12 uV towards its final value between 40 
 ## Unstable fits at ff_hot
 
 The first model bench at ff_hot with the closer fit failed: no fit of up to twelve poles came within 1% with a stable loop. The fits of ten to twelve poles followed the open loop within 0.003%, but each put one nearly cancelled pole and zero in the right half plane, where a time-domain run lets them grow, and every lower order missed the slow doublet by 0.6 to 1.1%. A right-half-plane pole of a fit is now reflected into the left half plane and the zeros and gain are refitted on those poles. At ff_hot the fit of ten poles then comes within 0.03% with a stable loop at all three output levels, and the fits at tt, where no pole needed it, are unchanged.
+
+## Sampling-phase open loop at ss_cold
+
+The model bench's sampling-phase open loop at ss_cold found no operating point (gmin and source stepping failed) and fell back to one with out at 0 V and the servo at its clamp, so the open-loop gain read about 1e-9 and the auto-zero noise share 16 uVrms. Without the ADC's load the operating point converges directly. The ADC's switch is open in the sampling phase and its capacitor floats, so the sampling phase now goes without the ADC's load, which leaves out the junction of its gate on out (a few tens of fF). The sampling-phase open loop also holds out at vcmi now, where the sampling phase holds it, instead of at vdd/2.
