@@ -398,7 +398,12 @@ def points(log, tag, count, width):
 
 
 def complex_gain(table, name="gain"):
-    return column(table, f"{name}_re") + 1j * column(table, f"{name}_im")
+    """Open-loop gain from a table; a gain under GAIN_FLOOR at its lowest frequency means that the
+    run fell back to a false operating point."""
+    gain = column(table, f"{name}_re") + 1j * column(table, f"{name}_im")
+    if abs(gain[0]) < GAIN_FLOOR:
+        raise MeasureError(f"open-loop gain {abs(gain[0]):.3g} at the lowest frequency: no valid operating point")
+    return gain
 
 
 def read_gain(log, centre, count=GAIN_POINTS):

@@ -313,3 +313,10 @@ def test_model_settling_takes_the_adc_sample_that_is_furthest(holds):
     near = trisca.hold_settling_time(loop, stage, 0.35, 0.4)
     assert far > near + 0.5e-9
     assert model.model_settling([(0.62, loop)], stage, holds)["fall"] == pytest.approx(far)
+
+
+def test_open_loop_of_a_false_operating_point_fails():
+    table = {"gain_re": np.array([1e-9, 1e-9]), "gain_im": np.zeros(2)}
+    with pytest.raises(MeasureError):
+        model.complex_gain(table)
+    assert model.complex_gain({"gain_re": np.array([3e4, 1.0]), "gain_im": np.zeros(2)})[0] == 3e4
