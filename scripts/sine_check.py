@@ -54,6 +54,10 @@ def corner(root, name):
     return transistors, model_tone(ota, stage, switch, loops), shares(ota, stage, switch, loops)
 
 
+def level(dbc):
+    return "none" if dbc < -200 else f"{dbc:.1f} dBc"
+
+
 def revision():
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     return result.stdout.strip() or "unknown"
@@ -98,7 +102,7 @@ def main(arguments):
     print("|---|" + "---|" * len(names))
     if names:
         for cause in results[names[0]][2]:
-            cells = [f"{results[name][2][cause]['hd2_dbc']:.1f} dBc, {results[name][2][cause]['hd3_dbc']:.1f} dBc"
+            cells = [f"{level(results[name][2][cause]['hd2_dbc'])}, {level(results[name][2][cause]['hd3_dbc'])}"
                      for name in names]
             print(f"| {cause} | " + " | ".join(cells) + " |")
 
