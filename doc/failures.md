@@ -158,7 +158,7 @@ Moving the gate on out to p1 lets the OTA hold the middle node while x is releas
 
 ## The model's second harmonic at tt
 
-The first model gave an sfdr of 96.9 dB at tt, while a transistor sine (0.5 Vpp output at 1.094 MHz, 7 cycles in 64 samples) reads 84.2 dB, all of it second harmonic (sine bench at tt, extracted core). The error of each transistor sample against 2 in − vcm, with in read 1.5 ns after clk falls, holds the whole 15.4 uV of the second harmonic, so it arises in the stage and not at its input. The model had taken the charge that the x switch leaves on x from a block simulation with the stage's output held by an ideal source, which gave 7.4 fC at tt and no dependence on the signal. With the OTA itself driving out, as in the stage, the x switch leaves 13.3 fC, because the channel's charge no longer escapes into a source of zero impedance, and the charge rises by 0.03 fC at both ends of the input range against mid-range. That curvature, taken up by Cf, is a second harmonic of about 15 uV at the output. The model now takes the charge from three runs of the stage's own phases (clock generator, switches, capacitors and OTA) with the input held at vdd/2 and vdd/2 ± 0.125 V, and reads 82.9 dB at tt (HD2 −82.9 dBc).
+The first model gave an sfdr of 96.9 dB at tt, while a transistor sine (0.5 Vpp output at 1.094 MHz, 7 cycles in 64 samples) reads 84.2 dB, all of it second harmonic (sine bench at tt, extracted core). The error of each transistor sample against 2 in − vcm, with in read 1.5 ns after clk falls, holds the whole 15.4 uV of the second harmonic, so it arises in the stage and not at its input. The model had taken the charge that the x switch leaves on x from a block simulation with the stage's output held by an ideal source, which gave 7.4 fC at tt and no dependence on the signal. With the OTA itself driving out, as in the stage, the x switch leaves 13.3 fC, because the channel's charge no longer escapes into a source of zero impedance, and the charge rises by 0.03 fC at both ends of the input range against mid-range. That curvature, taken up by Cf, is a second harmonic of about 15 uV at the output. The model now takes the charge from three runs of the stage's own phases (clock generator, switches, capacitors and OTA) with the input held at vdd/2 and vdd/2 ± 0.125 V, and read 82.9 dB at tt (HD2 −82.9 dBc) with the x switch of that time. With the x switch's dummy it reads 85.2 dB at tt and 68.4 dB at ss_cold, against 85.3 and 68.5 dB from the transistors (Sine check).
 
 ## Sampling the transistor sine at the clock's rise
 
