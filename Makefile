@@ -1,7 +1,7 @@
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := ota boostn boostp bias tgate tgate_dummy caps clkgen
-CELLS := ota_core tgate tgate_dummy caps clkgen
+LEAVES := ota boostn boostp bias tgate tgate_x tgate_dummy caps clkgen
+CELLS := ota_core tgate tgate_x tgate_dummy caps clkgen
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 

@@ -22,8 +22,9 @@ xsample_b in b p1 p1b vdd vss trisca_sample
 * junction on x sits near zero bias instead of at vdd; the tie goes to vcm and not to vcmi because
 * the middle node's charge, dumped on the ota's input reference, slows every hold at ss and 1.26 V
 * only the gate on x opens with p1e: the gate on out stays closed until p1, so the ota holds the
-* middle node while x is released, and out's own kick never reaches x
-xzero_x x zero p1e p1eb zero vss tgate
+* middle node while x is released, and out's own kick never reaches x; the dummy on x takes back
+* the charge that the gate on x leaves there, which the auto-zero cannot remove
+xzero_x x zero p1e p1eb zero vss tgate_x
 xzero_dummy x p1eb p1e zero vss tgate_dummy
 xzero_out zero out p1 p1b vdd vss tgate
 xzero_tie zero vcm p2 p2b vdd vss tgate

@@ -9,8 +9,8 @@ C {ipin.sym} -200 0 0 0 {name=p1 lab=on}
 C {ipin.sym} 760 0 2 0 {name=p2 lab=onb}
 C {iopin.sym} -200 200 0 1 {name=p3 lab=vdd}
 C {iopin.sym} -200 240 0 1 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN w=9u l=0.35u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 2 0 {name=MP w=19u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN w=0.75u l=0.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 2 0 {name=MP w=18u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -200 -100 20 -100 {lab=a}
 N 20 -100 380 -100 {lab=a}
 N 380 -100 540 -100 {lab=a}
@@ -28,16 +28,16 @@ C {lab_pin.sym} 260 0 0 0 {name=l2 sig_type=std_logic lab=vdd}
 T {drain and source both on a: the channel that forms
 as the switch beside it opens takes back the charge
 that the switch leaves on a} -60 -210 0 0 0.2 0.2 {}
-T {l as the switch's nmos, 9u of its 24u:
-a larger nmos pulls ff down by 1.2 mV
-per um and ss by 0.5 mV per um} -120 130 0 0 0.2 0.2 {}
-T {l as the switch's pmos, 19u of its 44u:
+T {l as the gate's nmos, 0.75u of its 6u:
+each um pulls ff down by about 1.3 mV
+and ss by 0.5 mV at the input} -120 130 0 0 0.2 0.2 {}
+T {l as the gate's pmos, 18u of its 44u:
 each um moves every corner by about
 +0.5 mV at the input} 240 130 0 0 0.2 0.2 {}
-N 380 100 540 100 {lab=a}
-C {lab_pin.sym} 540 100 0 1 {name=l3 sig_type=std_logic lab=a}
 T {wire load} 520 -160 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 540 -70 0 0 {name=CA C=3f model=cparasitic spiceprefix=X}
 N 540 -40 540 -20 {lab=vss}
 C {lab_pin.sym} 540 -20 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {estimate} 640 -80 0 0 0.2 0.2 {}
+N 380 100 540 100 {lab=a}
+C {lab_pin.sym} 540 100 0 1 {name=l3 sig_type=std_logic lab=a}

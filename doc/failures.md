@@ -172,8 +172,9 @@ Each attempt below is the stage_offset bench (two samples at vdd/2 ± 0.1 V, 250
 | 2 | and a dummy on x, NMOS 12 um, PMOS 22 um | −1.15 | 0.01 | 0.66 | −0.36 | −1.97 | −2.28 |
 | 3 | dummy NMOS 10 um, PMOS 22 um | 0.54 | 1.20 | 1.69 | 0.95 | 0.40 | 0.40 |
 | 4 | dummy NMOS 9 um, PMOS 19 um | −0.25 | 0.34 | 0.70 | 0.03 | −0.29 | −0.09 |
+| 5 | gate on x with a 6 um NMOS (tgate_x), dummy NMOS 0.75 um, PMOS 18 um | −0.21 | 0.40 | 0.69 | 0.24 | −0.64 | −0.72 |
 
-Moving the gate on out to p1 lets the OTA hold the middle node while x is released, so only the gate on x leaves charge there, and it halved the error. The dummy (cell tgate_dummy) is an NMOS and a PMOS with drain and source on x, switched in antiphase, whose channels form as the gate on x opens and take back part of its charge. Its two devices act apart: the NMOS sets the fast corners, where the gate's NMOS channel is deepest (a 24 um dummy NMOS gave −16.7 mV at ff_hot and −4.2 mV at ss_cold), and the PMOS shifts every corner by about 0.5 mV a micrometre (PMOS 16.5 um gave −2.76 mV at ff_hot and −0.88 mV at ss_cold). Attempt 4 is built. The row holds the stage's offset within ±2 mV at every corner on the stage bench itself, with the ADC's switched load and the ends of the range, and a 30-sample mismatch run of the stage_offset bench is judged beside the OTA's own offset row.
+Moving the gate on out to p1 lets the OTA hold the middle node while x is released, so only the gate on x leaves charge there, and it halved the error. The dummy (cell tgate_dummy) is an NMOS and a PMOS with drain and source on x, switched in antiphase, whose channels form as the gate on x opens and take back part of its charge. Its two devices act apart: the NMOS sets the fast corners, where the gate's NMOS channel is deepest (a 24 um dummy NMOS gave −16.7 mV at ff_hot and −4.2 mV at ss_cold), and the PMOS shifts every corner by about 0.5 mV a micrometre (PMOS 16.5 um gave −2.76 mV at ff_hot and −0.88 mV at ss_cold). Attempt 4 met the row at every corner but leaked. Its dummy NMOS is on through the hold with its gate at vdd over a channel on x, and at ff_hot its gate current put 0.48 nA into x (operating point of the dummy alone, x at 0.55 V), against 0.10 nA that the dummy PMOS drew out. The 1 us holds then drifted by −0.52 mV/us, and the stage bench read 0.556 mV of settling error at ff_hot, against the 0.4 mV row, because the final value is the end of a 1 us hold (model bench's stage transient at ff_hot, extracted core, revision d5f7f2f). Since the dummy's gate current grows with the charge it must take back, the gate on x got its own cell (tgate_x) with a 6 um NMOS, a quarter of the plain gate's. At vcmi its PMOS carries the conduction, and the dummy's NMOS shrinks to 0.75 um. Every device on x then leaks 0.046 nA into x at ff_hot, half of what the plain gate alone did before the dummy, and pm_sample falls by 1.3 degrees at ff_hot (64.6 degrees, loop bench). Attempt 5 is built. The row holds the stage's offset within ±2 mV at every corner on the stage bench itself, with the ADC's switched load and the ends of the range, and a 30-sample mismatch run of the stage_offset bench is judged beside the OTA's own offset row.
 
 ## Supply rejection bench left out of signoff run
 
