@@ -97,3 +97,13 @@ The architecture was reviewed before any design work against the specification a
      - serious
      - The margins bench prints every device of the signal path at both range ends, and lists with its reason each device that works in triode by design (M5, boostp's XMCASC1 and the vcmi replica's tail). Three resizes of the output stacks, the vbp line, casc5's bias and the boosters' cascodes reached 19.05 mV at worst, but the last shortened M7 and M8 to 0.15 um and missed the settle row at ss_hot with the ADC's switched load, so it was not kept (doc/failures.md, Saturation margins at the range ends).
      - Row margin_min at every corner on the margins bench, unmet at −14.8 mV (boostn's XCASC2, ff_hot) against 20 mV and listed in signoff/pending. ``tests/test_margins.py``.
+   * - 18
+     - The model's block simulation loaded the OTA with a typed 1.6 pF while the hold network presents 1.71 to 2.00 pF, model_agreement compared the model's worst direction with the transistors' worst, which are opposite steps at ff_hot and ff_cold, and a transistor sine read 84.0 dB of SFDR at tt against the model's 96.9 dB.
+     - serious
+     - Every load and capacitance of the model is a figure of a block simulation of the stage's own network at the corner, the x switch's charge and the clock generator's delays among them, and the agreement is taken for each direction. ``make sine-check`` runs a short transistor sine at tt and ss_cold beside the model at the same tone (doc/sine_check.md). The transistor sine's second harmonic at tt came from the x switch's charge against input level, which the model now carries.
+     - Rows model_agreement and sfdr at every corner. ``tests/test_model_bench.py``. The sine check is a record outside CI.
+   * - 19
+     - Fourteen single-line mutants of the model and its bench passed all the tests (noise shares with the wrong power of β, kT/C with Cs and Cf exchanged, the mismatch spread doubled, the source resistance counted once, the tone's amplitude doubled, the drift's sign flipped, the best direction taken, the first entry into the band taken for the last exit, and others).
+     - serious
+     - Tests with Cs unequal to Cf, with an overshooting settling signal and with known answers for model_figures, corner_stage and the bench's main. Each of 26 single-line mutants, these fourteen among them, was applied to a copy of the model or its bench, and each fails at least one test (revision 7972633).
+     - ``tests/test_model.py`` and ``tests/test_model_bench.py``. The mutants themselves are not kept in the project.

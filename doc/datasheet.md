@@ -2,7 +2,7 @@
 
 Trisca is a flip-around sample-and-hold with a gain of two for the I/Q baseband ADC driver of a narrowband receiver, built from the 1.2 V MOS devices of IHP SG13G2. It samples while the clock is high and drives the ADC's 1 pF sampling capacitor while the clock is low, at 10 MS/s, from 1.14 to 1.26 V and −40 to 85 C. Each hold settles to within 0.4 mV (0.1% of a full-scale step) in 40 ns.
 
-The OTA is a single-ended folded cascode with gain-boosted output cascodes, biased by a wide-swing cascode bias generator from a 10 uA reference. The switches are CMOS transmission gates, the capacitors cap_cmim unit cells, and the two-phase clock comes from a non-overlapping clock generator built from transistors. A Python model of the stage (model/trisca.py) gives the ADC designer the error budget, with its parameters taken from block simulations of the OTA and the sampling switch at each corner.
+The OTA is a single-ended folded cascode with gain-boosted output cascodes, biased by a wide-swing cascode bias generator from a 10 uA reference. The switches are CMOS transmission gates, the capacitors cap_cmim unit cells, and the two-phase clock comes from a non-overlapping clock generator built from transistors. A Python model of the stage (model/trisca.py) gives the ADC designer the error budget, with its parameters taken from block simulations of the OTA, the switches, the capacitors and the clock generator at each corner.
 
 ## Ports
 
@@ -10,8 +10,8 @@ The OTA is a single-ended folded cascode with gain-boosted output cascodes, bias
 |---|---|---|
 | vdd, vss | supply | 1.14 to 1.26 V |
 | in | input | signal, sampled while clk is high, vdd/2 ± 0.125 V for the full 0.5 Vpp output |
-| vcm | input | the ADC's common-mode reference, vdd/2 |
-| out | output | 2 in − vcm while clk is low, into 1 pF |
+| vcm | input | the ADC's common-mode reference, vdd/2, from 300 ohm or less with 10 pF at the port |
+| out | output | 2 in − vcm while clk is low, into the ADC's switched 1 pF (ADC interface below) |
 | clk | input | 10 MS/s clock, high samples and low holds |
 | iref | input | 10 uA reference current sunk into the stage |
 
@@ -19,34 +19,34 @@ The OTA is a single-ended folded cascode with gain-boosted output cascodes, bias
 
 | Phase | Switches closed | Result |
 |---|---|---|
-| p1 (clk high) | in to a, in to b, x to out (a T-switch) while p1e is high | the OTA holds x at vcmi + Vos in unity gain, and Cs and Cf store in − (vcmi + Vos) |
-| p1e falls, then p1 | x to out opens first | bottom-plate sampling, so the charge that the x switch injects does not depend on the signal |
-| p2 (clk low) | a to vcm, b to out, middle of the x switch to vcm | out = 2 in − vcm, with the OTA offset and low-frequency noise cancelled to within 1/A |
+| p1 (clk high) | in to a, in to b, x to out through the T-switch (its gate on x while p1e is high, its gate on out while p1 is high) | the OTA holds x at vcmi + Vos in unity gain, and Cs and Cf store in − (vcmi + Vos) |
+| p1e falls, then p1 | the gate on x opens first, while the OTA still holds the middle node through the gate on out, and the dummy on x closes | bottom-plate sampling, so the charge that the gate on x leaves does not depend on the signal, and the dummy takes most of it back |
+| p2 (clk low) | a to vcm, b to out, middle of the x switch to vcm | out = 2 in − vcm, with the OTA's offset and low-frequency noise cancelled to within 1/A |
 
-Every hold starts from out = vcmi + Vos, so the OTA slews from vcmi towards the new output. The hold-phase feedback factor is Cf / (Cs + Cf + Cin), 0.488 with the OTA's 43 fF of input capacitance. The static gain error is about (Cs + Cf + Cin) / (Cf A), or 2.05/A, about 0.01% where the boosted OTA's gain is lowest. The clock generator derives p1 and p1b from delayed p1e and p1eb, so that the x switch always opens first, and p2 waits until both p1 and p1b are off.
+Every hold starts from out = vcmi + Vos, so the OTA slews from vcmi towards the new output. The hold-phase feedback factor is Cf / (Cs + Cf + Cin), 0.488 with the OTA's 43 fF of input capacitance. The static gain error is about (Cs + Cf + Cin) / (Cf A), or 2.05/A, about 0.01% where the boosted OTA's gain is lowest. The clock generator derives p1 and p1b from delayed p1e and p1eb, so that the x switch always opens first, and p2 waits until both p1 and p1b are off. The auto-zero does not remove the charge that the gate on x leaves on x, so the stage has an offset of its own, which the stage_offset row holds within ±2 mV at the input.
 
 ## Blocks
 
 | Block | Cell | Form | Contents |
 |---|---|---|---|
-| Stage | trisca | hand-written SPICE | the blocks below and the switches (trisca_switches): two sampling switches of two gates each (trisca_sample), the x T-switch of three gates and two hold switches |
+| Stage | trisca | hand-written SPICE | the blocks below and the switches (trisca_switches): two sampling switches of two gates each (trisca_sample), the x T-switch of three gates and a dummy, and two hold switches |
 | OTA with bias generator | ota_core | hand-written SPICE | one ota and one bias |
 | Folded-cascode OTA | ota | xschem | M0 tail, M1/M2 NMOS pair, M9/M10 PMOS folding sources, M3/M4 PMOS cascodes, M5 to M8 high-swing NMOS cascode mirror, and the two boosters on M4 and M6 |
 | Booster of M6 | boostn | xschem | PMOS-input folded cascode with a PMOS mirror, compensated by 0.3 pF to vss |
 | Booster of M4 | boostp | xschem | NMOS-input folded cascode with a high-swing NMOS cascode mirror, compensated by 0.6 pF to vdd |
 | Bias generator | bias | xschem | 10 uA reference mirror, cascode bias diodes, quiet PMOS line, vcmi replica stack, sink bias of boostn (vbnb) |
 | Transmission gate | tgate | xschem | NMOS 24/0.35 um, PMOS 44/0.13 um, with its two estimated wire loads |
+| Gate on x | tgate_x | xschem | the T-switch's gate on x: NMOS 6/0.35 um, PMOS 44/0.13 um |
+| Dummy on x | tgate_dummy | xschem | NMOS 0.75/0.35 um and PMOS 18/0.13 um with drain and source on x, switched in antiphase to tgate_x |
 | Capacitors | caps | xschem | Cs and Cf of four 0.25 pF cap_cmim units each, in two rows s f f s over f s s f |
 | Clock generator | clkgen | xschem | NOR gates with non-overlap feedback taken after long-channel delay chains, p1 and p1b derived from delayed p1e and p1eb |
 
 The leaf cells are xschem schematics drawn as schematics, with each device's size reason beside it, and the levels above are hand-written SPICE. The top plate of every cap_cmim unit is on x, because the bottom plate carries the larger parasitic to substrate (about 7.1 aF/um2 in the kit's extraction rules) and a and b are driven nodes.
 
-| Booster | Senses | Drives | Supply current at tt |
-|---|---|---|---|
-| boostn | casc6 (drain of M8) against casc5 (drain of M7) | gate of M6 | 48 uA |
-| boostp | fold2 (drain of M10) against fold1 (drain of M9) | gate of M4 | 68 uA |
-
-boostp's current is the sum of its folding sources' drain currents in an operating point of the extracted core at tt with the output at vdd/2 (the ota_dc bench's servo, in a scratch deck kept out of the product, on revision 3569663). boostn's is the figure of an earlier schematic operating point, since boostn has not changed since.
+| Booster | Senses | Drives |
+|---|---|---|
+| boostn | casc6 (drain of M8) against casc5 (drain of M7) | gate of M6 |
+| boostp | fold2 (drain of M10) against fold1 (drain of M9) | gate of M4 |
 
 Each booster holds the drain of a current source at the drain of its mirror partner, so M7/M8 and M9/M10 work at equal drain voltages and the mirror stays exact.
 
@@ -159,35 +159,35 @@ The noise sets the stage's resolution: about 376 uVrms at tt against a 0.5 Vpp f
 
 ## Model
 
-model/trisca.py computes each hold sample of the stage from block simulations that the model bench (benches/model.py) makes at the same corner, through the corner header and the netlists that signoff hands it. In CI the OTA core in these simulations is the extracted layout, and the switches and capacitors are schematics.
+model/trisca.py computes each hold sample of the stage from block simulations that the model bench (benches/model.py) makes at the same corner, through the corner header and the netlists that signoff hands it. Every load and capacitance of the model is a figure of these simulations, none a typed value. In CI the OTA core in them is the extracted layout, and the switches, capacitors and clock generator are schematics.
 
 | Block simulation | Parameter of the model |
 |---|---|
-| ota_core open loop with the hold-phase load (1 pF and 0.6 pF), held at vdd/2 by a dc servo, AC from 1 Hz to 10 GHz | A(f) in the hold phase, whose rational fit gives the dominant pole, the parasitic poles and the doublets |
-| the same with the sampling-phase load (1 pF and 2 pF) | A(f) in the unity-gain sampling loop |
+| ota_core open loop, held at a level by the ota_dc bench's dc servo, loaded by the stage's own hold network (the switches in their hold state, the capacitors, a second ota_core on x for its input capacitance, and the ADC's 1 pF behind its closed switch), AC from 1 Hz to 10 GHz, at vdd/2 and at vdd/2 ± 0.25 V | A(f) in the hold phase at three output levels, whose rational fits give the dominant pole, the parasitic poles and the doublets, and the hold load |
+| the same with the network in its sampling state, at vcmi | A(f) in the unity-gain sampling loop, and the sampling load |
 | .noise of the hold-phase open loop | input-referred noise density |
-| dc gain at 25 output levels over vdd/2 ± 0.3 V | A(vout) |
+| dc gain at 25 levels up to 50 mV inside the output limits, on the unloaded servo | A(vout), through the compression at the ends |
 | output held at vdd/2, differential input swept over ± 0.3 V, and an AC point at 1 MHz | output current against input (gm1 and the slewing currents), Cin |
 | two cores driven hard both ways into 1 pF | output limits |
-| the hold-phase switches and capacitors with x held at vcmi, output at vdd/2 ± 0.2 V | leakage into x, as an output drift |
+| the hold network with x held at vcmi and out at vdd/2 ± 0.25 V | leakage into x, as an output drift |
 | one sampling switch (two gates) swept from 0.2 to 1.0 V | on-resistance against level |
-| the stage bench's deck | the transistor stage's settle_ns, for the comparison |
+| AC admittances at 1 MHz of the capacitors and of x and a in each phase | Cs, Cf, the parasitic on x and on the bottom plates, and the capacitance that each sampling switch charges, against level |
+| the stage's switches, capacitors, clock generator and ota_core from the bench clock, input at vdd/2 and ± 0.125 V | delay of p2's rise after clk falls and of x's release, and the charge that the x switch leaves on x against input level |
+| the stage bench's deck | the transistor stage's settling times, for the comparison |
 
-**Hold phase.** The output follows v_out = Z(s) i(v_d), with Z(s) = A(s)/gm1 from the fit and v_d = −β (v_out − step). The current i(v_d) is the pair's measured current, counted from the input at which it vanishes, so that the OTA's own offset is auto-zeroed. Slewing, the closed-loop poles and the mirror and booster doublets therefore all come from the same two simulations. The fit takes the lowest order, up to seven poles, that follows the simulated A(f) within 1% up to ten times the unity-gain frequency with a stable loop, and the model fails where none does. A hold starts at rest at vcmi.
+**Hold phase.** The output follows v_out = Z(s) i(v_d), with Z(s) = A(s)/gm1 from the fit and v_d = −β (v_out − step). The current i(v_d) is the pair's measured current, counted from the input at which it vanishes, so that the OTA's own offset is auto-zeroed. Slewing, the closed-loop poles and the mirror and booster doublets therefore all come from the same simulations. The fit aims at 0.1% of the simulated A(f) up to ten times the unity-gain frequency with a stable loop, takes the closest stable fit of up to twelve poles otherwise, and fails above 1%. A hold starts at rest at vcmi. When the ADC's switch closes, 5 ns after clk falls, its capacitor shares the charge of its last sample with out.
 
-**Static output.** The charge balance at x gives out = v_b + (Cs/Cf)(v_a − vcm) − (1/β)(u(out) − u(vcmi)), where u(v) is the integral of dv/A(v), the OTA input that holds its output at v. With a constant A this is the familiar 2 vin (1 − (Cs + Cf + Cin)/(Cf A)) about vcmi.
+**Static output.** The charge balance at x gives out = v_b + (Cs/Cf)(v_a − vcm) − (1/β)(u(out) − u(vcmi)) − q_x/Cf, where u(v) is the integral of dv/A(v), the OTA input that holds its output at v, and q_x the x switch's charge at the input level. With a constant A and no q_x this is the familiar 2 vin (1 − (Cs + Cf + Cin)/(Cf A)) about vcmi.
 
-**Sampling.** Each capacitor tracks the input through the switch's on-resistance at the mean of its two terminal voltages and twice the 100 ohm source resistance, since both switches share it. The sample is taken when x is released.
+**Sampling.** Each capacitor tracks the input through the switch's on-resistance at the mean of its two terminal voltages and twice the 100 ohm source resistance, since both switches share it, onto the capacitance that the switch charges at that level. The sample is taken when x is released.
 
 **Capacitor mismatch.** Cs and Cf are four 0.25 pF units each. Each unit scales by 1 + N(0, 0.01)/√(area in um²), as in the kit's cap_cmim statistics, drawn with seed 1.
 
-**Tone record.** 1024 samples at 10 MS/s of a 0.5 Vpp output at 103 cycles (1.00586 MHz). Each sample adds what its hold has not settled 48 ns into the hold and the leakage drift until then, and is clipped at the OTA's output limits. sfdr_db is the carrier over the largest other bin, without a window. The record carries no noise.
+**Tone record.** 1024 samples at 10 MS/s of a 0.5 Vpp output at 103 cycles (1.00586 MHz). Each sample adds what its hold has not settled at the ADC's sample, clk's rise, which the model takes from the clock generator's delays and requires to lie inside the hold, and the leakage drift until then. It is clipped at the OTA's output limits. sfdr_db is the carrier over the largest other bin, without a window. The record carries no noise.
 
 **Noise.** noise_uvrms adds three shares as if uncorrelated. The kT/C share is (Cs + Cf) kT/Cf², the input switches' noise frozen on Cs and Cf. The hold share is the OTA's input noise density through A/(1 + βA). The auto-zero share is the OTA's noise on x in the unity-gain sampling loop, frozen when x is released and carried to the output by 1/β. The auto-zero removes the OTA's noise below 10 kHz, and the integrals start there. ngspice has no periodic noise analysis, so this is an estimate from .noise and kT/C.
 
-**Agreement.** model_settle_ns is the model's time to stay within 0.4 mV for the stage bench's two holds (vdd/2 ± 0.2 V, each from vcmi), against the output that a 1 us hold reaches with the drift. settle_diff_ns compares it with the transistor stage's settle_ns, which uses the same final values.
-
-The model leaves out the start of a hold: the hold switches turning on, the charge that the sampling gates and the x switch inject, and the kick of x by the flipping capacitors. It also leaves out the resistance of the hold switches. It settles 1.1 to 3.4 ns earlier than the transistor stage over the corners.
+**Agreement.** The model settles each of the stage bench's fast holds, each after the ADC sample that it follows, against the output that a 1 us hold reaches with the drift. The holds are grouped by direction, rising or falling from vcmi, and model_agreement compares the model's worst time in each direction with the transistor stage's in the same direction (settle_rise_ns and settle_fall_ns) and takes the larger difference.
 
 ## Design report at 1.2 V
 
@@ -195,7 +195,7 @@ The lecture's folded cascode was designed for a larger supply. At 1.2 V, with 1.
 
 **Input common mode.** An NMOS pair with its inputs at vdd/2 leaves the tail in triode at 1.14 V. The OTA's non-inverting input therefore sits at vcmi, which the bias generator makes from a diode-connected replica of M1 above a replica of M0 held just below its knee, so that vcmi tracks VGS1 + Vdsat0 over the corners. The capacitors block the difference between vcmi and the output common mode. vcmi reads 0.550 V (ff_hot) to 0.709 V (ss_cold_hv) in the model bench's open-loop simulations, inside the output range at every corner, which the sampling-phase output must be.
 
-**Gain-boosted cascodes.** The lecture's two-level folded cascode reached at most 52.3 dB at tt and 45.3 dB at ss_hot at the ends of the output range over seven sizings, because the kit's 1.2 V NMOS has a gm/gds of only 6 to 10 with 0.15 V across it. M4 and M6 are therefore regulated cascodes after Bult and Geelen (A fast-settling CMOS op amp for SC circuits with 90-dB DC gain, IEEE JSSC 25(6), 1990). Before the boosters were sized, scratch decks outside the product drove the first cut's cascode gates from ideal single-pole amplifiers. The gain row needs about 20 dB of booster gain at ss_hot, where the top of the range leaves M4 in triode, and 29 dB for 10 dB of margin, so the 34 dB floor of the plan stands. Settling at ss_hot needs a booster unity-gain frequency above about 20 MHz, while at ff_cold the stage settled within 0.13 mV from 5 MHz to 1 GHz. A faster booster buys phase margin in the main loops.
+**Gain-boosted cascodes.** The lecture's two-level folded cascode reached at most 52.3 dB at tt and 45.3 dB at ss_hot at the ends of the output range over seven sizings, because the kit's 1.2 V NMOS has a gm/gds of only 6 to 10 with 0.15 V across it. M4 and M6 are therefore regulated cascodes after Bult and Geelen (A fast-settling CMOS op amp for SC circuits with 90-dB DC gain, IEEE JSSC 25(6), 1990). Before the boosters were sized, scratch decks outside the product drove the first cut's cascode gates from ideal single-pole amplifiers. The gain row needs about 20 dB of booster gain at ss_hot, where the top of the range leaves M4 in triode, and 29 dB for 10 dB of margin, so each booster must give 34 dB. Settling at ss_hot needs a booster unity-gain frequency above about 20 MHz, while at ff_cold the stage settled within 0.13 mV from 5 MHz to 1 GHz. A faster booster buys phase margin in the main loops.
 
 | Ideal booster | gain_min_db, ss_hot | settle_err_mv, ss_hot | settle_err_mv, ff_cold | pm_deg / pm_sample_deg, ff_cold |
 |---|---|---|---|---|
@@ -218,7 +218,7 @@ With the gain in the boosters, M4 and M6 were shortened to 80/0.25 um and 55/0.5
 
 **PMOS finger width.** The kit's PMOS model loses current density above about 15 um a finger (0.43 uA/um up to 12 um, 0.24 uA/um at 22 um, at the bias of vbp at tt). Every PMOS that mirrors vbp or vbp_quiet is drawn with 22 um fingers, so that the mirror ratios hold.
 
-**Switches.** At 1.14 V and −40 C the thresholds of a minimum-length transmission gate add up to about 1 V. The NMOS of the gate uses L = 0.35 um, whose threshold is about 0.12 V lower than at 0.13 um (reverse short-channel effect), and the PMOS the shortest length, which gives the most conductance per unit of gate capacitance near 0.65 V. The x switch is a T-switch: the gate on x has its n-well on the middle node, and a third gate ties that node to vcm in the hold phase. The junction and gate leakage of a plain gate's PMOS put 0.25 nA into x at ff_hot and made a long hold drift by 0.27 mV/us. The tie goes to vcm and not to vcmi, because the middle node's charge dumped on vcmi at every hold start slowed the settling past the settle row at ss, −40 C and 1.26 V. Each sampling switch is two gates in parallel: with one gate, the gate's on-resistance rose from 126 to 400 ohm over the input range at ss_cold, and the model's sfdr there was 65.4 dB, within 6 dB of the 60 dB row. Two gates give 71.4 dB.
+**Switches.** At 1.14 V and −40 C the thresholds of a minimum-length transmission gate add up to about 1 V. The NMOS of the gate uses L = 0.35 um, whose threshold is about 0.12 V lower than at 0.13 um (reverse short-channel effect), and the PMOS the shortest length, which gives the most conductance per unit of gate capacitance near 0.65 V. The x switch is a T-switch: the gate on x has its n-well on the middle node, and a third gate ties that node to vcm in the hold phase. The junction and gate leakage of a plain gate's PMOS put 0.25 nA into x at ff_hot and made a long hold drift by 0.27 mV/us. The tie goes to vcm and not to vcmi, because the middle node's charge dumped on vcmi at every hold start slowed the settling past the settle row at ss, −40 C and 1.26 V. Only the gate on x opens with p1e, and the gate on out follows with p1, so the OTA holds the middle node while x is released. The gate on x (tgate_x) has a 6 um NMOS, a quarter of the plain gate's, because at vcmi its PMOS carries the conduction, and a dummy on x (tgate_dummy, NMOS 0.75 um and PMOS 18 um) takes back most of the charge that it leaves. A larger NMOS needed a larger dummy NMOS, which is on through the hold with its gate at vdd over x, and its gate current made the long holds drift by −0.52 mV/us at ff_hot (doc/failures.md, The stage's own offset). Each sampling switch is two gates in parallel: with one gate, the gate's on-resistance rose from 126 to 400 ohm over the input range at ss_cold, and the model's sfdr there was 65.4 dB, within 6 dB of the 60 dB row. Two gates give 71.4 dB.
 
 ## Planted faults
 
@@ -231,7 +231,7 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 | layout_pair_strap_missing | the fold1 strap of the middle row of the common-centroid input pair left out of the layout | lvs (trisca_core) | the extracted netlist no longer matches the schematic |
 | clkgen_feedback_before_chain | the hold-phase gate's non-overlap feedback taken at the sampling gate, ahead of the delay chain | clk_gap | p2 can turn on before p1 is off |
 
-The first fault was measured before it was planted, because the plan expected boostn to absorb it. It does not: with vbnc at 0.26 V casc5 falls to 3 mV, and boostn cannot lift it (tt, schematic with the fault).
+The first fault was measured before it was planted, because boostn might have absorbed it. It does not: with vbnc at 0.26 V casc5 falls to 3 mV, and boostn cannot lift it (tt, schematic with the fault).
 
 ## Drawn core
 

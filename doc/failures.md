@@ -32,7 +32,7 @@ The first servo gain of 1000 let the operating point converge to a railed soluti
 
 ## Operating point of a capacitor-only node
 
-In a scratch loop deck the replica node had only capacitors, so ngspice's operating point silently fell back to a transient one and the output sat at 0.25 V. A DC path of 1 Gohm fixed it.
+In a loop deck the replica node had only capacitors, so ngspice's operating point silently fell back to a transient one and the output sat far from its level. A DC path of 1 Gohm fixed it.
 
 ## Clock generator start at ss_cold
 
@@ -82,9 +82,9 @@ The output drifts through the 1 us holds of the stage bench, by about 0.28 mV/us
 
 ## Leakage into the summing node
 
-The hold-phase drift of 0.27 mV/us at ff_hot came from the open x-to-out transmission gate. An operating point of one gate at ff_hot, with x at 0.55 V and the far side at 0.43, 0.55 and 0.83 V, put 0.25 nA into x whatever the far side's level, so the channel was not the path. With the PMOS alone, 0.19 nA came from its n-well (at vdd) through the junction on x, and 0.08 nA from its gate (at vdd) by tunnelling; the NMOS took out about 0.01 nA. The x switch is now a T-switch: the gate on x has its well on the middle node, and a third gate ties that node to a mid-rail reference during the hold, so the junction on x sits near zero bias. In a scratch stage run at ff_hot with ideal boosters and the tie on vcmi, the drift fell from 0.27 to 0.066 mV/us and settle_err_mv from 0.315 to 0.129 mV. What remains (mostly the gate tunnelling of the PMOS on x) is printed by the stage bench as drift_mv_us at every corner, for the model.
+The hold-phase drift of 0.27 mV/us at ff_hot came from the open x-to-out transmission gate. An operating point of one tgate at ff_hot, off, with its well at vdd, x at 0.55 V and the far side at 0.43, 0.55 and 0.83 V, puts 0.249 nA into x whatever the far side's level (revision 4c71d5e), so the channel is not the path. Most of it comes from the PMOS's n-well through the junction on x, and the rest from its gate by tunnelling. The x switch is now a T-switch: the gate on x has its well on the middle node, and a third gate ties that node to a mid-rail reference during the hold, so the junction on x sits near zero bias. What remains (mostly the gate tunnelling of the PMOS on x) is printed by the stage bench as drift_mv_us at every corner, for the model.
 
-The tie first went to vcmi, which x follows exactly. The crossing runs then missed the settle row at ss and −40 C with a 1.26 V supply (0.456 mV, settle_ns 41.2 ns): the middle node's charge, dumped on vcmi at every hold start, pulled the OTA's input reference 8 mV low, and it recovered with a time constant of about 8 ns. The tie now goes to vcm, the ADC's reference, which the benches drive through 100 ohm with 10 pF at the port. That corner reads 0.021 mV and 21.4 ns, and settle_ns fell at the five corners too (32.0 to 25.8 ns at ss_hot in a scratch run). vcm differs from x by up to about 0.1 V, so the junction on x is no longer at zero bias and the drift at ff_hot rose from 0.073 to 0.10 mV/us, still well under the first cut's 0.27 mV/us. The crossing corner is kept as a corner of the sign-off (ss_cold_hv). The two added gates also load p1e, p1eb, p2 and p2b, and the clkgen bench now loads the phases with the stage's own switch subcircuit.
+The tie first went to vcmi, which x follows exactly. The crossing runs then missed the settle row at ss and −40 C with a 1.26 V supply (0.456 mV, settle_ns 41.2 ns, crossing runs at revision 34bfb09 in doc/crossings.md): the middle node's charge, dumped on vcmi at every hold start, pulled the OTA's input reference 8 mV low, and it recovered with a time constant of about 8 ns. The tie now goes to vcm, the ADC's reference, which the benches drive through 100 ohm with 10 pF at the port. That corner then read 0.021 mV and 21.4 ns (doc/crossings.md). vcm differs from x by up to about 0.1 V, so the junction on x is no longer at zero bias and the drift at ff_hot rose from 0.073 to 0.10 mV/us, still well under the first cut's 0.27 mV/us. The crossing corner is kept as a corner of the sign-off (ss_cold_hv). The two added gates also load p1e, p1eb, p2 and p2b, and the clkgen bench now loads the phases with the stage's own switch subcircuit.
 
 ## PMOS current density against finger width
 
@@ -96,7 +96,7 @@ The first boostp took 60 uA in its tail from vbn against 2 x 25 uA from its fold
 
 ## Booster loops ringing
 
-With no compensation, boostn's own loop had 37 to 44 degrees of phase margin and boostp's 3 to 22 degrees (boost bench, scratch netlists), and the stage output rang at about 180 MHz through the gate of M4 for more than 100 ns after each step. Each booster now has a cap_cmim from its output to the rail that its cascode's source is referred to (0.3 pF in boostn, 0.5 pF in boostp), which brings the crossovers to 44 to 110 MHz. boostp's simple NMOS mirror then gave only 31 to 38 dB at 12 uA, under the 34 dB floor at tt and ss_hot, so its mirror became a high-swing cascode mirror biased from vbnc, which gives 49 to 55 dB. The boost bench's rows (boost_pm at least 60 degrees, boost_gain at least 34 dB) now stand in signoff/trisca.toml.
+With no compensation, boostn's own loop had 37 to 44 degrees of phase margin and boostp's 3 to 22 degrees (boost bench on the boosters without compensation), and the stage output rang at about 180 MHz through the gate of M4 for more than 100 ns after each step. Each booster now has a cap_cmim from its output to the rail that its cascode's source is referred to (0.3 pF in boostn, 0.5 pF in boostp), which brings the crossovers to 44 to 110 MHz. boostp's simple NMOS mirror then gave only 31 to 38 dB at 12 uA, under the 34 dB floor at tt and ss_hot, so its mirror became a high-swing cascode mirror biased from vbnc, which gives 49 to 55 dB. The boost bench's rows (boost_pm at least 60 degrees, boost_gain at least 34 dB) now stand in signoff/trisca.toml.
 
 ## Cascode margins after boosting
 
@@ -104,7 +104,7 @@ boostn holds casc6 at casc5, and casc5 can rise no higher than the gate of M7 le
 
 ## Operating points of the benches around the boosted OTA
 
-With the boosters in place the loop bench failed at tt with "Transient op failed, timestep too small" on its second AC analysis. Each `ac` recomputes the operating point from what the previous analysis left behind, and the boosted OTA never converges by direct Newton iteration, so the fallbacks could fail, or land on another operating point than the one of the other half of the Tian table. Every operating point and AC analysis of the loop bench now starts from a `reset`, with nodesets that put the clock generator in the state of the phase under test, and an `op` before each `ac` checks p1, p1e and p2 against 10% of vdd and writes no table when they are wrong. The clkgen and startup benches check the same levels at the first point of their transients, and the clkgen bench now reaches its operating point directly at every corner. The loop bench still needs gmin or source stepping at every corner and the startup bench at every corner but ff_hot, though neither falls back to a transient operating point; nodesets inside ota_core were not added.
+With the boosters in place the loop bench failed at tt with "Transient op failed, timestep too small" on its second AC analysis. Each `ac` recomputes the operating point from what the previous analysis left behind, and the boosted OTA never converges by direct Newton iteration, so the fallbacks could fail, or land on another operating point than the one of the other half of the Tian table. Every operating point and AC analysis of the loop bench now starts from a `reset`, with nodesets that put the clock generator in the state of the phase under test, and an `op` before each `ac` checks p1, p1e and p2 against 10% of vdd and writes no table when they are wrong. The clkgen and startup benches check the same levels at the first point of their transients, and the clkgen bench now reaches its operating point directly at every corner. The loop bench still needs gmin or source stepping at every corner and the startup bench at every corner but ff_hot, though neither falls back to a transient operating point; nodesets inside ota_core were not added. The stage and stage_offset benches, whose clock starts high, reach their operating point through gmin stepping at tt, ss_hot and the fast corners, and through source stepping at ss_cold and ss_cold_hv, where gmin stepping fails (stage_offset bench, revision 2b16b6c). Nodesets on the clock generator's nodes and the bias lines did not make it direct in a copy of the stage_offset deck at ss_cold with op in place of tran, and neither did the clock generator's alone. Every one of the 30 mismatch samples of the stage_offset bench at tt converged in CI's run (row stage_offset_sigma).
 
 ## Boost bench and ngspice's exit status
 
@@ -155,7 +155,7 @@ The two stacks at the range ends are limited by vdsat alone. At ss_hot the model
 
 The NMOS stack is harder, because casc5 (which boostn copies to casc6) must fall inside that 50 mV window at ss_hot and still clear M7's vdsat by 20 mV at the other corners. Three effects moved it out of the window. With L = 1.2 um the mirror's gate sat only 22 mV above M7's vdsat at ff_hot, so M5 went deep into triode and casc5 could not rise; the shorter channel of attempt 2 raises the threshold (the reverse short-channel effect) and gave that gate 0.1 V more, at the same vdsat. A single long bias diode makes casc5 rise with temperature much faster than vdsat does, so that the cold corners fell short once ss_hot was right; XMBNC2, a short diode beside XMBNC, raises vbnc at −40 C. Finally the model gives M7 an 11 mV higher vdsat at ff_hot than at ss_hot at the same current and temperature, which a shorter M5 (attempt 3) partly follows through its own threshold. Wider devices gave little more: M6 at 176 um added 0.6 mV at ss_hot, and wider M7 and M8 lost at ff_hot what they won at ss_hot.
 
-The short mirror costs gain and settling time. At ss_hot on the extracted core, the ota_dc bench's gain_min_db fell from 84.3 dB (CI's run of acc79cf) to 75.0 dB, and the stage's settle_ns rose from 27.5 to 34.4 ns, past the 30 ns of the settle_30ns stretch row, while settle_err_mv reads 0.157 mV against the 0.4 mV row (`signoff sim signoff/trisca.toml ota_dc` and `stage --corner ss_hot` on revision a3e6ff0, with the stage bench of that revision, which had a fixed 1 pF load). The offset row's sigma over 30 samples at tt rose from 2.30 mV (CI's run of acc79cf) to 3.42 mV against its 4 mV limit (offset bench, extracted core, revision a3e6ff0), since the mirror's gate area fell from 130 to 14 um² a device. Scratch stage runs at ss_hot on the schematic of attempt 3 traced the rise to M7 and M8: with the mirror back at 108/1.2 um settle_ns read 28.8 ns against 33.1 ns, while M4 back at 80 um, M6 at 55/0.5 um or the vbp line at its first density each changed it by 1.6 ns or less. M7 and M8 at L = 0.2 um would give up about 2 mV of margin at ff_hot, and at 0.3 um about 9 mV.
+The short mirror costs gain and settling time. At ss_hot on the extracted core, the ota_dc bench's gain_min_db fell from 84.3 dB (CI's run of acc79cf) to 75.0 dB, and the stage's settle_ns rose from 27.5 to 34.4 ns, past the 30 ns of the settle_30ns stretch row, while settle_err_mv reads 0.157 mV against the 0.4 mV row (`signoff sim signoff/trisca.toml ota_dc` and `stage --corner ss_hot` on revision a3e6ff0, with the stage bench of that revision, which had a fixed 1 pF load). The offset row's sigma over 30 samples at tt rose from 2.30 mV (CI's run of acc79cf) to 3.42 mV against its 4 mV limit (offset bench, extracted core, revision a3e6ff0), since the mirror's gate area fell from 130 to 14 um² a device. Stage runs at ss_hot on the schematic of attempt 3 with single changes undone traced the rise to M7 and M8, whose restored sizes took back most of it, while M4, M6 or the vbp line restored each took back little. M7 and M8 at L = 0.2 um would give up about 2 mV of margin at ff_hot, and at 0.3 um about 9 mV.
 
 Attempt 3 reached 19.05 mV (M6 at the bottom of the range at ss_hot), with M7 at 19.6 mV at ff_cold and 19.8 mV at ff_hot and every other device of the signal path at 20 mV or more. Its drawing needed every device shorter than 0.25 um drawn one finger a kit device, because the gate risers' via pads of fingers 0.53 um apart broke the Metal1 and Metal2 spacing rules (M1.b, M2.b). It was not kept. On the stage bench with the ADC's switched load and holds at both ends of the range, it missed the settle row at ss_hot with 0.572 mV (settle_ns 41.9 ns, gain error 0.141%; `signoff sim signoff/trisca.toml stage --corner ss_hot`, extracted core, revision 2b16b6c), where the design of attempt 0 reads 0.148 mV (the same bench on revision f73f54f). The core is therefore the design of attempt 0, whose lowest margin is −14.8 mV (boostn's XCASC2 at ff_hot). The margin_min row stays unmet and is listed in signoff/pending with that figure. A resize that keeps M7 and M8 long is the next step, since the short mirror is what cost the settling.
 
