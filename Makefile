@@ -75,9 +75,11 @@ CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := ota_dc boost tgate_ron clkgen stage loop
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=$(bench).%))
 
+CROSSING_JOBS ?= 2
+
 crossings: deps cells layout
 	@mkdir -p build/crossings
-	printf '%s\n' $(CROSSING_RUNS) | xargs -n 1 -P 2 sh -c '\
+	printf '%s\n' $(CROSSING_RUNS) | xargs -n 1 -P $(CROSSING_JOBS) sh -c '\
 	  bench=$${1%%.*}; corner=$${1#*.}; \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$1 \
 	    >build/crossings/$$1.log 2>&1 || echo "$$bench $$corner: signoff sim exited $$?" >>build/crossings/$$1.log' run

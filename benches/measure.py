@@ -425,15 +425,23 @@ def main(arguments):
         return 2
     bench = arguments[0]
     folder = Path(arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    try:
+
+    def figures():
         if bench == "stage":
-            figures = stage_figures(read_table(folder / "stage.txt"))
-        elif bench == "stage_offset":
-            figures = offset_figures(read_table(folder / "stage_offset.txt"))
-        elif bench == "loop":
-            figures = loop_figures(folder)
-        else:
-            figures = startup_figures(read_table(folder / "startup.txt"))
+            return stage_figures(read_table(folder / "stage.txt"))
+        if bench == "stage_offset":
+            return offset_figures(read_table(folder / "stage_offset.txt"))
+        if bench == "loop":
+            return loop_figures(folder)
+        return startup_figures(read_table(folder / "startup.txt"))
+
+    return report(bench, figures)
+
+
+def report(bench, compute):
+    """Prints the figures that compute returns as name = value, or its error; the exit status."""
+    try:
+        figures = compute()
     except MeasureError as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1

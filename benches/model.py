@@ -341,7 +341,8 @@ xswitches vdd 0 in vcm out x a b p1 p1b p1e p1eb p2 p2b trisca_switches
 xcapacitors x a b 0 caps
 iref vdd iref 10u
 xcore vdd 0 vcmi x out iref vcmi ota_core
-.nodeset v(out)={vcmi:.4f} v(x)={vcmi:.4f}
+* without the plates at the input level the operating point failed at ss_cold with the input high
+.nodeset v(out)={vcmi:.4f} v(x)={vcmi:.4f} v(in)={{vdd/2{level:+g}}} v(a)={{vdd/2{level:+g}}} v(b)={{vdd/2{level:+g}}}
 .control
 set wr_singlescale
 set wr_vecnames

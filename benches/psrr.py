@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, column, crossings, read_table, value_at
+from measure import MeasureError, column, crossings, read_table, report, value_at
 
 CYCLES = 3
 SAMPLES = 32
@@ -65,14 +65,7 @@ def psrr_figures(table, cycles=CYCLES, count=SAMPLES):
 
 def main(arguments):
     folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = psrr_figures(read_table(folder / "psrr.txt"))
-    except MeasureError as error:
-        print(f"psrr: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("psrr", lambda: psrr_figures(read_table(folder / "psrr.txt")))
 
 
 if __name__ == "__main__":

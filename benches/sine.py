@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, column, crossings, read_table, value_at
+from measure import MeasureError, column, crossings, read_table, report, value_at
 
 SAMPLES = 64
 CYCLES = 7
@@ -48,14 +48,7 @@ def sine_figures(table):
 
 def main(arguments):
     folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = sine_figures(read_table(folder / "sine.txt"))
-    except MeasureError as error:
-        print(f"sine: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("sine", lambda: sine_figures(read_table(folder / "sine.txt")))
 
 
 if __name__ == "__main__":

@@ -241,9 +241,11 @@ The OTA core (OTA, both boosters and the bias generator) is drawn by layout/ota_
 
 ## Limitations
 
-- The model settles 1.3 to 3.5 ns before the transistor stage, because it leaves out the start of each hold (the hold switches turning on, the charge of the sampling gates and of the x switch, and the kick of x by the flipping capacitors). model_agreement holds with 0.5 ns to spare at ss_hot.
-- The noise stretch row is not met (316 to 439 uVrms against 200), for the reason given under Performance. The figure is an estimate from .noise and kT/C.
-- The output still drifts during a long hold, by up to 0.10 mV/us at ff_hot, from what leaks into x through the T-switch's gate on x. In use, a hold lasts 50 ns and the drift in it is about 4 uV.
-- M8 sits about 6 mV inside triode at the ends of the output range at ff_hot (margins bench, schematic and extracted core alike), and 8 mV at the crossing of fast process, 85 C and 1.14 V (schematic, doc/crossings.md). The boosters keep the gain above 82 dB there.
+- The saturation-margin row of the project's own (20 mV on every device of the signal path at both ends of the range) is not met, and stands in signoff/pending with its best figure. A resize that reached 19.05 mV shortened M7 and M8 to 0.15 um and missed the settle row at ss_hot with the ADC's switched load, so the core keeps its earlier sizes (doc/failures.md, Saturation margins at the range ends).
+- The settle_30ns stretch row is not met at ss_hot, where the ADC's switched capacitor, which brings the opposite sample's charge to every hold, and the holds at the ends of the range lengthen the settling. The settle row itself holds there with margin.
+- The noise stretch row is not met, for the reason given under Performance. The figure is an estimate from .noise and kT/C.
+- The supply rejection is a figure of `make psrr` and no row judges it, since `signoff run` leaves out a bench that no row reads.
+- The output still drifts during a long hold, from what leaks into x through the T-switch's gate on x and its dummy. In use, a hold lasts about 45 ns and the drift in it is a few microvolts.
 - Only the OTA core is drawn. The capacitors, switches and clock generator are schematics whose wire loads are estimates.
-- The script of the project's own that the specification asks for, measuring LU.b and the wide-metal spacing rules, is not written. The kit's main deck, which signoff's DRC runs on the drawn core, holds both, and the item stands in signoff/pending.
+- The script of the project's own that the specification asks for, measuring LU.b and the space beside wide lines, is not written, and stands in signoff/pending. The kit's main deck, which signoff's DRC runs on the drawn core, checks the wide-line rules as stated but not LU.b.
+- The fully differential version with switched-capacitor common-mode feedback is not built, and stands in signoff/pending.

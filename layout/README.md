@@ -29,7 +29,7 @@ All the mirrors of vbp use 22 um fingers at l = 1 um, so that their current dens
 
 The compensation capacitors (boostp's 0.6 pF to vdd, 20 um square; boostn's 0.3 pF to vss, 14 um square) sit above the left column over no device, and reach their trunks in Metal5 and TopMetal1.
 
-Each PMOS column sits in one NWell with an ntap strip over its first row and under each row; each NMOS row has a ptap strip under it; every strip reaches its supply trunk in Metal1, and a ptap ring surrounds the core. No diffusion lies farther than about 12 um from a tie.
+Each PMOS column sits in one NWell with an ntap strip over its first row and under each row; each NMOS row has a ptap strip under it; every strip reaches its supply trunk in Metal1, and a ptap ring surrounds the core.
 
 ## Rules that need care
 
@@ -38,13 +38,13 @@ Each PMOS column sits in one NWell with an ntap strip over its first row and und
 | LU.b | every part of an N+ area outside an NWell lies within 20 um of a substrate tie |
 | M1.e, M1.f, Mn.e, Mn.f, TM2.bR | 0.22 um beside Metal1 wider than 0.3 um, and 0.24 um beside Metal2 to Metal5 wider than 0.39 um, over a parallel run above 1 um; 0.6 um where width and run both pass 10 um; 5 um beside TopMetal2 wider than 5 um over a run above 50 um |
 
-Both are in the kit's main KLayout deck, which signoff's DRC runs whole on every drawn cell, so the project writes no second script that measures them. The specification asks for such a script, and its absence is listed in signoff/pending as layout-rule-script. The core is drawn to both rules: the tie strips and the ring above, and trunks of 0.4 um on a 0.8 um pitch.
+The kit's main KLayout deck, which signoff's DRC runs whole on every drawn cell, checks the wide-line rules as they are stated. Its LU.b flags an N+ area only when no part of it lies within 20 um of a tie, so it does not check that every part does. The script of the project's own that the specification asks for is not written yet and is listed in signoff/pending as layout-rule-script. The core is drawn to both rules: the tie strips and the ring above, and trunks of 0.4 um on a 0.8 um pitch.
 
 ## Checks and figures
 
 signoff/trisca_core.toml (kind analog) signs off ota_core alone: the kit's DRC decks, LVS (Magic extraction, netgen) and the dc_gain row on the extracted netlist. signoff/trisca.toml gives ota_core its layout key, so every bench of the stage simulates the extracted core. A planted fault (tests/faults/layout_pair_strap_missing.patch) leaves out the fold1 track of the middle input row, and lvs must fail with it.
 
-Wiring capacitance of some nodes, the sum of the extracted netlist's capacitors on each net (extracted layout, `signoff extract signoff/trisca_core.toml ota_core` on this revision's script):
+Wiring capacitance of some nodes, the sum of the extracted netlist's capacitors on each net (extracted layout, `signoff extract signoff/trisca_core.toml ota_core` at revision 4c71d5e):
 
 | Net | Wiring (fF) | Net | Wiring (fF) |
 |---|---|---|---|
@@ -54,4 +54,4 @@ Wiring capacitance of some nodes, the sum of the extracted netlist's capacitors 
 | casc5, casc6 | 77, 74 | boostn's folding nodes | 36, 31 |
 | out | 71 | inp, inn | 15, 23 |
 
-The cell is 164.3 um by 180.8 um (29733 um², signoff's figure ota_core.area_um2 from `signoff run signoff/trisca_core.toml --only drc,lvs` on the same script). Each figure of the stage with the extracted core is in the datasheet, with the run that made it.
+The cell is 164.3 um by 180.8 um (29733 um², signoff's figure ota_core.area_um2 in CI's run of revision 4c71d5e). Each figure of the stage with the extracted core is in the datasheet, with the run that made it.
