@@ -15,7 +15,7 @@ The architecture was reviewed before any design work against the specification a
    * - 1
      - Output stacks at an inversion coefficient of 2 to 3 with the cascode bias device at one fifth of its partner. In moderate inversion a device needs about 2UT√(IC + 1/4) + 3UT to saturate, not Vov, so at ss_hot M8 and M10 sit about 45 mV inside triode. Gain falls to about 52 dB at mid-range and 40 dB at the range ends, which also breaks the gain of two and the SFDR.
      - fatal
-     - The cascode bias devices are sized from the kit's characterised VGS against current (``make characterise``). XMBNC and XMBPC run at 13 and 10 times the current density of M6 and M4, far below a quarter of their partners' W/L per unit current, and split the stacks' margin at ss_hot (doc/failures.md, Cascode margins after boosting). The 30 mV on M8 and M10 is not reached: the margins bench reads 14.4 mV on M7 at tt and −14.8 mV on boostn's XCASC2 at ff_hot. Three resizes reached 19.05 mV, but the one that did missed the settle row (doc/failures.md, Saturation margins at the range ends).
+     - The cascode bias devices are sized from the kit's characterised VGS against current (``make characterise``). XMBNC and XMBPC run at 13 and 10 times the current density of M6 and M4, far below a quarter of their partners' W/L per unit current, and split the stacks' margin at ss_hot (doc/failures.md, Cascode margins after boosting). The 30 mV on M8 and M10 is not reached: in CI's run of revision 734c52d the margins bench reads 13.7 mV on M8 and 12.1 mV on M10 at ss_hot, −5.8 mV on M8 at ff_hot, and −14.8 mV on boostn's XCASC2 there. Three resizes reached 19.05 mV, but the one that did missed the settle row (doc/failures.md, Saturation margins at the range ends).
      - Row margin_min (20 mV, a row of the project's own) on the margins bench at every corner, which prints every device of the signal path at both range ends; it is unmet and listed in signoff/pending. Row dc_gain at every corner.
    * - 2
      - The settling error took its final value just before p2 falls, 5 to 7 ns after the 40 ns point. With τ = 5.9 ns a true error of 0.51 mV reads 0.29 mV and passes, and a slow tail is hidden.
@@ -60,8 +60,8 @@ The architecture was reviewed before any design work against the specification a
    * - 10
      - A 40 uA booster cannot drive the first cut's cascode gates (about 0.9 and 1.3 pF) above 170 MHz at ff_cold, nor move M4's gate 100 mV within the slewing budget.
      - serious
-     - M4 and M6 were shortened (80/0.25 and 55/0.5 um), which cuts their gate load about fivefold. Each booster's input pair runs at 30 uA and is compensated at its output to a loop crossover of 44 to 110 MHz. boostn draws about 48 uA from the supply and boostp 68 uA, since its cascodes carry 17 uA so that its folding nodes' pole stays above its loop's crossover with the drawn core's wiring.
-     - Rows settle and settle_30ns at every corner, boost_pm at every corner, and supply at tt.
+     - M4 and M6 were shortened (80/0.25 and 55/0.5 um), which cuts their gate load about fivefold. Each booster is compensated at its output, and its own loop crosses at 37 to 95 MHz over the corners (boost bench, CI's run of revision 734c52d). boostp's cascodes carry 17 uA, so that its folding nodes' pole stays above its loop's crossover with the drawn core's wiring.
+     - Rows settle at every corner, boost_pm at every corner, and supply at tt. settle_30ns is a stretch row and is missed at ss_hot.
    * - 11
      - The planted circuit fault (the NMOS cascode bias device at its partner's size) is absorbed by boostn, so dc_gain passes and the model's SFDR does not move enough.
      - serious
@@ -75,8 +75,8 @@ The architecture was reviewed before any design work against the specification a
    * - 13
      - The booster window of 2 f_c to half the folding pole is a single point, and the sampling loop crosses about 9% higher than the hold loop at ff_cold.
      - minor
-     - The booster's lower bound is 1.5 times the higher of the two loop crossovers. The boost bench prints each booster's unity-gain frequency, loaded by its cascode's gate, beside the loop's crossover.
-     - Rows pm, pm_sample, boost_pm and settle at ff_cold. The folding-node pole is not measured on its own. The boosters' own loops, which include it, are judged by boost_pm.
+     - The booster's lower bound is 1.5 times the higher of the two loop crossovers. The boost bench prints each booster's unity-gain frequency, loaded by its cascode's gate, and the loop bench the crossovers. boostp sits on the bound at three corners and 2 MHz under it at ff_hot.
+     - The bound is printed and no row judges it. Rows pm, pm_sample, boost_pm and settle cover what it protects at every corner. The folding-node pole is not measured on its own.
    * - 14
      - A stage transient of the first cut with a 0.5 Vpp tone near 1 MHz gives HD2 of about −64 dBc at ss_cold, from the sampling switches' on-resistance against input level, which the planned model omitted.
      - serious

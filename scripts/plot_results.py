@@ -41,10 +41,18 @@ def spectrum(spec, image):
     figure.savefig(image, dpi=90)
 
 
+def supply(folder):
+    """The corner's vdd, from the header that signoff wrote into a run folder."""
+    for line in (folder / "header.spice").read_text().splitlines():
+        if line.startswith(".param vdd="):
+            return float(line.split("=", 1)[1])
+    raise SystemExit(f"{folder}: no vdd in header.spice")
+
+
 def dc_gain(spec, image):
     figure, axes = plt.subplots(figsize=(7, 3.5))
     for folder in sorted((spec / "model").iterdir()):
-        levels, gains = model.read_gain((folder / "gain.log").read_text())
+        levels, gains = model.read_gain((folder / "gain.log").read_text(), supply(folder) / 2)
         axes.plot(levels, 20 * np.log10(gains), marker=".", linewidth=0.8, label=folder.name)
     axes.axhline(60, color="black", linewidth=0.7, linestyle="--")
     axes.set_xlabel("output level (V)")

@@ -15,30 +15,32 @@ benches/crossings.toml includes signoff/trisca.toml and adds three of the corner
 
     signoff sim benches/crossings.toml BENCH --corner CORNER --out build/crossings/BENCH.CORNER
 
-for the benches ota_dc, boost, tgate_ron, clkgen, stage and loop at each crossing, on the extracted core, two at a time and with loop last. The printed lines are collected in build/crossings/summary.txt. The target fails when any run exits non-zero, which a missed row also causes. Rows that the specification sets at tt alone (function_tt, supply) are printed at every named corner and are left out here.
+for the benches ota_dc, boost, tgate_ron, clkgen, stage and loop at each crossing, on the extracted core, CROSSING_JOBS at a time (two unless set) and with loop last. The printed lines are collected in build/crossings/summary.txt. The target fails when any run exits non-zero, which a missed row also causes. Rows that the specification sets at tt alone (function_tt, supply) are printed at every named corner and are left out here.
 
 ## Results
 
-Every figure is from the extracted OTA core (the drawn core of layout/ota_core.tcl, extracted by signoff; the capacitors, switches and clock generator are schematics with estimated wire loads), made by `make crossings` on 2026-12-25 from the sources of revision acc79cf, with each sampling switch of two gates, in about 10 minutes on two cores. No figure misses its limit. The model bench is not run at the crossings. The earlier passes are in the history of this file (revisions 64bbcf1, on the schematic, and c16ab82, with one gate a sampling switch).
+Every figure is from the extracted OTA core (the drawn core of layout/ota_core.tcl, extracted by signoff; the capacitors, switches and clock generator are schematics with estimated wire loads), made by `make crossings` on 2026-12-26 from the sources of revision f3492d2, with the stage bench's switched ADC load and holds at both ends of the range, and the gate on x in its own cell with its dummy. No figure misses its limit. The model bench is not run at the crossings. The earlier passes are in the history of this file (revisions 64bbcf1, on the schematic, c16ab82, with one gate a sampling switch, and acc79cf, with a fixed 1 pF load).
 
 | Figure | Bench | Limit | ss_cold_hv | ff_hot_lv | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|---|---|
-| settle_err_mv | stage | ≤ 0.4 mV | 0.026 | 0.068 | 0.089 | 0.021 |
-| settle_ns (stretch) | stage | ≤ 30 ns | 20.7 | 21.9 | 23.6 | 18.2 |
-| gain_err_pct | stage | ≤ 0.5 % | 0.027 | 0.022 | 0.004 | 0.002 |
-| drift_mv_us | stage | | 0.010 | −0.053 | 0.082 | −0.012 |
-| pm_deg | loop | ≥ 60 deg | 74.8 | 70.2 | 72.0 | 74.4 |
-| pm_sample_deg | loop | ≥ 60 deg | 69.5 | 65.5 | 65.8 | 71.3 |
+| settle_err_mv | stage | ≤ 0.4 mV | 0.056 | 0.066 | 0.160 | 0.050 |
+| settle_ns (stretch) | stage | ≤ 30 ns | 26.4 | 25.5 | 27.6 | 24.1 |
+| gain_err_pct | stage | ≤ 0.5 % | 0.023 | 0.002 | 0.009 | 0.007 |
+| offset_mv (stage_offset) | stage | ±2 mV | 0.26 | −0.48 | 0.59 | −0.56 |
+| drift_mv_us | stage | | 0.028 | 0.036 | 0.155 | 0.027 |
+| pm_deg | loop | ≥ 60 deg | 75.0 | 70.6 | 72.4 | 74.7 |
+| pm_sample_deg | loop | ≥ 60 deg | 68.8 | 64.5 | 65.1 | 70.0 |
 | gain_min_db | ota_dc | ≥ 60 dB | 94.5 | 82.9 | 84.3 | 94.6 |
 | boost_pm_deg | boost | ≥ 60 deg | 61.7 | 64.1 | 66.4 | 65.4 |
 | boost_gain_db | boost | ≥ 34 dB | 44.7 | 36.3 | 38.9 | 42.9 |
 | boostp unity-gain frequency | boost | | 73 MHz | 68 MHz | 63 MHz | 81 MHz |
-| gap_ns | clkgen | ≥ 0.2 ns | 1.08 | 1.30 | 1.72 | 0.82 |
-| lead_ns | clkgen | ≥ 0.2 ns | 0.62 | 0.71 | 0.93 | 0.51 |
+| gap_ns | clkgen | ≥ 0.2 ns | 1.08 | 1.29 | 1.71 | 0.82 |
+| lead_ns | clkgen | ≥ 0.2 ns | 0.64 | 0.74 | 0.96 | 0.53 |
+| release_ns | clkgen | | 2.04 | 2.38 | 3.02 | 1.68 |
 | ron_max_ohm | tgate_ron | ≤ 500 ohm | 197 | 113 | 238 | 80 |
 | tau_sample_ns | tgate_ron | ≤ 1 ns | 0.39 | 0.23 | 0.48 | 0.16 |
 
-The saturation margins are now printed by the margins bench, which this run leaves out. In the schematic pass at revision 64bbcf1, M8 sat just out of saturation at ff_hot_lv (−8.1 mV at the low end of the range, −7.7 mV at the high end) and M4 kept 3.1 mV at the high end, because the gate of M7 is low at fast process and 85 C; the gain there is 82.9 dB in this run.
+The saturation margins are printed by the margins bench, which this run leaves out, and the row on them (margin_min) is open at the specification's corners (signoff/pending).
 
 ## First pass
 

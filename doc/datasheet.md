@@ -52,88 +52,122 @@ Each booster holds the drain of a current source at the drain of its mirror part
 
 ## Performance
 
-Every figure of the first two tables is from CI's run (`.ci/run`, which runs `signoff run` on signoff/trisca.toml and signoff/trisca_core.toml) on a clean clone of revision acc79cf with an empty HOME, which passed in 16 minutes with SIGNOFF PASS on both configurations. The OTA core in it is the extracted layout (drawn by layout/ota_core.tcl and extracted by signoff, capacitance only), and the capacitors, switches and clock generator are schematics with estimated wire loads. offset and supply are judged at tt only. ss_cold_hv (ss, 1.26 V, −40 C, wcs passives) is a corner of the project's own, kept from the crossing runs (doc/crossings.md).
+Every figure of the tables below is from CI's run (`.ci/run`, which runs `signoff run` on signoff/trisca.toml and signoff/trisca_core.toml) on a clean clone of revision 734c52d with an empty HOME, which took MINUTES minutes. The OTA core in it is the extracted layout (drawn by layout/ota_core.tcl and extracted by signoff, capacitance only), and the capacitors, switches and clock generator are schematics with estimated wire loads. trisca_core ends in SIGNOFF PASS. trisca ends in SIGNOFF OPEN, because the margin_min row of the project's own is missed and stands in signoff/pending, with every other row met. offset, supply, function_tt and the two mismatch rows are judged at tt only. ss_cold_hv (ss, 1.26 V, −40 C, wcs passives) is a corner of the project's own, kept from the crossing runs (doc/crossings.md).
+
+The stage bench drives holds at vdd/2 ± 0.2 V and at the ends of the range, vdd/2 ± 0.25 V, into the ADC's switched 1 pF (ADC interface below), and reads each hold at clk's rise. settle_rise_ns and settle_fall_ns split settle_ns by the direction in which the output leaves vcmi. release_ns is the time from clk's fall to p1e and p1eb fully off, the earliest that the ADC may track.
 
 | Row, figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_hv |
 |---|---|---|---|---|---|---|---|
-| settle, error 40 ns into a hold (mV) | ≤ 0.4 | 0.032 | 0.067 | 0.030 | 0.022 | 0.113 | 0.026 |
-| settle_30ns (stretch), settle_ns (ns) | ≤ 30 | 21.4 | 27.5 | 22.7 | 15.6 | 20.9 | 20.7 |
-| function, gain error (%) | ≤ 0.5 | 0.004 | 0.004 | 0.031 | 0.003 | 0.018 | 0.027 |
-| pm, hold loop (deg) | ≥ 60 | 73.5 | 74.2 | 74.9 | 72.2 | 70.0 | 74.8 |
-| pm_sample, sampling loop (deg) | ≥ 60 | 69.0 | 68.8 | 67.8 | 68.4 | 65.7 | 69.5 |
+| settle, error 40 ns into a hold (mV) | ≤ 0.4 | 0.048 | 0.138 | 0.057 | 0.055 | 0.104 | 0.056 |
+| settle_30ns (stretch), settle_ns (ns) | ≤ 30 | 26.6 | 32.8 | 27.9 | 20.4 | 24.6 | 26.4 |
+| settle_rise_ns, rising holds (ns) |  | 25.4 | 32.8 | 24.5 | 19.4 | 23.4 | 22.8 |
+| settle_fall_ns, falling holds (ns) |  | 26.6 | 32.5 | 27.9 | 20.4 | 24.6 | 26.4 |
+| function, gain error (%) | ≤ 0.5 | 0.008 | 0.003 | 0.032 | 0.004 | 0.005 | 0.023 |
+| stage_offset, at the input (mV) | −2 to 2 | −0.20 | 0.46 | 0.72 | −0.63 | −0.76 | 0.26 |
+| pm, hold loop (deg) | ≥ 60 | 73.8 | 74.5 | 75.1 | 72.6 | 70.5 | 75.0 |
+| pm_sample, sampling loop (deg) | ≥ 60 | 67.9 | 68.2 | 67.6 | 67.0 | 64.6 | 68.8 |
 | dc_gain, lowest over 0.5 Vpp (dB) | ≥ 60 | 89.5 | 84.3 | 92.6 | 94.6 | 84.7 | 94.5 |
-| startup, time to valid hold samples (us) | ≤ 2 | 0.122 | 0.123 | 0.123 | 0.122 | 0.122 | 0.122 |
-| clk_gap, non-overlap (ns) | ≥ 0.2 | 1.20 | 1.72 | 1.28 | 0.83 | 1.16 | 1.08 |
-| clk_lead, p1e ahead of p1 (ns) | ≥ 0.2 | 0.69 | 0.93 | 0.77 | 0.51 | 0.62 | 0.62 |
+| startup, time to valid hold samples (us) | ≤ 2 | 0.120 | 0.120 | 0.120 | 0.120 | 0.120 | 0.120 |
+| clk_gap, non-overlap (ns) | ≥ 0.2 | 1.19 | 1.71 | 1.27 | 0.82 | 1.15 | 1.08 |
+| clk_lead, p1e ahead of p1 (ns) | ≥ 0.2 | 0.71 | 0.96 | 0.79 | 0.53 | 0.64 | 0.64 |
+| release_ns, x released after clk falls (ns) |  | 2.25 | 3.02 | 2.49 | 1.68 | 2.09 | 2.04 |
 | boost_pm, boosters' own loops (deg) | ≥ 60 | 66.3 | 68.9 | 61.9 | 62.3 | 62.5 | 61.7 |
 | boost_gain, boosters' own gain (dB) | ≥ 34 | 40.7 | 38.9 | 44.3 | 42.9 | 36.6 | 44.6 |
 | boost_input_margin, boosters' inputs (mV) | ≥ 50 | 278 | 265 | 383 | 299 | 182 | 394 |
+| margin_min, signal path (mV), open | ≥ 20 | 14.4 | 11.0 | 4.8 | 17.1 | −14.8 | 9.8 |
 | switch_ron, one gate over the output range (ohm) | ≤ 500 | 134 | 238 | 400 | 80 | 93 | 197 |
 | switch_tau, one gate times 2 pF (ns) | ≤ 1 | 0.27 | 0.48 | 0.80 | 0.16 | 0.19 | 0.39 |
-| supply, whole stage while clocked (mA) | ≤ 1.0 | 0.486 | | | | | |
-| function_tt, gain error (%) | ≤ 0.5 | 0.004 | | | | | |
-| offset, sigma of 30 mismatch samples (mV) | ≤ 4 | 2.30 | | | | | |
+| drift of a 1 us hold (mV/us) |  | 0.031 | 0.127 | 0.028 | 0.033 | −0.047 | 0.028 |
+| supply current while clocked (mA) | ≤ 1.0 at tt | 0.486 | 0.470 | 0.438 | 0.504 | 0.526 | 0.459 |
+| offset, OTA, sigma of 30 mismatch samples at tt (mV) | ≤ 4 | 2.30 | | | | | |
+| stage_offset_sigma, stage, sigma of 30 mismatch samples at tt (mV) | ≤ 4 | 0.13 | | | | | |
 
-boost_pm, boost_gain, boost_input_margin, switch_ron and switch_tau are rows of the project's own. Each sampling switch has two gates in parallel, so its own resistance is half of switch_ron's gate and its time constant a quarter of switch_tau.
+stage_offset, stage_offset_sigma, margin_min, boost_pm, boost_gain, boost_input_margin, switch_ron and switch_tau are rows of the project's own. Each sampling switch has two gates in parallel, so its own resistance is half of switch_ron's gate and its time constant a quarter of switch_tau. The 30 mismatch samples of the stage's own offset span −0.45 to 0.10 mV at the input, and those of the OTA's offset −5.4 to 3.7 mV, which the auto-zero removes.
 
-The model's rows, from the same run. The model runs on block simulations of the extracted core, and stage_settle_ns comes from the model bench's own run of the stage transient.
+The model's rows, from the same run. The model runs on block simulations of the extracted core and of the stage's network at the corner, and the transistors' settling times come from the model bench's own run of the stage bench's deck.
 
 | Row, figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_hv |
 |---|---|---|---|---|---|---|---|
-| sfdr, 0.5 Vpp at 1.006 MHz (dB) | ≥ 60 | 96.9 | 87.5 | 71.4 | 106.4 | 95.5 | 81.5 |
-| model_agreement, settle_diff_ns (ns) | ≤ 4 | 3.12 | 3.53 | 1.44 | 1.33 | 2.16 | 1.52 |
-| noise (stretch), estimate (uVrms) | ≤ 200 | 376 | 388 | 317 | 356 | 439 | 316 |
-| model_settle_ns, model (ns) | | 18.3 | 23.9 | 21.3 | 14.3 | 18.7 | 19.1 |
-| stage_settle_ns, transistors (ns) | | 21.4 | 27.5 | 22.7 | 15.6 | 20.9 | 20.7 |
-| hd2_dbc | | −101.8 | −90.6 | −71.4 | −108.8 | −95.5 | −81.5 |
-| hd3_dbc | | −96.9 | −87.5 | −85.3 | −106.4 | −115.2 | −90.6 |
-| gm1 (mS) | | 1.056 | 0.898 | 1.128 | 1.292 | 1.015 | 1.187 |
-| OTA unity-gain frequency, hold load (MHz) | | 88.4 | 68.2 | 87.9 | 119.0 | 88.0 | 93.2 |
-| slewing current up and down (uA) | | 103, 109 | 100, 106 | 89, 99 | 108, 113 | 116, 115 | 95, 104 |
-| Cin (fF) | | 42.6 | 42.3 | 43.3 | 43.6 | 42.6 | 42.9 |
-| vcmi (V) | | 0.620 | 0.663 | 0.703 | 0.583 | 0.550 | 0.709 |
-| sampling switch, highest resistance over vdd/2 ± 0.15 V (ohm) | | 67 | 119 | 200 | 40 | 47 | 99 |
-| drift from leakage into x (mV/us) | | 0.003 | 0.073 | 0.011 | −0.013 | −0.085 | 0.010 |
+| sfdr, 0.5 Vpp at 1.006 MHz (dB) | ≥ 60 | 91.2 | 82.8 | 69.3 | 102.8 | 94.6 | 78.3 |
+| model_agreement, larger of the two directions (ns) | ≤ 4 | 0.64 | 0.31 | 1.45 | 1.83 | 1.49 | 2.49 |
+| difference, rising holds (ns) |  | 0.64 | 0.31 | 1.45 | 1.83 | 0.49 | 2.49 |
+| difference, falling holds (ns) |  | 0.43 | 0.02 | 1.34 | 0.32 | 1.49 | 0.64 |
+| noise (stretch), estimate (uVrms) | ≤ 200 | 417 | 439 | 362 | 387 | 478 | 354 |
+| model, rising holds (ns) |  | 26.0 | 32.5 | 25.9 | 21.2 | 23.8 | 25.3 |
+| transistors, rising holds (ns) |  | 25.4 | 32.8 | 24.5 | 19.4 | 23.4 | 22.8 |
+| model, falling holds (ns) |  | 26.1 | 32.4 | 29.2 | 20.1 | 23.1 | 27.0 |
+| transistors, falling holds (ns) |  | 26.6 | 32.5 | 27.9 | 20.4 | 24.6 | 26.4 |
+| model offset, at the input (mV) |  | −0.24 | 0.44 | 0.67 | −0.73 | −0.85 | 0.24 |
+| hd2_dbc |  | −91.2 | −82.8 | −69.3 | −106.1 | −94.6 | −78.3 |
+| hd3_dbc |  | −94.0 | −84.6 | −82.6 | −102.8 | −110.6 | −87.7 |
+| noise shares: kT/C (uVrms) |  | 91 | 95 | 77 | 85 | 105 | 77 |
+| hold (uVrms) |  | 233 | 254 | 209 | 210 | 261 | 202 |
+| auto-zero (uVrms) |  | 333 | 345 | 285 | 314 | 387 | 281 |
+| gm1 (mS) |  | 1.056 | 0.898 | 1.128 | 1.292 | 1.015 | 1.187 |
+| OTA unity-gain frequency, hold load (MHz) |  | 74.1 | 58.5 | 76.3 | 97.8 | 73.4 | 79.6 |
+| hold load at 10 MHz (pF) |  | 2.06 | 2.19 | 2.17 | 1.93 | 1.92 | 2.19 |
+| sampling load at 10 MHz (pF) |  | 2.44 | 2.60 | 2.55 | 2.25 | 2.25 | 2.62 |
+| Cs = Cf (pF) |  | 1.001 | 1.100 | 1.099 | 0.901 | 0.901 | 1.099 |
+| Cin (fF) |  | 42.6 | 42.3 | 43.3 | 43.6 | 42.6 | 42.9 |
+| parasitic on x (fF) |  | 79.9 | 82.7 | 80.6 | 77.7 | 77.8 | 81.1 |
+| x switch's charge (fC) |  | 0.50 | −0.79 | −1.43 | 1.33 | 1.43 | −0.48 |
+| p2 rises after clk falls (ns) |  | 4.60 | 6.29 | 5.14 | 3.36 | 4.30 | 4.23 |
+| ADC's sample after p2 rises (ns) |  | 45.4 | 43.7 | 44.9 | 46.6 | 45.7 | 45.8 |
+| slewing current up (uA) |  | 103 | 100 | 89 | 108 | 116 | 95 |
+| slewing current down (uA) |  | 109 | 106 | 99 | 113 | 115 | 104 |
+| gain above 60 dB from (V) |  | 0.19 | 0.22 | 0.14 | 0.15 | 0.19 | 0.15 |
+| gain above 60 dB to (V) |  | 1.01 | 0.91 | 0.95 | 1.11 | 1.01 | 1.11 |
+| sampling switch, highest resistance over vdd/2 ± 0.15 V (ohm) |  | 67 | 119 | 200 | 40 | 47 | 99 |
+| drift from leakage into x (mV/us) |  | 0.031 | 0.127 | 0.019 | 0.033 | −0.047 | 0.018 |
 
-The noise stretch row is not met, as the plan expected: the kT/C share is 80 to 99 uVrms, and the OTA's noise in the hold phase (207 to 288 uVrms) and frozen by the auto-zero (224 to 316 uVrms) dominate, each carrying the noise of the current sources M9/M10 and M7/M8 besides the pair's. The stage bench measures the drift of a 1 us hold directly as well, 0.003 to −0.096 mV/us, which the leakage simulation follows within 0.02 mV/us.
+The noise stretch row is not met: the kT/C share is the smallest, and the OTA's noise in the hold phase and frozen by the auto-zero dominate, each carrying the noise of the current sources M9/M10 and M7/M8 besides the pair's. The figure is an estimate from .noise and kT/C, since ngspice has no periodic noise analysis.
 
-The same rows on the schematic of ota_core without wire loads, from `signoff sim signoff/trisca.toml BENCH --corner CORNER --schematic` for the stage, loop, ota_dc, margins, boost, startup and offset benches on the sources of revision c16ab82, which still had one gate a sampling switch. The clock and switch rows do not involve the OTA. The model has not been run on the schematic.
-
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_hv |
-|---|---|---|---|---|---|---|---|
-| settle_err_mv | ≤ 0.4 | 0.032 | 0.076 | 0.022 | 0.020 | 0.112 | 0.022 |
-| settle_ns (stretch) | ≤ 30 | 20.3 | 25.4 | 23.5 | 14.8 | 18.2 | 21.4 |
-| gain_err_pct | ≤ 0.5 | 0.007 | 0.010 | 0.047 | 0.001 | 0.034 | 0.051 |
-| pm_deg | ≥ 60 | 75.4 | 76.3 | 76.6 | 73.8 | 72.2 | 76.4 |
-| pm_sample_deg | ≥ 60 | 72.5 | 72.6 | 71.6 | 71.6 | 69.7 | 72.7 |
-| gain_min_db | ≥ 60 | 89.5 | 84.3 | 92.6 | 94.6 | 84.7 | 94.5 |
-| valid_us | ≤ 2 | 0.122 | 0.123 | 0.123 | 0.122 | 0.122 | 0.122 |
-| boost_pm_deg | ≥ 60 | 70.8 | 73.3 | 67.8 | 67.2 | 68.8 | 67.6 |
-| boost_gain_db | ≥ 34 | 40.7 | 38.9 | 44.3 | 42.9 | 36.6 | 44.7 |
-| idd_ma | ≤ 1.0 at tt | 0.484 | 0.468 | 0.436 | 0.502 | 0.524 | 0.457 |
-| vos_mv, sigma of 30 samples | ≤ 4 | 2.67 | | | | | |
-
-The extracted core loses 2 to 4 degrees of pm and pm_sample and 4 to 6 degrees of boost_pm against its schematic; doc/failures.md (boostp's loop on the drawn core) tells where the booster's phase went and how it was won back. The extracted offset is lower because each finger of the drawn input pair is a device of its own with its own mismatch draw, while the schematic draws one per device.
-
-The boost bench breaks each booster's loop at its output inside ota_core, at both ends of the output range, and also prints each booster's unity-gain frequency loaded by its cascode's gate. The lower bound that the design follows is 1.5 times the higher of the two loop crossovers, which is the sampling loop's. Extracted core, same CI run:
+The boost bench breaks each booster's loop at its output inside ota_core, at both ends of the output range, and also prints each booster's unity-gain frequency loaded by its cascode's gate. The design aims that frequency above 1.5 times the higher of the two loop crossovers of the loop bench. No row judges that bound.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_hv |
 |---|---|---|---|---|---|---|
-| boostn unity-gain frequency (MHz) | 94 | 76 | 90 | 121 | 97 | 94 |
-| boostp unity-gain frequency (MHz) | 70 | 54 | 68 | 94 | 70 | 73 |
-| 1.5 times the sampling-loop crossover (MHz) | 68 | 54 | 68 | 91 | 70 | 70 |
+| boostn unity-gain frequency, lower of the two range ends (MHz) | 94 | 76 | 90 | 121 | 97 | 94 |
+| boostp unity-gain frequency, lower of the two range ends (MHz) | 70 | 54 | 68 | 94 | 70 | 73 |
+| 1.5 times the higher loop crossover (MHz) | 69 | 54 | 68 | 92 | 72 | 71 |
 
-boostp sits on the bound at ss_hot, ss_cold and ff_hot, where settle and pm_sample hold with the margins above.
+boostp sits on the bound at ss_hot, ss_cold and ff_cold and 2 MHz under it at ff_hot, where settle and pm_sample hold with the margins above.
+
+The schematic of ota_core without wire loads was last run bench by bench at revision c16ab82, with a fixed 1 pF load on out, and those figures are in the history of this file. It has not been run with the ADC's switched load.
 
 ![Stage output at tt](plots/stage_tt.png)
 
-The output alternates between vdd/2 + 0.2 V and vdd/2 − 0.2 V and returns to vcmi in every sampling phase (stage bench at tt, same CI run, plotted by scripts/plot_stage.py).
+The output steps between the four levels of the stage bench, returns to vcmi in every sampling phase, and takes the ADC capacitor's charge 5 ns into each hold (stage bench at tt, same CI run, plotted by scripts/plot_stage.py).
 
 ![Hold-phase loop gain](plots/loop.png)
 
 ![DC gain against output level](plots/dc_gain.png)
 
 The loop gain is the loop bench's at tt and ff_hot, and the dc gain the model bench's sweep at every corner, both from the same CI run and plotted by `make plots`. The dashed line is the 60 dB row.
+
+## ADC interface
+
+The stage drives the ADC's sampling capacitor directly, so the ADC's switch is part of its load. The stage bench loads out with 1 pF of cap_cmim behind one of the project's transmission gates (tgate), which closes 5 ns after clk falls, opens at clk's rise and holds its last sample in between, so every hold begins with the charge of the previous sample, at the opposite level, on that capacitor. Every figure of the stage is read at clk's rise, the ADC's sample instant.
+
+| Requirement on the ADC | Value | Reason |
+|---|---|---|
+| track switch closes | 4 ns or more after clk falls (the bench: 5 ns) | p1e and p1eb are fully off 3.02 ns after clk falls at worst (release_ns of the clkgen bench at ss_hot, CI's run of revision 734c52d), and a load that tracks before x is released disturbs the sample being taken |
+| sample taken (track switch opens) | at clk's rise or before | p2 falls a gate delay after clk rises, and out returns to vcmi once the sampling phase begins |
+| sampling capacitor | 1 pF | the settle, function and stage_offset rows are judged with it |
+| the ADC's own switch | bottom-plate sampling, or a charge that does not depend on the level | the bench's single gate adds its own charge to the held sample: 58.4 dB of SFDR at tt and 48.2 dB at ss_cold in the held sample, against 85 and 68 dB at out (doc/sine_check.md) |
+| vcm source | 300 ohm or less, with 10 pF at the port | each hold dumps Cs (in − vcm) into vcm. With 500 ohm the settling error at ss_hot reaches 0.548 mV against the 0.4 mV row (doc/vcm_sweep.md) |
+
+The vcm sweep (`make vcm-sweep`, revision 02b8f9c) was run before the gate on x got its own cell. The charge that it dumps into vcm is that of the capacitors, which did not change.
+
+### Supply rejection
+
+A 10 mV tone at 0.9375 MHz (3 cycles in 32 samples) on vdd, with the input held at vdd/2 + 0.1 V and the bench's sources clean, leaves the tone below in the hold samples (`make psrr`, the psrr bench at every corner on revision f3492d2, extracted core). It is printed and no row judges it.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_hv |
+|---|---|---|---|---|---|---|
+| psrr_db, output-referred (dB) | 36.1 | 34.1 | 32.8 | 37.6 | 38.7 | 35.2 |
+| hold_tone_mv, tone in the hold samples (mV) | 0.156 | 0.197 | 0.229 | 0.131 | 0.116 | 0.174 |
+
+The dominant path is the bias generator. With the tone on one part's supply at a time at tt (copies of the psrr deck with each part on its own supply), the hold samples carry 0.248 mV from the bias generator, 0.106 mV from the OTA without its boosters, 0.062 mV from the clock generator, 0.030 mV from the boosters and 0.004 mV from the switches' wells, and the parts partly cancel to 0.169 mV. Within the bias generator the path is vcmi: x stores vcmi when p1e falls, and the hold forces x back to vcmi about 50 ns later, so the output carries about 2.05 times the change of vcmi between those instants, which grows 6 dB per octave of tone frequency. A cascode on vcmi's PMOS source or a capacitor from vcmi to vss are the candidates, and neither is built.
 
 ## Error budget
 
@@ -210,7 +244,7 @@ The lecture's folded cascode was designed for a larger supply. At 1.2 V, with 1.
 
 With the gain in the boosters, M4 and M6 were shortened to 80/0.25 um and 55/0.5 um, which cuts their gate load about fivefold and raised the hold-loop phase margin by about 5 degrees in the same scratch decks. boostn has a PMOS input pair, because its inputs sit at 0.1 to 0.15 V, and boostp an NMOS pair, because its inputs sit about 0.18 V below vdd. Both are folded, since a plain five-transistor pair would leave its input devices out of saturation while the output sits near mid-rail. Each is compensated at its output, and the crossover of its own loop (37 to 95 MHz over the corners on the extracted core) is set well below the non-dominant poles of its folding nodes and mirror. boostp's cascodes carry 17 uA, because at 7 uA the pole of its folding nodes, with the drawn core's wiring on them, cost its loop 6 degrees (doc/failures.md). boostp's mirror is a high-swing cascode mirror biased from vbnc, because a simple mirror left it at 31 to 38 dB.
 
-**Cascode bias voltages for swing.** The output range is vdd/2 ± 0.25 V, 0.32 to 0.82 V at 1.14 V, which leaves about 0.16 V for each device of the two output stacks. In moderate inversion a device saturates at about 2UT√(IC + 1/4) + 3UT rather than at its square-law overdrive, so M3 to M10 run at an inversion coefficient of 1 or less. vbnc and vbpc come from diode-connected bias devices at 13 and 10 times the current density of M6 and M4, far below a quarter of their partners' W/L per unit current. boostn holds casc6 at casc5, which can rise no higher than the gate of M7, so the NMOS stack has about 30 mV of margin in all at ss_hot and the PMOS stack about 25 mV. The bias devices split it evenly at ss_hot, where the margins bench reads 16 mV on M6 and 14 mV on M8 at the low end, and 12 mV on M4 and 12 mV on M10 at the high end (schematic and extracted core alike). At ff_hot, where the gate of M7 is only 0.17 V, M8 sits 6 mV inside triode, and the gain there is 84.9 dB. The bias device must stay at a quarter or less of its partner. Drawn at the size of M6 (the planted circuit fault below), it pulls vbnc down to 0.26 V and casc5 to 3 mV at tt, so that M7 and M8 work deep in triode and the OTA has a systematic offset of about 40 mV (operating point of the schematic with the fault). The OTA keeps 54.0 dB of gain, and the model's sfdr falls from 96.9 to 41.3 dB (model bench at tt on the extracted core with the fault).
+**Cascode bias voltages for swing.** The output range is vdd/2 ± 0.25 V, 0.32 to 0.82 V at 1.14 V, which leaves about 0.16 V for each device of the two output stacks. In moderate inversion a device saturates at about 2UT√(IC + 1/4) + 3UT rather than at its square-law overdrive, so the output stacks are sized for a low saturation voltage. vbnc and vbpc come from diode-connected bias devices at 13 and 10 times the current density of M6 and M4, far below a quarter of their partners' W/L per unit current. boostn holds casc6 at casc5, which can rise no higher than the gate of M7, so the NMOS stack has about 30 mV of margin in all at ss_hot and the PMOS stack about 25 mV. The bias devices split it evenly at ss_hot, where the margins bench reads 15.9 mV on M6 and 13.7 mV on M8 at the low end, and 12.4 mV on M4 and 12.1 mV on M10 at the high end. At ff_hot, where the gate of M7 is only 0.17 V, M7 sits 11.3 mV and M8 5.8 mV inside triode, and the gain there is 84.7 dB (margins and ota_dc benches in CI's run of revision 734c52d, extracted core). The row of the project's own that asks 20 mV of every device of the signal path is therefore open (Limitations). The bias device must stay at a quarter or less of its partner. Drawn at the size of M6 (the planted circuit fault below), it pulls vbnc down to 0.26 V and casc5 to 3 mV at tt, so that M7 and M8 work deep in triode and the OTA has a systematic offset of about 40 mV (operating point of the schematic with the fault). The OTA keeps 54.0 dB of gain, and the model's sfdr falls from 96.9 to 41.3 dB (model bench at tt on the extracted core with the fault).
 
 **Channel lengths between gain and speed.** The kit's low-voltage NMOS has an intrinsic gain of only about 20 at L = 0.5 um, 25 at 1 um and 31 at 2 um. Before boosting, the NMOS side of the output resistance set the gain, and longer devices raised it too slowly while their gate area cost phase margin. With the boosters, M5 and M6 run at 0.5 um and M3 and M4 at 0.25 um, M7 and M8 keep 1.2 um for matching, M9/M10 run at 1 um, and the input pair at 0.25 um and an inversion coefficient of 0.7, for gm per unit current with a small input capacitance.
 

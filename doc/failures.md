@@ -157,7 +157,7 @@ The NMOS stack is harder, because casc5 (which boostn copies to casc6) must fall
 
 The short mirror costs gain and settling time. At ss_hot on the extracted core, the ota_dc bench's gain_min_db fell from 84.3 dB (CI's run of acc79cf) to 75.0 dB, and the stage's settle_ns rose from 27.5 to 34.4 ns, past the 30 ns of the settle_30ns stretch row, while settle_err_mv reads 0.157 mV against the 0.4 mV row (`signoff sim signoff/trisca.toml ota_dc` and `stage --corner ss_hot` on revision a3e6ff0, with the stage bench of that revision, which had a fixed 1 pF load). The offset row's sigma over 30 samples at tt rose from 2.30 mV (CI's run of acc79cf) to 3.42 mV against its 4 mV limit (offset bench, extracted core, revision a3e6ff0), since the mirror's gate area fell from 130 to 14 um² a device. Stage runs at ss_hot on the schematic of attempt 3 with single changes undone traced the rise to M7 and M8, whose restored sizes took back most of it, while M4, M6 or the vbp line restored each took back little. M7 and M8 at L = 0.2 um would give up about 2 mV of margin at ff_hot, and at 0.3 um about 9 mV.
 
-Attempt 3 reached 19.05 mV (M6 at the bottom of the range at ss_hot), with M7 at 19.6 mV at ff_cold and 19.8 mV at ff_hot and every other device of the signal path at 20 mV or more. Its drawing needed every device shorter than 0.25 um drawn one finger a kit device, because the gate risers' via pads of fingers 0.53 um apart broke the Metal1 and Metal2 spacing rules (M1.b, M2.b). It was not kept. On the stage bench with the ADC's switched load and holds at both ends of the range, it missed the settle row at ss_hot with 0.572 mV (settle_ns 41.9 ns, gain error 0.141%; `signoff sim signoff/trisca.toml stage --corner ss_hot`, extracted core, revision 2b16b6c), where the design of attempt 0 reads 0.148 mV (the same bench on revision f73f54f). The core is therefore the design of attempt 0, whose lowest margin is −14.8 mV (boostn's XCASC2 at ff_hot). The margin_min row stays unmet and is listed in signoff/pending with that figure. A resize that keeps M7 and M8 long is the next step, since the short mirror is what cost the settling.
+Attempt 3 reached 19.05 mV (M6 at the bottom of the range at ss_hot), with M7 at 19.6 mV at ff_cold and 19.8 mV at ff_hot and every other device of the signal path at 20 mV or more. Its drawing needed every device shorter than 0.25 um drawn one finger a kit device, because the gate risers' via pads of fingers 0.53 um apart broke the Metal1 and Metal2 spacing rules (M1.b, M2.b). It was not kept. On the stage bench with the ADC's switched load and holds at both ends of the range, it missed the settle row at ss_hot with 0.572 mV (settle_ns 41.9 ns, gain error 0.141%; `signoff sim signoff/trisca.toml stage --corner ss_hot`, extracted core, revision 2b16b6c), where the design of attempt 0 reads 0.148 mV (the same bench on revision f73f54f). The core is therefore the design of attempt 0, whose lowest margin is −14.8 mV (boostn's XCASC2 at the top of the range at ff_hot, with M7 at −11.3 mV and M8 at −5.8 mV there; margins bench in CI's run of revision 734c52d). The margin_min row stays unmet and is listed in signoff/pending with that figure. A resize that keeps M7 and M8 long is the next step, since the short mirror is what cost the settling.
 
 ## The stage's own offset
 
