@@ -66,7 +66,7 @@ The architecture was reviewed before any design work against the specification a
      - The planted circuit fault (the NMOS cascode bias device at its partner's size) is absorbed by boostn, so dc_gain passes and the model's SFDR does not move enough.
      - serious
      - The fault is measured first. If dc_gain still passes, the slip is boostn's inputs swapped. Measured, the slip is not absorbed: vbnc falls to 0.26 V and casc5 to 3 mV at tt (schematic with the fault), so M7 and M8 work deep in triode, and boostn cannot lift casc5.
-     - The fault tests/faults/bias_cascode_device_at_partner_size.patch (schematic and layout alike) fails dc_gain in CI. On it the model bench reads 54.0 dB of gain and an sfdr of 41.3 dB at tt, against 96.9 dB without it (extracted core).
+     - The fault tests/faults/bias_cascode_device_at_partner_size.patch (schematic and layout alike) fails dc_gain in CI. On it the model bench of revision acc79cf read 54.0 dB of gain and an sfdr of 41.3 dB at tt, against 96.9 dB without it (extracted core).
    * - 12
      - Leakage into the summing node made the 1 us reference hold drift 0.27 mV/us at ff_hot, so settle_ns carried 3 to 4.6 ns of it and the model's agreement would fail there.
      - serious

@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 import psrr  # noqa: E402
+from test_measure import write_table  # noqa: E402
 
 VDD = 1.2
 PERIOD = 100e-9
@@ -31,14 +32,6 @@ def psrr_columns(held_tone=0.3e-3, supply_tone=10e-3, frequency=FREQUENCY, sampl
                       0.62 + sampling_tone * ripple)
     output = output + drift * time
     return {"time": time, "vout": output, "vclk": clock, "vsup": VDD + supply_tone * ripple}
-
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 # tone fit

@@ -156,7 +156,7 @@ The stage drives the ADC's sampling capacitor directly, so the ADC's switch is p
 | the ADC's own switch | bottom-plate sampling, or a charge that does not depend on the level | the bench's single gate adds its own charge to the held sample: 58.4 dB of SFDR at tt and 48.2 dB at ss_cold in the held sample, against 85 and 68 dB at out (doc/sine_check.md) |
 | vcm source | 300 ohm or less, with 10 pF at the port | each hold dumps Cs (in − vcm) into vcm. With 500 ohm the settling error at ss_hot reaches 0.548 mV against the 0.4 mV row (doc/vcm_sweep.md) |
 
-The vcm sweep (`make vcm-sweep`, revision 02b8f9c) was run before the gate on x got its own cell. The charge that it dumps into vcm is that of the capacitors, which did not change.
+The vcm sweep (`make vcm-sweep`, revision 02b8f9c) and the sine check (`make sine-check`, revision d3aa19d) were run before the gate on x got its own cell and its dummy shrank, and have not been run since. The charge that each hold dumps into vcm is that of the capacitors, which did not change. The sine check's figure at tt depends on the x switch's charge against level, which did change, so its tt row describes the earlier switch.
 
 ### Supply rejection
 
@@ -171,23 +171,24 @@ The dominant path is the bias generator. With the tone on one part's supply at a
 
 ## Error budget
 
-The model's share of each error at the ends of the 0.5 Vpp output range, from `make model-records` on the model bench's block simulations of the same CI run (doc/model_records.md). A full-scale output step is 0.25 V from mid-range, and the ADC samples the held output 48 ns into the hold.
+The model's share of each error at the ends of the 0.5 Vpp output range, from `make model-records` on the model bench's block simulations of CI's run of revision 734c52d (doc/model_records.md). A full-scale output step is 0.25 V from mid-range, and the ADC samples the held output at clk's rise, 43.7 to 46.6 ns into the hold.
 
 | Error | tt | Worst corner |
 |---|---|---|
-| finite gain, static error of the output | 16.7 uV | 34.9 uV (ss_hot) |
+| finite gain, static error of the output | 17.4 uV | 36.0 uV (ss_hot) |
 | capacitor mismatch, gain error sigma (kit matching, four units each) | 0.028% | the same everywhere |
-| settling residual at the ADC's sample, linear and slewing | 0.02 uV | 0.61 uV (ss_hot) |
-| slewing, settling time it adds to a full-scale hold | 0.9 ns | 2.7 ns (ss_cold) |
-| swing, OTA output limits against the 0.32 to 0.82 V range | 0.00 to 1.19 V | 0.00 to 1.13 V (ss) |
-| lowest open-loop gain in the range | 89.5 dB | 84.3 dB (ss_hot) |
-| static linearity, largest deviation from a line over the range | 0.8 uV | 1.4 uV (ff_hot) |
-| kT/C noise | 91 uVrms | 99 uVrms (hot) |
-| OTA noise, hold and auto-zero | 246 and 269 uVrms | 288 and 316 uVrms (ff_hot) |
-| leakage, drift within a hold | 0.13 uV | 4.1 uV (ff_hot) |
-| sampling switches' tracking, HD2 | −102 dBc | −72 dBc (ss_cold) |
+| settling residual at the ADC's sample | 15.8 uV | 24.9 uV (ff_hot) |
+| slewing, settling time it adds to a full-scale hold | 2.1 ns | 3.5 ns (ss_cold) |
+| swing, OTA output limits | 0.00 to 1.19 V | 0.00 to 1.13 V (ss) |
+| swing, output range with more than 60 dB of gain, against 0.32 to 0.82 V | 0.19 to 1.01 V | 0.22 to 0.91 V (ss_hot) |
+| lowest open-loop gain in the range | 89.4 dB | 84.1 dB (ss_hot) |
+| static linearity, largest deviation from a line over the range | 8.3 uV | 21.9 uV (ss_hot) |
+| kT/C noise | 91 uVrms | 105 uVrms (ff_hot) |
+| OTA noise, hold and auto-zero | 233 and 333 uVrms | 261 and 387 uVrms (ff_hot) |
+| leakage, drift within a hold | 1.4 uV | 5.6 uV (ss_hot) |
+| stage offset, input-referred | −0.24 mV | −0.85 mV (ff_hot) |
 
-The noise sets the stage's resolution: about 376 uVrms at tt against a 0.5 Vpp full scale (177 mVrms) is a signal-to-noise ratio of 53.4 dB. The distortion is set by the sampling switches at ss_cold and by the OTA's gain against level elsewhere.
+The noise sets the stage's resolution: about 417 uVrms at tt against a 0.5 Vpp full scale (177 mVrms) is a signal-to-noise ratio of 52.5 dB. The distortion is set by the sampling switches' on-resistance against level at ss_cold and by the x switch's charge against input level at tt. The OTA's gain against level contributes −115 dBc of HD2 or less (doc/sine_check.md, which names its revision).
 
 ![Model spectrum at ss_cold](plots/model_spectrum.png)
 
@@ -229,22 +230,11 @@ The lecture's folded cascode was designed for a larger supply. At 1.2 V, with 1.
 
 **Input common mode.** An NMOS pair with its inputs at vdd/2 leaves the tail in triode at 1.14 V. The OTA's non-inverting input therefore sits at vcmi, which the bias generator makes from a diode-connected replica of M1 above a replica of M0 held just below its knee, so that vcmi tracks VGS1 + Vdsat0 over the corners. The capacitors block the difference between vcmi and the output common mode. vcmi reads 0.550 V (ff_hot) to 0.709 V (ss_cold_hv) in the model bench's open-loop simulations, inside the output range at every corner, which the sampling-phase output must be.
 
-**Gain-boosted cascodes.** The lecture's two-level folded cascode reached at most 52.3 dB at tt and 45.3 dB at ss_hot at the ends of the output range over seven sizings, because the kit's 1.2 V NMOS has a gm/gds of only 6 to 10 with 0.15 V across it. M4 and M6 are therefore regulated cascodes after Bult and Geelen (A fast-settling CMOS op amp for SC circuits with 90-dB DC gain, IEEE JSSC 25(6), 1990). Before the boosters were sized, scratch decks outside the product drove the first cut's cascode gates from ideal single-pole amplifiers. The gain row needs about 20 dB of booster gain at ss_hot, where the top of the range leaves M4 in triode, and 29 dB for 10 dB of margin, so each booster must give 34 dB. Settling at ss_hot needs a booster unity-gain frequency above about 20 MHz, while at ff_cold the stage settled within 0.13 mV from 5 MHz to 1 GHz. A faster booster buys phase margin in the main loops.
+**Gain-boosted cascodes.** The lecture's two-level folded cascode reached at most 52.3 dB at tt and 45.3 dB at ss_hot at the ends of the output range over seven sizings (doc/failures.md, DC gain of the classic folded cascode at 1.2 V), because the kit's 1.2 V NMOS has a gm/gds of only 6 to 10 with 0.15 V across it. M4 and M6 are therefore regulated cascodes after Bult and Geelen (A fast-settling CMOS op amp for SC circuits with 90-dB DC gain, IEEE JSSC 25(6), 1990). A booster of 34 dB or more at both range ends leaves the dc_gain row more than 20 dB of margin at every corner (rows dc_gain and boost_gain).
 
-| Ideal booster | gain_min_db, ss_hot | settle_err_mv, ss_hot | settle_err_mv, ff_cold | pm_deg / pm_sample_deg, ff_cold |
-|---|---|---|---|---|
-| 20 dB, 1 GHz | 61.0 | | | |
-| 26 dB, 1 GHz | 67.4 | | | |
-| 34 dB, 1 GHz | 75.5 | | | |
-| 40 dB, 1 GHz | 81.5 | 0.116 | 0.022 | 74.3 / 72.0 |
-| 40 dB, 150 MHz | | | 0.029 | 72.3 / 69.2 |
-| 40 dB, 40 MHz | | | 0.029 | 69.4 / 65.8 |
-| 40 dB, 20 MHz | | 0.270 | 0.078 | 69.3 / 65.7 |
-| 40 dB, 10 MHz | | 0.412 | 0.131 | |
+With the gain in the boosters, M4 and M6 were shortened to 80/0.25 um and 55/0.5 um, which cuts their gate load about fivefold. boostn has a PMOS input pair, because its inputs sit at 0.1 to 0.15 V, and boostp an NMOS pair, because its inputs sit about 0.18 V below vdd. Both are folded, since a plain five-transistor pair would leave its input devices out of saturation while the output sits near mid-rail. Each is compensated at its output, and the crossover of its own loop (37 to 95 MHz over the corners, boost bench in CI's run of revision 734c52d) is set well below the non-dominant poles of its folding nodes and mirror. boostp's cascodes carry 17 uA, because at 7 uA the pole of its folding nodes, with the drawn core's wiring on them, cost its loop 6 degrees (doc/failures.md). boostp's mirror is a high-swing cascode mirror biased from vbnc, because a simple mirror left it at 31 to 38 dB.
 
-With the gain in the boosters, M4 and M6 were shortened to 80/0.25 um and 55/0.5 um, which cuts their gate load about fivefold and raised the hold-loop phase margin by about 5 degrees in the same scratch decks. boostn has a PMOS input pair, because its inputs sit at 0.1 to 0.15 V, and boostp an NMOS pair, because its inputs sit about 0.18 V below vdd. Both are folded, since a plain five-transistor pair would leave its input devices out of saturation while the output sits near mid-rail. Each is compensated at its output, and the crossover of its own loop (37 to 95 MHz over the corners on the extracted core) is set well below the non-dominant poles of its folding nodes and mirror. boostp's cascodes carry 17 uA, because at 7 uA the pole of its folding nodes, with the drawn core's wiring on them, cost its loop 6 degrees (doc/failures.md). boostp's mirror is a high-swing cascode mirror biased from vbnc, because a simple mirror left it at 31 to 38 dB.
-
-**Cascode bias voltages for swing.** The output range is vdd/2 ± 0.25 V, 0.32 to 0.82 V at 1.14 V, which leaves about 0.16 V for each device of the two output stacks. In moderate inversion a device saturates at about 2UT√(IC + 1/4) + 3UT rather than at its square-law overdrive, so the output stacks are sized for a low saturation voltage. vbnc and vbpc come from diode-connected bias devices at 13 and 10 times the current density of M6 and M4, far below a quarter of their partners' W/L per unit current. boostn holds casc6 at casc5, which can rise no higher than the gate of M7, so the NMOS stack has about 30 mV of margin in all at ss_hot and the PMOS stack about 25 mV. The bias devices split it evenly at ss_hot, where the margins bench reads 15.9 mV on M6 and 13.7 mV on M8 at the low end, and 12.4 mV on M4 and 12.1 mV on M10 at the high end. At ff_hot, where the gate of M7 is only 0.17 V, M7 sits 11.3 mV and M8 5.8 mV inside triode, and the gain there is 84.7 dB (margins and ota_dc benches in CI's run of revision 734c52d, extracted core). The row of the project's own that asks 20 mV of every device of the signal path is therefore open (Limitations). The bias device must stay at a quarter or less of its partner. Drawn at the size of M6 (the planted circuit fault below), it pulls vbnc down to 0.26 V and casc5 to 3 mV at tt, so that M7 and M8 work deep in triode and the OTA has a systematic offset of about 40 mV (operating point of the schematic with the fault). The OTA keeps 54.0 dB of gain, and the model's sfdr falls from 96.9 to 41.3 dB (model bench at tt on the extracted core with the fault).
+**Cascode bias voltages for swing.** The output range is vdd/2 ± 0.25 V, 0.32 to 0.82 V at 1.14 V, which leaves about 0.16 V for each device of the two output stacks. In moderate inversion a device saturates at about 2UT√(IC + 1/4) + 3UT rather than at its square-law overdrive, so the output stacks are sized for a low saturation voltage. vbnc and vbpc come from diode-connected bias devices at 13 and 10 times the current density of M6 and M4, far below a quarter of their partners' W/L per unit current. boostn holds casc6 at casc5, which can rise no higher than the gate of M7, so the NMOS stack has about 30 mV of margin in all at ss_hot and the PMOS stack about 25 mV. The bias devices split it evenly at ss_hot, where the margins bench reads 15.9 mV on M6 and 13.7 mV on M8 at the low end, and 12.4 mV on M4 and 12.1 mV on M10 at the high end. At ff_hot, where the gate of M7 is only 0.17 V, M7 sits 11.3 mV and M8 5.8 mV inside triode, and the gain there is 84.7 dB (margins and ota_dc benches in CI's run of revision 734c52d, extracted core). The row of the project's own that asks 20 mV of every device of the signal path is therefore open (Limitations). The bias device must stay at a quarter or less of its partner. Drawn at the size of M6 (the planted circuit fault below), it pulls vbnc down to 0.26 V and casc5 to 3 mV at tt, so that M7 and M8 work deep in triode and the OTA has a systematic offset of about 40 mV (operating point of the schematic with the fault). The OTA keeps 54.0 dB of gain, and the model's sfdr falls from 96.9 to 41.3 dB (model bench at tt on the extracted core with the fault, with the model of revision acc79cf).
 
 **Channel lengths between gain and speed.** The kit's low-voltage NMOS has an intrinsic gain of only about 20 at L = 0.5 um, 25 at 1 um and 31 at 2 um. Before boosting, the NMOS side of the output resistance set the gain, and longer devices raised it too slowly while their gate area cost phase margin. With the boosters, M5 and M6 run at 0.5 um and M3 and M4 at 0.25 um, M7 and M8 keep 1.2 um for matching, M9/M10 run at 1 um, and the input pair at 0.25 um and an inversion coefficient of 0.7, for gm per unit current with a small input capacitance.
 
@@ -260,7 +250,7 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 
 | Fault | Slip | Fails | With the fault |
 |---|---|---|---|
-| bias_cascode_device_at_partner_size | the NMOS cascode bias device MBNC drawn at the size of M6, in the schematic and the layout alike | dc_gain | ota_dc prints no gain, because its servo, whose gain is 10 at dc, leaves the output about 4 mV from its levels against a systematic offset of about 40 mV. The model bench's sweep reads 54.0 dB, and the model's sfdr falls to 41.3 dB at tt (extracted core with the fault) |
+| bias_cascode_device_at_partner_size | the NMOS cascode bias device MBNC drawn at the size of M6, in the schematic and the layout alike | dc_gain | ota_dc prints no gain, because its servo, whose gain is 10 at dc, leaves the output about 4 mV from its levels against a systematic offset of about 40 mV. The model bench's sweep reads 54.0 dB, and the model's sfdr falls to 41.3 dB at tt (extracted core with the fault, model of revision acc79cf) |
 | stage_inputs_swapped | inp and inn of the OTA swapped in spice/trisca.spice | function_tt | positive feedback in both phases |
 | layout_pair_strap_missing | the fold1 strap of the middle row of the common-centroid input pair left out of the layout | lvs (trisca_core) | the extracted netlist no longer matches the schematic |
 | clkgen_feedback_before_chain | the hold-phase gate's non-overlap feedback taken at the sampling gate, ahead of the delay chain | clk_gap | p2 can turn on before p1 is off |
