@@ -30,7 +30,7 @@ The OTA is a single-ended folded cascode (NMOS input pair, PMOS folding sources 
 
 ## Results
 
-Every figure below comes from CI's run of `signoff run` on signoff/trisca.toml and signoff/trisca_core.toml, on a clean clone of revision 734c52d, which took MINUTES minutes. trisca_core ends in SIGNOFF PASS. trisca ends in SIGNOFF OPEN: every row of the specification is met, and the one row that is missed, margin_min of the project's own, stands in signoff/pending with its best figure. The OTA core in the run is the extracted layout (drawn by layout/ota_core.tcl and extracted by signoff), and the capacitors, switches and clock generator are schematics with estimated wire loads. The stage bench loads out with the ADC's switched 1 pF and drives holds to both ends of the 0.5 Vpp range. sfdr, model_agreement and noise come from the model (model/trisca.py) on block simulations of the stage at the corner. The worst corner is the one that sets the figure, over the five corners of the specification and ss_cold_hv (ss, 1.26 V, −40 C), a corner of the project's own. The datasheet gives every corner.
+Every figure below comes from CI's run of `signoff run` on signoff/trisca.toml and signoff/trisca_core.toml, on a clean clone of revision 734c52d, which took 43 minutes and exited 0. trisca_core ends in SIGNOFF PASS. trisca ends in SIGNOFF OPEN: every row of the specification is met, and the one row that is missed, margin_min of the project's own, stands in signoff/pending with its best figure. The OTA core in the run is the extracted layout (drawn by layout/ota_core.tcl and extracted by signoff), and the capacitors, switches and clock generator are schematics with estimated wire loads. The stage bench loads out with the ADC's switched 1 pF and drives holds to both ends of the 0.5 Vpp range. sfdr, model_agreement and noise come from the model (model/trisca.py) on block simulations of the stage at the corner. The worst corner is the one that sets the figure, over the five corners of the specification and ss_cold_hv (ss, 1.26 V, −40 C), a corner of the project's own. The datasheet gives every corner.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|

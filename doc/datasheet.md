@@ -52,7 +52,7 @@ Each booster holds the drain of a current source at the drain of its mirror part
 
 ## Performance
 
-Every figure of the tables below is from CI's run (`.ci/run`, which runs `signoff run` on signoff/trisca.toml and signoff/trisca_core.toml) on a clean clone of revision 734c52d with an empty HOME, which took MINUTES minutes. The OTA core in it is the extracted layout (drawn by layout/ota_core.tcl and extracted by signoff, capacitance only), and the capacitors, switches and clock generator are schematics with estimated wire loads. trisca_core ends in SIGNOFF PASS. trisca ends in SIGNOFF OPEN, because the margin_min row of the project's own is missed and stands in signoff/pending, with every other row met. offset, supply, function_tt and the two mismatch rows are judged at tt only. ss_cold_hv (ss, 1.26 V, −40 C, wcs passives) is a corner of the project's own, kept from the crossing runs (doc/crossings.md).
+Every figure of the tables below is from CI's run (`.ci/run`, which runs `signoff run` on signoff/trisca.toml and signoff/trisca_core.toml) on a clean clone of revision 734c52d with an empty HOME, which took 43 minutes and exited 0. The OTA core in it is the extracted layout (drawn by layout/ota_core.tcl and extracted by signoff, capacitance only), and the capacitors, switches and clock generator are schematics with estimated wire loads. trisca_core ends in SIGNOFF PASS. trisca ends in SIGNOFF OPEN, because the margin_min row of the project's own is missed and stands in signoff/pending, with every other row met. offset, supply, function_tt and the two mismatch rows are judged at tt only. ss_cold_hv (ss, 1.26 V, −40 C, wcs passives) is a corner of the project's own, kept from the crossing runs (doc/crossings.md).
 
 The stage bench drives holds at vdd/2 ± 0.2 V and at the ends of the range, vdd/2 ± 0.25 V, into the ADC's switched 1 pF (ADC interface below), and reads each hold at clk's rise. settle_rise_ns and settle_fall_ns split settle_ns by the direction in which the output leaves vcmi. release_ns is the time from clk's fall to p1e and p1eb fully off, the earliest that the ADC may track.
 
