@@ -5,7 +5,7 @@ CELLS := ota_core tgate tgate_x tgate_dummy caps clkgen
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cells layout layout-plot test signoff stage psrr crossings vcm-sweep sine-check characterise clean model-records plots
+.PHONY: all netlists cells layout latchup layout-plot test signoff stage psrr crossings vcm-sweep sine-check characterise clean model-records plots
 
 all: cells layout
 
@@ -30,26 +30,30 @@ build/cells/%.spice: build/xschem/%.spice
 	@mkdir -p build/cells
 	cp $< $@
 
-# the drawn core: the GDS is built, never committed
+# the drawn leaves, one Magic script each (layout/CELL.tcl): the GDS is built, never committed
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-
-layout: build/layout/ota_core.gds
-
-build/layout/ota_core.gds: layout/ota_core.tcl
-	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) $(abspath $@) >magic.log 2>&1 </dev/null
-	@grep -q '^ota_core: ' build/layout/magic.log || { echo "magic drew no ota_core (build/layout/magic.log)" >&2; rm -f $@; exit 1; }
-
-# the datasheet's picture of the drawn core (committed; made here, outside CI)
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 PYTHON_EXE ?= python3
 
-layout-plot: build/layout/ota_core.gds
-	$(PYTHON_EXE) scripts/plot_layout.py $< doc/plots/ota_core_layout.png
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) $(abspath $@) >$*.log 2>&1 </dev/null
+	@grep -q '^$*: ' build/layout/$*.log || { echo "magic drew no $* (build/layout/$*.log)" >&2; rm -f $@; exit 1; }
+
+# LU.b as the rule states it, on every drawn leaf (the kit's deck checks less: layout/README.md)
+latchup: $(DRAWN:%=build/layout/%.gds)
+	$(PYTHON_EXE) layout/latchup.py $^
+
+# the datasheet's pictures of the drawn leaves (committed; made here, outside CI)
+layout-plot: $(DRAWN:%=build/layout/%.gds)
+	for cell in $(DRAWN); do $(PYTHON_EXE) scripts/plot_layout.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; done
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-test: deps cells netlists layout
+test: deps cells netlists layout latchup
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
