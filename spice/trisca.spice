@@ -8,6 +8,15 @@ xclock vdd vss clk p1 p1b p1e p1eb p2 p2b clkgen
 xcore vdd vss vcmi inn out iref vcmi ota_core
 xcaps x a b vss caps
 xswitches vdd vss in vcm out x a b p1 p1b p1e p1eb p2 p2b trisca_switches
+
+* routes between the drawn blocks, estimated until this level is drawn
+* each is about 100 um of Metal2 or Metal3 at some 0.2 fF/um with its neighbours; x runs from the
+* capacitors' top plates to the core's inn and the t-switch, a and b from the bottom plates to the
+* sampling and hold switches, out from the core to the hold switch, the t-switch and the port
+xroute_x x vss cparasitic C=20f
+xroute_a a vss cparasitic C=20f
+xroute_b b vss cparasitic C=20f
+xroute_out out vss cparasitic C=20f
 .ends trisca_loop
 
 * the switches, which the clkgen bench also loads the phases with
@@ -32,6 +41,15 @@ xzero_tie zero vcm p2 p2b vdd vss tgate
 * hold
 xhold_a a vcm p2 p2b vdd vss tgate
 xhold_b b out p2 p2b vdd vss tgate
+
+* phase lines from the clock generator, estimated as above; p1e and p1eb drive only the t-switch
+* beside x, so their lines are about half as long
+xroute_p1 p1 vss cparasitic C=20f
+xroute_p1b p1b vss cparasitic C=20f
+xroute_p1e p1e vss cparasitic C=10f
+xroute_p1eb p1eb vss cparasitic C=10f
+xroute_p2 p2 vss cparasitic C=20f
+xroute_p2b p2b vss cparasitic C=20f
 .ends trisca_switches
 
 * one sampling switch: two gates in parallel
