@@ -1,37 +1,30 @@
-# ota_core: the drawn core of the Trisca OTA (bias generator, folded cascode, boostn, boostp).
-#
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-#         layout/ota_core.tcl build/layout/ota_core.gds
-#
-# Every device is drawn by the kit's own generator (magic::gencell, botc 0: gate contacts on top
-# only). Devices stand in horizontal rows; within a row each finger's source/drain strip and gate
-# are wired by this script to horizontal Metal3 tracks, the source/drain tracks under the row and
-# the gate tracks over it. Each track runs right into one channel of vertical Metal4 trunks, one a
-# net, where a via3 joins it to its net. All routes are placed here by hand; no router is used.
-# Units are um on the kit's 5 nm grid. Nothing is saved as .mag: the GDS is the only output.
-
 set out [lindex $argv end]
-if {![string match *.gds $out]} { puts stderr "usage: ... ota_core.tcl OUT.gds"; exit 1 }
+if {![string match *.gds $out]} { puts stderr "usage: magic ... ota_core.tcl OUT.gds"; exit 1 }
 
-# ---- drawing primitives -------------------------------------------------------------------------
+# drawing primitives
 proc um {v} { return [format %.3fum [expr {round($v*200.0)/200.0}]] }
 proc rect {layer x0 y0 x1 y1} {
     box [um $x0] [um $y0] [um $x1] [um $y1]
     paint $layer
 }
-# a via 0.28 um square centred at (x, y), on 0.38 um pads of both metals
-set VIA_METALS {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
-proc via {type x y} {
-    foreach m [dict get $::VIA_METALS $type] {
-        rect $m [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
-    }
-    rect $type [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-}
-# Metal1 up to Metal4 at one point (a tie strip onto its supply trunk)
-proc stack {x y} { foreach v {via1 via2 via3} { via $v $x $y } }
 
-# ---- devices --------------------------------------------------------------------------------------
-# The schematic's devices: name -> {type drain gate source}. Bulk is vss for NMOS, vdd for PMOS.
+# Magic cuts a via area into 0.19 um squares 0.22 um apart, so n cuts in a row need 0.41 n - 0.2 um
+set VIA_METALS {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
+proc span {n} { return [expr {$n == 1 ? 0.28 : 0.41*$n - 0.2}] }
+proc via {type x y {nx 1} {ny 1}} {
+    set hx [expr {[span $nx]/2.0}]
+    set hy [expr {[span $ny]/2.0}]
+    foreach m [dict get $::VIA_METALS $type] {
+        rect $m [expr {$x-$hx-0.05}] [expr {$y-$hy-0.05}] [expr {$x+$hx+0.05}] [expr {$y+$hy+0.05}]
+    }
+    rect $type [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}]
+}
+proc supply {n} { return [expr {$n eq "vdd" || $n eq "vss"}] }
+
+# Metal1 up to a trunk, six cuts a level on a wide supply trunk
+proc stack {x y {nx 3} {ny 2}} { foreach v {via1 via2 via3} { via $v $x $y $nx $ny } }
+
+# devices: name -> {type drain gate source}, bulk on vss or vdd
 set DEV {
     M0  {nmos tail vbn vss}         M1  {nmos fold1 inp tail}       M2  {nmos fold2 inn tail}
     M9  {pmos fold1 vbp vdd}        M10 {pmos fold2 vbp vdd}
@@ -60,15 +53,22 @@ set DEV {
     DN     {nmos vss vss vss}           DP     {pmos vdd vdd vdd}
 }
 
-# The strips and gates of a run of fingers in one diffusion, one finger a name of DEV, left to
-# right. Neighbouring fingers share a strip, so each finger is turned to fit its left neighbour;
-# the first is turned source-first where it can be, so that the row's drains lie inside.
+# Neighbouring fingers share a strip, so each finger is turned to fit its left neighbour, the first
+# source-first where it can be. A DUM finger at either end repeats the end strip and has its gate on
+# that strip's net too. LVS drops a device only when drain, gate and source are one net, and a
+# dummy that shares a strip with the pair's drain cannot have them all on the rail.
 proc chain {seq} {
+    set lead 0
+    while {[lindex $seq $lead] eq "DUM"} { incr lead }
+    set trail 0
+    while {[lindex $seq end-$trail] eq "DUM"} { incr trail }
+    set active [lrange $seq $lead end-$trail]
+    set found 0
     foreach first {1 0} {
         set strips {}
         set gates {}
         set ok 1
-        foreach d $seq {
+        foreach d $active {
             lassign [dict get $::DEV $d] type dr g s
             if {$strips eq ""} {
                 set strips [expr {$first ? [list $s $dr] : [list $dr $s]}]
@@ -78,42 +78,49 @@ proc chain {seq} {
             }
             lappend gates $g
         }
-        if {$ok} { return [list $type $strips $gates] }
+        if {$ok} { set found 1; break }
     }
-    error "fingers $seq cannot share one diffusion"
+    if {!$found} { error "fingers $seq cannot share one diffusion" }
+    for {set i 0} {$i < $lead} {incr i} {
+        set strips [linsert $strips 0 [lindex $strips 0]]
+        set gates [linsert $gates 0 [lindex $strips 0]]
+    }
+    for {set i 0} {$i < $trail} {incr i} {
+        lappend strips [lindex $strips end]
+        lappend gates [lindex $strips end]
+    }
+    return [list $type $strips $gates]
 }
 
-# One kit device of nf fingers, its diffusion's lower-left corner at (x, y). The generator puts
-# the instance's lower-left corner at the box; the NMOS poly runs 0.18 um below the diffusion and
-# the PMOS well 0.31 um around it. Strips are 0.38 um plus l apart. Returns the next free x.
+# One kit device, its diffusion's lower-left corner at (x, y); returns the next free x. The
+# generator's box is the instance's lower-left corner: NMOS poly ends 0.18 um past the diffusion and
+# its gate heads 0.37 um, the PMOS well 0.31 um round it. flip puts the gate heads below.
 set SD {}
 set GT {}
-proc seg {name w l x y seq} {
+proc seg {name w l x y seq {flip 0}} {
     lassign [chain $seq] type strips gates
     set nf [llength $gates]
+    set heads [expr {$flip ? [list topc 0 botc 1] : [list botc 0]}]
     box 0 0 0 0
     magic::gencell sg13g2::sg13_lv_$type $name \
-        {*}[dict merge [sg13g2::sg13_lv_${type}_defaults] [list w $w l $l nf $nf botc 0]]
+        {*}[dict merge [sg13g2::sg13_lv_${type}_defaults] [list w $w l $l nf $nf] $heads]
     select clear
     select cell $name
     set mx [expr {$type eq "pmos" ? 0.31 : 0.0}]
-    set my [expr {$type eq "pmos" ? 0.31 : 0.18}]
+    set my [expr {$type eq "pmos" ? 0.31 : ($flip ? 0.37 : 0.18)}]
     move to [um [expr {$x-$mx}]] [um [expr {$y-$my}]]
     select clear
     set p [expr {$l + 0.38}]
     set k 0
     foreach n $strips { lappend ::SD [list $n [expr {$x+0.15+$k*$p}] [expr {$y+$w/2.0}]]; incr k }
+    set yg [expr {$flip ? $y - 0.12 : $y + $w + 0.12}]
     set k 0
-    foreach n $gates { lappend ::GT [list $n [expr {$x+0.15+($k+0.5)*$p}] [expr {$y+$w+0.12}]]; incr k }
+    foreach n $gates { lappend ::GT [list $n [expr {$x+0.15+($k+0.5)*$p}] $yg]; incr k }
     return [expr {$x + 0.3 + $nf*$p}]
 }
 
-# A row of devices. items: {name w l fingers} left to right, 0.3 um apart, with the diffusions'
-# bottoms level. The row's source/drain tracks (Metal3) lie under it (sdnets, nearest first), its
-# gate tracks over its tallest device (gnets, nearest first), both on a 0.8 um pitch. A row of the
-# left column ends 1.5 um left of the channel, one of the right column starts 1.5 um right of it,
-# so that its tracks are short. The row hangs from the y top; returns the y under its last track.
-# Each track goes into TRACKS as {net y far-end column row}, the row named by its first item.
+# Rows hang from a y top with their gate tracks (Metal3) over them and their source/drain tracks
+# under them, nearest first, 0.8 um apart. Every track goes into TRACKS as {net y far-end column row}.
 set PITCH 0.8
 set TRACKS {}
 proc width {items} {
@@ -124,8 +131,9 @@ proc width {items} {
     }
     return [expr {$x - 0.3}]
 }
-# Metal2 drops from pins {net x y} (strip centres or gate stubs) to their nets' tracks in the dict
-# tracks (net -> y), each with a via2 onto the track; returns net -> the drops' x.
+
+# Metal2 from each pin {net x y} to its net's track, with a via2 there; supply vias get two cuts
+# stacked along the drop. Returns net -> the drops' x.
 proc drops {pins tracks missing} {
     set xs {}
     foreach p $pins {
@@ -133,17 +141,21 @@ proc drops {pins tracks missing} {
         if {![dict exists $tracks $n]} { error "$missing for $n" }
         set y [dict get $tracks $n]
         rect metal2 [expr {$x-0.1}] [expr {min($y, $y0)}] [expr {$x+0.1}] [expr {max($y, $y0)}]
-        via via2 $x $y
+        via via2 $x $y 1 [expr {[supply $n] ? 2 : 1}]
         dict lappend xs $n $x
     }
     return $xs
+}
+proc track {n y xs side row} {
+    set far [expr {$side eq "L" ? [tcl::mathfunc::min {*}$xs] : [tcl::mathfunc::max {*}$xs]}]
+    lappend ::TRACKS [list $n $y $far $side $row]
 }
 proc row {side top sdnets gnets items} {
     set wmax 0
     foreach it $items { set wmax [expr {max($wmax, [lindex $it 1])}] }
     set ytop [expr {$top - 0.4 - [llength $gnets]*$::PITCH}]
     set ybot [expr {$ytop - $wmax}]
-    set x [expr {$side eq "L" ? $::XC - 1.5 - [width $items] : $::XE + 1.5}]
+    set x [expr {$side eq "L" ? $::XC - 1.5 - [width $items] : $::XRIGHT}]
     foreach it $items {
         lassign $it name w l seq
         set x [expr {[seg $name $w $l $x $ybot $seq] + 0.3}]
@@ -157,8 +169,7 @@ proc row {side top sdnets gnets items} {
     foreach {yt xl} [list $ys $xs_sd $yg $xs_g] {
         dict for {n y} $yt {
             if {![dict exists $xl $n]} { error "row at $top: track $n joins nothing" }
-            set far [expr {$side eq "L" ? [tcl::mathfunc::min {*}[dict get $xl $n]] : [tcl::mathfunc::max {*}[dict get $xl $n]]}]
-            lappend ::TRACKS [list $n $y $far $side [lindex $items 0 0]]
+            track $n $y [dict get $xl $n] $side [lindex $items 0 0]
         }
     }
     set ::SD {}
@@ -166,24 +177,107 @@ proc row {side top sdnets gnets items} {
     return [expr {$ybot - 0.6 - ([llength $sdnets]-1)*$::PITCH - 0.2}]
 }
 
-# A substrate (ptap) or well (ntap) tie strip 0.6 um tall centred on y, with Metal1 over it.
+# substrate (ptap) or well (ntap) tie strip 0.6 um tall, Metal1 over it
 proc tie {kind x0 x1 y} {
     rect $kind $x0 [expr {$y-0.3}] $x1 [expr {$y+0.3}]
     rect metal1 [expr {$x0+0.05}] [expr {$y-0.2}] [expr {$x1-0.05}] [expr {$y+0.2}]
     rect ${kind}c [expr {$x0+0.12}] [expr {$y-0.13}] [expr {$x1-0.12}] [expr {$y+0.13}]
 }
+proc vtie {kind x y0 y1} {
+    rect $kind [expr {$x-0.3}] $y0 [expr {$x+0.3}] $y1
+    rect metal1 [expr {$x-0.2}] [expr {$y0+0.05}] [expr {$x+0.2}] [expr {$y1-0.05}]
+    rect ${kind}c [expr {$x-0.13}] [expr {$y0+0.12}] [expr {$x+0.13}] [expr {$y1-0.12}]
+}
+# ptap ring on the centre lines x0, x1, y0, y1
+proc ring {x0 y0 x1 y1} {
+    foreach y [list $y0 $y1] { tie ptap [expr {$x0-0.3}] [expr {$x1+0.3}] $y }
+    foreach x [list $x0 $x1] { vtie ptap $x [expr {$y0-0.3}] [expr {$y1+0.3}] }
+}
 
-# ---- the core -------------------------------------------------------------------------------------
-# Two columns of rows round one channel of Metal4 trunks. Left: the OTA's own rows and boostp's
-# NMOS; right: the bias generator, boostn and boostp's sources. PMOS rows stand at the top, in
-# an NWell a column, NMOS rows under them.
 
-# P1: M9/M10, 23 fingers each of 22 um at l = 1 um (the vbp mirror's finger), interleaved in one
-# diffusion as A BB AA .. AA B so that both drains see the same gradient; dummies at both ends.
+# The input pair M1/M2, ABBA over BAAB over ABBA, with a dummy finger at each end of every diffusion,
+# so that each active finger has a finger on both sides. Its source/drain tracks run over the
+# diffusions and meet the strips' own Metal2, so N3 and N4 abut. N4 is flipped, its gate heads
+# below, and shares the gate tracks G2 with N5. The gate tracks are vss inp inn inp vss in G1 and
+# vss inn inp inn vss in G2, so that inp and inn each have three tracks, two beside vss and one
+# between tracks of the other input; the upper inp track of G1 is joined at every riser of N3.
+# A ptap ring closes round the three rows. Returns the y under the ring.
+set PAIRVSS {}
+proc pair {top} {
+    set w 4.0
+    set l 0.25
+    set seqs {n3in {DUM M1 M2 M2 M1 DUM} n4in {DUM M2 M1 M1 M2 DUM} n5in {DUM M1 M2 M2 M1 DUM}}
+    set x0 [expr {$::XC - 2.5 - [width [list [list n3in $w $l [dict get $seqs n3in]]]]}]
+    set x1 [expr {$x0 + [width [list [list n3in $w $l [dict get $seqs n3in]]]]}]
+    set far [expr {$x0 + 0.15}]
+
+    set g1 [expr {$top - 1.5 - 4*$::PITCH}]
+    set n3 [expr {$g1 - 1.0 - $w}]
+    set n4 [expr {$n3 - 0.7 - $w}]
+    set g2 [expr {$n4 - 1.0}]
+    set n5 [expr {$g2 - 4*$::PITCH - 1.0 - $w}]
+    set bottom [expr {$n5 - 1.1}]
+    set p $::PITCH
+    set gates [dict create \
+        n3in [list vss $g1 inp [list [expr {$g1 + $p}] [expr {$g1 + 3*$p}]] inn [expr {$g1 + 2*$p}]] \
+        n4in [list vss $g2 inn [expr {$g2 - $p}] inp [expr {$g2 - 2*$p}]] \
+        n5in [list vss [expr {$g2 - 4*$p}] inp [expr {$g2 - 2*$p}] inn [expr {$g2 - 3*$p}]]]
+
+    foreach name {n3in n4in n5in} y [list $n3 $n4 $n5] flip {0 1 0} {
+        seg $name $w $l $x0 $y [dict get $seqs $name] $flip
+        set tracks [dict get $gates $name]
+        foreach pin $::GT {
+            lassign $pin n x yg
+            if {![dict exists $tracks $n]} {
+                # dummy: its gate head joins its outer strip in Metal2
+                set s [expr {$x < ($x0 + $x1)/2.0 ? -1 : 1}]
+                set xs [expr {$x + $s*0.315}]
+                set edge [expr {$flip ? $y : $y + $w}]
+                set d [expr {$flip ? -1 : 1}]
+                rect metal2 [expr {min($xs + $s*0.1, $x)}] [expr {min($edge + $d*0.075, $edge + $d*0.365)}] \
+                    [expr {max($xs + $s*0.1, $x)}] [expr {max($edge + $d*0.075, $edge + $d*0.365)}]
+                rect metal2 [expr {$xs - 0.1}] [expr {min($edge - $d*0.3, $edge + $d*0.365)}] \
+                    [expr {$xs + 0.1}] [expr {max($edge - $d*0.3, $edge + $d*0.365)}]
+                continue
+            }
+            set ys [dict get $tracks $n]
+            set end [expr {$flip ? [tcl::mathfunc::min {*}$ys] : [tcl::mathfunc::max {*}$ys]}]
+            rect metal2 [expr {$x-0.1}] [expr {min($yg, $end)}] [expr {$x+0.1}] [expr {max($yg, $end)}]
+            foreach yt $ys { via via2 $x $yt 1 [expr {[supply $n] ? 2 : 1}] }
+        }
+        set ::GT {}
+        dict for {n ys} $tracks {
+            if {$n ne "vss"} { foreach yt $ys { track $n $yt [list $far] L $name } }
+        }
+        set i 0
+        foreach n {fold2 tail fold1} {
+            set ys [expr {$y + 0.8 + $i*1.2}]
+            foreach pin $::SD {
+                lassign $pin pn x
+                if {$pn eq $n} { via via2 $x $ys }
+            }
+            track $n $ys [list $far] L $name
+            incr i
+        }
+        set ::SD {}
+    }
+    set ::PAIRVSS [list $g1 [expr {$g1 + 4*$p}] $g2 [expr {$g2 - 4*$p}]]
+    set ::PAIRX $far
+
+    ring [expr {$x0 - 1.1}] $bottom [expr {$x1 + 1.1}] [expr {$top - 0.3}]
+    set ::PAIRRING [list [expr {$x1 + 1.1}] $bottom]
+    return [expr {$bottom - 0.3}]
+}
+
+# the core
+# Two columns of rows round one channel of Metal4 trunks: the OTA's own rows and boostp's NMOS on
+# the left, the bias generator, boostn and boostp's sources on the right, PMOS rows at the top.
+
+# P1: M9/M10 interleaved A BB AA .. AA B, 23 fingers each at the vbp mirror's 22/1 um
 set m9m10 [list M9]
 for {set i 0} {$i < 11} {incr i} { lappend m9m10 M10 M10 M9 M9 }
 lappend m9m10 M10
-# N2: the M7/M8 mirror (12 um, l = 1.2 um, 9 fingers each) interleaved the same way on vss strips.
+# N2: M7/M8 the same way, 9 fingers each
 set m7m8 [list M7]
 for {set i 0} {$i < 4} {incr i} { lappend m7m8 M8 M8 M7 M7 }
 lappend m7m8 M8
@@ -210,13 +304,8 @@ set LEFT [list \
       {nbdr 9 0.5 DN}}} \
   [list N {casc5 vss casc6} {mirror vss} [list \
       {n2dl 12 1.2 DN} [list m7m8 12 1.2 $m7m8] {n2dr 12 1.2 DN}]] \
+  PAIR \
 ]
-# N3 to N5: the input pair M1/M2 (4 um fingers, l = 0.25 um, 6 each) in common centroid, ABBA over
-# BAAB over ABBA, on shared tail strips, each row between dummies.
-foreach r {n3 n4 n5} q {{M1 M2 M2 M1} {M2 M1 M1 M2} {M1 M2 M2 M1}} {
-    lappend LEFT [list N {tail fold1 fold2 vss} {inp inn vss} [list \
-        [list ${r}dl 4 0.25 DN] [list ${r}in 4 0.25 $q] [list ${r}dr 4 0.25 DN]]]
-}
 
 set RIGHT {
   {P {vdd bp_f1 bp_f2 bn_src vbp vbpq vbn vbnc vcmi vbnb} {vbp vbpq vdd} {
@@ -240,59 +329,78 @@ set RIGHT {
       {n7dl 8 2 DN} {mref 8 2 {MREF MSINKC}} {msink 7.25 2 {MQS MSINK MSINK}} {n7dr 7.25 2 DN}}}
 }
 
-# The channel: one Metal4 trunk a net, 0.8 um apart. The inputs stand between the tail and the
-# boosters' outputs, away from out; the supplies stand last, so that no other track reaches the
-# via stacks of the tie strips.
-set NETS {vcmi tailr iref vbpq vbp vbn vbnb vbnc vbpc bp_low1 bp_low2 bp_mir bp_src bp_f1 bp_f2
-          gate4 inp tail inn fold1 fold2 mirror casc5 casc6 bn_f1 bn_f2 bn_src bn_load gate6 out
-          vss vdd}
+# The channel, one Metal4 trunk a net. inp and inn stand first, on either side of tail between two
+# vss shields, where only the pair's own tracks cross them. gate4 stands between vbnc and vbpc, and
+# vbp between boostp's folding nodes and fold1, so that neither couples into boostp. The supplies
+# stand last, 1.6 um wide, so that no other track reaches the tie strips' stacks.
+set NETS {shield inp tail inn shield vcmi tailr iref vbpq vbn vbnb vbnc gate4 vbpc bp_low1 bp_low2
+          bp_mir bp_src bp_f1 bp_f2 vbp fold1 fold2 mirror casc5 casc6 bn_f1 bn_f2 bn_src bn_load gate6
+          out vss vdd}
+set WIDE 1.6
 set X0 3.0
 set WL 0
-foreach r $LEFT { set WL [expr {max($WL, [width [lindex $r 3]])}] }
+foreach r $LEFT { if {$r ne "PAIR"} { set WL [expr {max($WL, [width [lindex $r 3]])}] } }
 set WR 0
 foreach r $RIGHT { set WR [expr {max($WR, [width [lindex $r 3]])}] }
 set XC [expr {$X0 + $WL + 1.5}]
-set i 0
-foreach n $NETS { set XT($n) [expr {$XC + $i*$PITCH}]; set YS($n) {}; incr i }
-set XE [expr {$XC + ($i-1)*$PITCH}]
-set XR [expr {$XE + 1.5 + $WR + 1.5}]   ;# inner edge of the tie ring on the right
+set x $XC
+set last ""
+set SHIELDS {}
+foreach n $NETS {
+    set wn [expr {[supply $n] ? $WIDE : 0.4}]
+    if {$last ne ""} {
+        set x [expr {$x + $wl/2.0 + $wn/2.0 + ([supply $n] || [supply $last] ? 0.8 : 0.4)}]
+    }
+    if {$n eq "shield"} { lappend SHIELDS $x } else { set XT($n) $x; set YS($n) {} }
+    set wl $wn
+    set last $n
+}
+set XE [expr {$XT(vdd) + $WIDE/2.0}]
+set XJOG [expr {$XE + 0.7}]
+set XRIGHT [expr {$XE + 2.2}]
+set XR [expr {$XRIGHT + $WR + 1.5}]
 
 load ota_core -force
 
-# Each column from the top: an ntap strip over the first PMOS row, then each row with a tie strip
-# under it (ntap on vdd in the well, ptap on vss outside it), so that no diffusion lies farther
-# than about 12 um from a tie (LU.a and LU.b ask 20 um). A column's NWell covers its PMOS rows.
-# Left ntap and ptap strips reach their trunks in Metal1 under the channel, right ntap strips
-# too; right ptap strips join the ring.
+# Each column from the top: an ntap strip over the first PMOS row and one under each PMOS row, then
+# a ptap strip just under the NWell and one under each NMOS row. Left strips and right ntap strips
+# reach their trunks in Metal1 under the channel; right ptap strips join the outer ring.
 set YTOP -1.4
 foreach side {L R} rows [list $LEFT $RIGHT] {
     if {$side eq "L"} {
         set t0 [expr {$X0 - 0.3}]; set t1 [expr {$XC - 1.0}]; set w0 [expr {$X0 - 0.8}]; set w1 [expr {$XC - 0.7}]
         set p0 0.7; set p1 [expr {$XC - 1.0}]
     } else {
-        set t0 [expr {$XE + 1.2}]; set t1 [expr {$XR - 1.3}]; set w0 [expr {$XE + 0.7}]; set w1 [expr {$XR - 0.8}]
-        set p0 [expr {$XE + 1.2}]; set p1 [expr {$XR + 0.8}]
+        set t0 [expr {$XE + 0.9}]; set t1 [expr {$XR - 1.3}]; set w0 [expr {$XE + 0.4}]; set w1 [expr {$XR - 0.8}]
+        set p0 [expr {$XE + 0.9}]; set p1 [expr {$XR + 0.8}]
     }
+    set ptaps {}
     set ties [list [expr {$YTOP - 0.6}]]
     set top [expr {$YTOP - 1.6}]
     set wellbot {}
     foreach r $rows {
+        if {$r eq "PAIR"} {
+            set top [expr {[pair $top] - 1.8}]
+            continue
+        }
         lassign $r kind sd g items
         if {$kind eq "N" && $wellbot eq ""} {
             set wellbot [expr {[lindex $ties end] - 0.6}]
-            set top [expr {$top - 1.4}]
+            lappend ptaps [expr {$wellbot - 1.0}]
+            set top [expr {$wellbot - 1.9}]
         }
         set bot [row $side $top $sd $g $items]
         set y [expr {$bot - 0.9}]
-        if {$kind eq "P"} { lappend ties $y } else {
-            tie ptap $p0 $p1 $y
-            if {$side eq "L"} {
-                rect metal1 [expr {$p1-0.5}] [expr {$y-0.2}] $XT(vss) [expr {$y+0.2}]
-                stack $XT(vss) $y
-                lappend YS(vss) $y
-            }
-        }
+        if {$kind eq "P"} { lappend ties $y } else { lappend ptaps $y }
         set top [expr {$bot - 1.8}]
+    }
+    foreach y $ptaps {
+        tie ptap $p0 $p1 $y
+        if {$side eq "L"} {
+            rect metal1 [expr {$p1-0.5}] [expr {$y-0.2}] $XT(vss) [expr {$y+0.2}]
+            stack $XT(vss) $y
+            lappend YS(vss) $y
+        }
     }
     rect nwell $w0 $wellbot $w1 $YTOP
     foreach y $ties {
@@ -305,36 +413,58 @@ foreach side {L R} rows [list $LEFT $RIGHT] {
     set BOT($side) [expr {$top + 1.0}]
 }
 
-# Tracks into the channel: a left track runs on in Metal3 to its trunk; a right one climbs to
-# Metal5 at the channel's right edge and crosses over the trunks to its own.
+# Tracks into the channel. A left track runs on in Metal3 to its trunk. A right one climbs to
+# Metal5 just right of the channel and crosses over the trunks to its own, except vdd, whose trunk
+# is the first it meets. Supply tracks join their trunks through three cuts.
 foreach t $TRACKS {
     lassign $t n y far side row
     if {![info exists XT($n)]} { error "net $n has no trunk" }
     set x $XT($n)
+    set cuts [expr {[supply $n] ? 3 : 1}]
     if {$side eq "L"} {
         rect metal3 [expr {$far-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
-        via via3 $x $y
+        via via3 $x $y $cuts
+    } elseif {$n eq "vdd"} {
+        rect metal3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$far+0.2}] [expr {$y+0.2}]
+        via via3 $x $y $cuts
     } else {
-        set xe [expr {$XE + 0.8}]
-        rect metal3 [expr {$xe-0.2}] [expr {$y-0.2}] [expr {$far+0.2}] [expr {$y+0.2}]
-        via via3 $xe $y
-        via via4 $xe $y
-        rect metal5 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$xe+0.2}] [expr {$y+0.2}]
-        via via4 $x $y
+        set jog [expr {[supply $n] ? 2 : 1}]
+        rect metal3 [expr {$XJOG-0.2}] [expr {$y-0.2}] [expr {$far+0.2}] [expr {$y+0.2}]
+        via via3 $XJOG $y $jog
+        via via4 $XJOG $y $jog
+        rect metal5 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$XJOG+0.2}] [expr {$y+0.2}]
+        via via4 $x $y $cuts
     }
     lappend YS($n) $y
 }
 
-# ---- compensation capacitors -------------------------------------------------------------------
+# pair's vss tracks, its shields and its ring onto the vss trunk
+set shield1 [lindex $SHIELDS end]
+foreach y $PAIRVSS {
+    rect metal3 [expr {$PAIRX-0.2}] [expr {$y-0.2}] [expr {$shield1+0.2}] [expr {$y+0.2}]
+    foreach x $SHIELDS { via via3 $x $y 1 2 }
+}
+lassign $PAIRRING xring yring
+rect metal1 [expr {$xring-0.2}] [expr {$yring-0.2}] $XT(vss) [expr {$yring+0.2}]
+foreach x $SHIELDS {
+    stack $x $yring 1 2
+    rect metal4 [expr {$x-0.2}] [expr {$yring-0.2}] [expr {$x+0.2}] [expr {[tcl::mathfunc::max {*}$PAIRVSS]+0.2}]
+}
+stack $XT(vss) $yring
+lappend YS(vss) $yring
+
+# compensation capacitors
 # Over no device, above the left column: boostp's (vdd to gate4, 0.6 pF, 20 um square) beside the
-# channel, boostn's (gate6 to vss, 0.3 pF, 14 um square) left of it. The generator's instance has
-# its Metal5 bottom plate 0.6 um round the MIM and the top plate (TopMetal1) inside it; its
-# lower-left corner lies at the box. Top plates leave on 2 um TopMetal1 straps, bottom plates on
-# 1 um Metal5 straps, each down to its trunk through a via4 (and a TopVia1 first).
-proc topvia {x y} {
-    rect metal6 [expr {$x-1.0}] [expr {$y-1.0}] [expr {$x+1.0}] [expr {$y+1.0}]
-    rect metal5 [expr {$x-0.5}] [expr {$y-0.5}] [expr {$x+0.5}] [expr {$y+0.5}]
-    rect via5 [expr {$x-0.31}] [expr {$y-0.31}] [expr {$x+0.31}] [expr {$y+0.31}]
+# channel, boostn's (gate6 to vss, 0.3 pF, 14 um square) left of it. The generator's Metal5 bottom
+# plate lies 0.6 um round the MIM with the top plate (TopMetal1) inside it. Top plates leave on 2 um
+# TopMetal1 straps, bottom plates on 1 um Metal5 straps, each down to its trunk.
+# TopVia1 cuts are 0.42 um squares 0.42 um apart inside a 0.1 um border, 0.42 um inside TopMetal1
+proc topvia {x y {n 1}} {
+    set h [expr {$n == 1 ? 0.31 : 0.42*(2*$n - 1)/2.0 + 0.1}]
+    set m [expr {max(1.0, $h + 0.45)}]
+    rect metal6 [expr {$x-$m}] [expr {$y-1.0}] [expr {$x+$m}] [expr {$y+1.0}]
+    rect metal5 [expr {$x-$h-0.1}] [expr {$y-0.5}] [expr {$x+$h+0.1}] [expr {$y+0.5}]
+    rect via5 [expr {$x-$h}] [expr {$y-0.31}] [expr {$x+$h}] [expr {$y+0.31}]
 }
 set ycap [expr {$YTOP + 2.0}]
 set SP 20.0
@@ -346,22 +476,22 @@ foreach {name side x0} [list ccp $SP $xp ccn $SN [expr {$xp - 4.0 - $SN}]] {
     set CX($name) [expr {$x0 + $side/2.0 + 0.6}]
     set CY($name) [expr {$ycap + $side/2.0 + 0.6}]
 }
-# boostp: bottom plate (gate4) straight right in Metal5, top plate (vdd) in TopMetal1
+# boostp: bottom plate (gate4) right in Metal5, top plate (vdd) in TopMetal1
 set yb [expr {$CY(ccp) - 5.0}]
 rect metal5 [expr {$CX(ccp) + $SP/2.0}] [expr {$yb-0.5}] [expr {$XT(gate4)+0.5}] [expr {$yb+0.5}]
 via via4 $XT(gate4) $yb
 lappend YS(gate4) $yb
 set yt [expr {$CY(ccp) + 5.0}]
 rect metal6 [expr {$CX(ccp) + $SP/2.0 - 2.2}] [expr {$yt-1.0}] [expr {$XT(vdd)+1.0}] [expr {$yt+1.0}]
-topvia $XT(vdd) $yt
-via via4 $XT(vdd) $yt
+topvia $XT(vdd) $yt 2
+via via4 $XT(vdd) $yt 3 2
 lappend YS(vdd) $yt
 # boostn: both straps rise over boostp's capacitor, then run right
 set ys1 [expr {$ycap + $SP + 1.2 + 1.5}]
 set ys2 [expr {$ys1 + 3.0}]
 rect metal5 [expr {$CX(ccn)-3.5}] [expr {$CY(ccn)+$SN/2.0+0.6}] [expr {$CX(ccn)-2.5}] [expr {$ys1+0.5}]
-rect metal5 [expr {$CX(ccn)-3.5}] [expr {$ys1-0.5}] [expr {$XT(vss)+0.5}] [expr {$ys1+0.5}]
-via via4 $XT(vss) $ys1
+rect metal5 [expr {$CX(ccn)-3.5}] [expr {$ys1-0.5}] [expr {$XT(vss)+0.6}] [expr {$ys1+0.5}]
+via via4 $XT(vss) $ys1 3 2
 lappend YS(vss) $ys1
 rect metal6 [expr {$CX(ccn)+1.0}] [expr {$CY(ccn)+$SN/2.0-0.2}] [expr {$CX(ccn)+3.0}] [expr {$ys2+1.0}]
 rect metal6 [expr {$CX(ccn)+1.0}] [expr {$ys2-1.0}] [expr {$XT(gate6)+1.0}] [expr {$ys2+1.0}]
@@ -369,25 +499,25 @@ topvia $XT(gate6) $ys2
 via via4 $XT(gate6) $ys2
 lappend YS(gate6) $ys2
 
-# ---- trunks, ring and ports ------------------------------------------------------------------------
-foreach n $NETS {
+# trunks, ring and ports
+set PORTS {vdd vss inp inn out iref vcmi}
+# inp and inn trunks run over the same span, so that their lengths match
+foreach n {inp inn} { set YS($n) [concat $YS(inp) $YS(inn)] }
+foreach n [array names XT] {
     if {$YS($n) eq ""} { error "net $n reaches no row" }
     set y0 [tcl::mathfunc::min {*}$YS($n)]
     set y1 [tcl::mathfunc::max {*}$YS($n)]
-    rect metal4 [expr {$XT($n)-0.2}] [expr {$y0-0.2}] [expr {$XT($n)+0.2}] [expr {$y1+0.2}]
+    set h [expr {[supply $n] ? $WIDE/2.0 : 0.2}]
+    # a port's trunk runs on 1.4 um past its last junction, so that its label lies on bare Metal4
+    if {$n in $PORTS} { set y1 [expr {$y1 + 1.4}] }
+    rect metal4 [expr {$XT($n)-$h}] [expr {$y0-0.2}] [expr {$XT($n)+$h}] [expr {$y1+0.2}]
     set YT($n) $y1
 }
 set YR [expr {$ys2 + 2.5}]
 set YB [expr {min($BOT(L), $BOT(R)) - 1.0}]
-tie ptap 0.7 [expr {$XR+0.8}] [expr {$YB-0.3}]
-tie ptap 0.7 [expr {$XR+0.8}] [expr {$YR+0.3}]
-foreach x [list 1.0 [expr {$XR+0.5}]] {
-    rect ptap [expr {$x-0.3}] [expr {$YB-0.6}] [expr {$x+0.3}] [expr {$YR+0.6}]
-    rect metal1 [expr {$x-0.2}] [expr {$YB-0.5}] [expr {$x+0.2}] [expr {$YR+0.5}]
-    rect ptapc [expr {$x-0.13}] [expr {$YB-0.43}] [expr {$x+0.13}] [expr {$YR+0.43}]
-}
+ring 1.0 [expr {$YB-0.3}] [expr {$XR+0.5}] [expr {$YR+0.3}]
 set k 1
-foreach n {vdd vss inp inn out iref vcmi} {
+foreach n $PORTS {
     box [um [expr {$XT($n)-0.2}]] [um [expr {$YT($n)-0.2}]] [um [expr {$XT($n)+0.2}]] [um [expr {$YT($n)+0.2}]]
     label $n c metal4
     port make $k
