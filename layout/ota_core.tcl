@@ -8,7 +8,7 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Magic cuts a via area into 0.19 um squares 0.22 um apart, so n cuts in a row need 0.41 n - 0.2 um
+# magic cuts a via area into 0.19 um squares 0.22 um apart, so n cuts in a row need 0.41 n - 0.2 um
 set VIA_METALS {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
 proc span {n} { return [expr {$n == 1 ? 0.28 : 0.41*$n - 0.2}] }
 proc via {type x y {nx 1} {ny 1}} {
@@ -21,7 +21,7 @@ proc via {type x y {nx 1} {ny 1}} {
 }
 proc supply {n} { return [expr {$n eq "vdd" || $n eq "vss"}] }
 
-# Metal1 up to a trunk, six cuts a level on a wide supply trunk
+# metal1 up to metal4
 proc stack {x y {nx 3} {ny 2}} { foreach v {via1 via2 via3} { via $v $x $y $nx $ny } }
 
 # devices: name -> {type drain gate source}, bulk on vss or vdd
@@ -53,10 +53,9 @@ set DEV {
     DN     {nmos vss vss vss}           DP     {pmos vdd vdd vdd}
 }
 
-# Neighbouring fingers share a strip, so each finger is turned to fit its left neighbour, the first
-# source-first where it can be. A DUM finger at either end repeats the end strip and has its gate on
-# that strip's net too. LVS drops a device only when drain, gate and source are one net, and a
-# dummy that shares a strip with the pair's drain cannot have them all on the rail.
+# fingers sharing strips, each turned to fit its left neighbour, the first source-first if it can
+# a DUM finger at either end repeats the end strip and takes its net on the gate too, because LVS
+# drops a device only when drain, gate and source are one net and that strip is a drain of the pair
 proc chain {seq} {
     set lead 0
     while {[lindex $seq $lead] eq "DUM"} { incr lead }
@@ -92,9 +91,9 @@ proc chain {seq} {
     return [list $type $strips $gates]
 }
 
-# One kit device, its diffusion's lower-left corner at (x, y); returns the next free x. The
-# generator's box is the instance's lower-left corner: NMOS poly ends 0.18 um past the diffusion and
-# its gate heads 0.37 um, the PMOS well 0.31 um round it. flip puts the gate heads below.
+# one kit device with its diffusion's lower-left corner at (x, y), returning the next free x
+# the instance's corner lies 0.18 um under an NMOS diffusion (0.37 um with its gate heads below, flip)
+# and 0.31 um round a PMOS one
 set SD {}
 set GT {}
 proc seg {name w l x y seq {flip 0}} {
@@ -119,8 +118,7 @@ proc seg {name w l x y seq {flip 0}} {
     return [expr {$x + 0.3 + $nf*$p}]
 }
 
-# Rows hang from a y top with their gate tracks (Metal3) over them and their source/drain tracks
-# under them, nearest first, 0.8 um apart. Every track goes into TRACKS as {net y far-end column row}.
+# rows hang from top, gate tracks over them and source/drain tracks under them, nearest first
 set PITCH 0.8
 set TRACKS {}
 proc width {items} {
@@ -132,8 +130,7 @@ proc width {items} {
     return [expr {$x - 0.3}]
 }
 
-# Metal2 from each pin {net x y} to its net's track, with a via2 there; supply vias get two cuts
-# stacked along the drop. Returns net -> the drops' x.
+# metal2 drops from pins to their tracks, two cuts along the drop on a supply
 proc drops {pins tracks missing} {
     set xs {}
     foreach p $pins {
@@ -177,7 +174,7 @@ proc row {side top sdnets gnets items} {
     return [expr {$ybot - 0.6 - ([llength $sdnets]-1)*$::PITCH - 0.2}]
 }
 
-# substrate (ptap) or well (ntap) tie strip 0.6 um tall, Metal1 over it
+# tie strips and rings
 proc tie {kind x0 x1 y} {
     rect $kind $x0 [expr {$y-0.3}] $x1 [expr {$y+0.3}]
     rect metal1 [expr {$x0+0.05}] [expr {$y-0.2}] [expr {$x1-0.05}] [expr {$y+0.2}]
@@ -188,21 +185,16 @@ proc vtie {kind x y0 y1} {
     rect metal1 [expr {$x-0.2}] [expr {$y0+0.05}] [expr {$x+0.2}] [expr {$y1-0.05}]
     rect ${kind}c [expr {$x-0.13}] [expr {$y0+0.12}] [expr {$x+0.13}] [expr {$y1-0.12}]
 }
-# ptap ring on the centre lines x0, x1, y0, y1
 proc ring {x0 y0 x1 y1} {
     foreach y [list $y0 $y1] { tie ptap [expr {$x0-0.3}] [expr {$x1+0.3}] $y }
     foreach x [list $x0 $x1] { vtie ptap $x [expr {$y0-0.3}] [expr {$y1+0.3}] }
 }
 
-
-# The input pair M1/M2, ABBA over BAAB over ABBA, with a dummy finger at each end of every diffusion,
-# so that each active finger has a finger on both sides. Its source/drain tracks run over the
-# diffusions and meet the strips' own Metal2, so N3 and N4 abut. N4 is flipped, its gate heads
-# below, and shares the gate tracks G2 with N5. The gate tracks are vss inp inn inp vss in G1 and
-# vss inn inp inn vss in G2, so that inp and inn each have three tracks, two beside vss and one
-# between tracks of the other input; the upper inp track of G1 is joined at every riser of N3.
-# A ptap ring closes round the three rows. Returns the y under the ring.
-set PAIRVSS {}
+# input pair, ABBA over BAAB over ABBA in a ptap ring, with a dummy at each end of each diffusion
+# The source/drain tracks run over the diffusions on the strips' own metal2, so N3 and N4 abut.
+# N4 has its gate heads below and shares the gate channel G2 with N5. The gate tracks, vss inp inn inp
+# vss over N3 and vss inn inp inn vss in G2, give each input three tracks, two beside vss and one
+# between tracks of the other input.
 proc pair {top} {
     set w 4.0
     set l 0.25
@@ -213,15 +205,15 @@ proc pair {top} {
 
     set g1 [expr {$top - 1.5 - 4*$::PITCH}]
     set n3 [expr {$g1 - 1.0 - $w}]
-    set n4 [expr {$n3 - 0.7 - $w}]
+    set n4 [expr {$n3 - 0.7 - $w}]   ;# poly ends of N3 and N4 0.34 um apart
     set g2 [expr {$n4 - 1.0}]
     set n5 [expr {$g2 - 4*$::PITCH - 1.0 - $w}]
     set bottom [expr {$n5 - 1.1}]
     set p $::PITCH
     set gates [dict create \
-        n3in [list vss $g1 inp [list [expr {$g1 + $p}] [expr {$g1 + 3*$p}]] inn [expr {$g1 + 2*$p}]] \
-        n4in [list vss $g2 inn [expr {$g2 - $p}] inp [expr {$g2 - 2*$p}]] \
-        n5in [list vss [expr {$g2 - 4*$p}] inp [expr {$g2 - 2*$p}] inn [expr {$g2 - 3*$p}]]]
+        n3in [list inp [list [expr {$g1 + $p}] [expr {$g1 + 3*$p}]] inn [expr {$g1 + 2*$p}]] \
+        n4in [list inn [expr {$g2 - $p}] inp [expr {$g2 - 2*$p}]] \
+        n5in [list inp [expr {$g2 - 2*$p}] inn [expr {$g2 - 3*$p}]]]
 
     foreach name {n3in n4in n5in} y [list $n3 $n4 $n5] flip {0 1 0} {
         seg $name $w $l $x0 $y [dict get $seqs $name] $flip
@@ -229,7 +221,7 @@ proc pair {top} {
         foreach pin $::GT {
             lassign $pin n x yg
             if {![dict exists $tracks $n]} {
-                # dummy: its gate head joins its outer strip in Metal2
+                # dummy gate onto its outer strip
                 set s [expr {$x < ($x0 + $x1)/2.0 ? -1 : 1}]
                 set xs [expr {$x + $s*0.315}]
                 set edge [expr {$flip ? $y : $y + $w}]
@@ -243,11 +235,11 @@ proc pair {top} {
             set ys [dict get $tracks $n]
             set end [expr {$flip ? [tcl::mathfunc::min {*}$ys] : [tcl::mathfunc::max {*}$ys]}]
             rect metal2 [expr {$x-0.1}] [expr {min($yg, $end)}] [expr {$x+0.1}] [expr {max($yg, $end)}]
-            foreach yt $ys { via via2 $x $yt 1 [expr {[supply $n] ? 2 : 1}] }
+            foreach yt $ys { via via2 $x $yt }
         }
         set ::GT {}
         dict for {n ys} $tracks {
-            if {$n ne "vss"} { foreach yt $ys { track $n $yt [list $far] L $name } }
+            foreach yt $ys { track $n $yt [list $far] L $name }
         }
         set i 0
         foreach n {fold2 tail fold1} {
@@ -270,8 +262,8 @@ proc pair {top} {
 }
 
 # the core
-# Two columns of rows round one channel of Metal4 trunks: the OTA's own rows and boostp's NMOS on
-# the left, the bias generator, boostn and boostp's sources on the right, PMOS rows at the top.
+# the OTA's own rows and boostp's NMOS on the left of the channel, the bias generator, boostn and
+# boostp's sources on the right, PMOS rows at the top
 
 # P1: M9/M10 interleaved A BB AA .. AA B, 23 fingers each at the vbp mirror's 22/1 um
 set m9m10 [list M9]
@@ -329,14 +321,15 @@ set RIGHT {
       {n7dl 8 2 DN} {mref 8 2 {MREF MSINKC}} {msink 7.25 2 {MQS MSINK MSINK}} {n7dr 7.25 2 DN}}}
 }
 
-# The channel, one Metal4 trunk a net. inp and inn stand first, on either side of tail between two
-# vss shields, where only the pair's own tracks cross them. gate4 stands between vbnc and vbpc, and
-# vbp between boostp's folding nodes and fold1, so that neither couples into boostp. The supplies
-# stand last, 1.6 um wide, so that no other track reaches the tie strips' stacks.
+# channel, one metal4 trunk a net
+# inp and inn stand first, either side of tail between two vss shields, so that only the pair's own
+# tracks cross them. gate4 stands between vbnc and vbpc, and vbp between boostp's folding nodes and
+# fold1, to keep both off boostp's folding nodes. The supplies stand last so that no other track
+# reaches the tie strips' stacks.
 set NETS {shield inp tail inn shield vcmi tailr iref vbpq vbn vbnb vbnc gate4 vbpc bp_low1 bp_low2
           bp_mir bp_src bp_f1 bp_f2 vbp fold1 fold2 mirror casc5 casc6 bn_f1 bn_f2 bn_src bn_load gate6
           out vss vdd}
-set WIDE 1.6
+set WIDE 1.6   ;# vdd and vss trunks, each fed by up to six cuts a junction
 set X0 3.0
 set WL 0
 foreach r $LEFT { if {$r ne "PAIR"} { set WL [expr {max($WL, [width [lindex $r 3]])}] } }
@@ -362,9 +355,8 @@ set XR [expr {$XRIGHT + $WR + 1.5}]
 
 load ota_core -force
 
-# Each column from the top: an ntap strip over the first PMOS row and one under each PMOS row, then
-# a ptap strip just under the NWell and one under each NMOS row. Left strips and right ntap strips
-# reach their trunks in Metal1 under the channel; right ptap strips join the outer ring.
+# columns, ties and wells
+# the ptap strip just under each well keeps the top of the first NMOS row near a tie (LU.b)
 set YTOP -1.4
 foreach side {L R} rows [list $LEFT $RIGHT] {
     if {$side eq "L"} {
@@ -413,9 +405,9 @@ foreach side {L R} rows [list $LEFT $RIGHT] {
     set BOT($side) [expr {$top + 1.0}]
 }
 
-# Tracks into the channel. A left track runs on in Metal3 to its trunk. A right one climbs to
-# Metal5 just right of the channel and crosses over the trunks to its own, except vdd, whose trunk
-# is the first it meets. Supply tracks join their trunks through three cuts.
+# tracks into the channel
+# a right-hand track climbs to metal5 beside the channel and crosses to its trunk, except vdd, whose
+# trunk is the first it meets
 foreach t $TRACKS {
     lassign $t n y far side row
     if {![info exists XT($n)]} { error "net $n has no trunk" }
@@ -438,7 +430,7 @@ foreach t $TRACKS {
     lappend YS($n) $y
 }
 
-# pair's vss tracks, its shields and its ring onto the vss trunk
+# pair's vss tracks, shields and ring
 set shield1 [lindex $SHIELDS end]
 foreach y $PAIRVSS {
     rect metal3 [expr {$PAIRX-0.2}] [expr {$y-0.2}] [expr {$shield1+0.2}] [expr {$y+0.2}]
@@ -453,12 +445,10 @@ foreach x $SHIELDS {
 stack $XT(vss) $yring
 lappend YS(vss) $yring
 
-# compensation capacitors
-# Over no device, above the left column: boostp's (vdd to gate4, 0.6 pF, 20 um square) beside the
-# channel, boostn's (gate6 to vss, 0.3 pF, 14 um square) left of it. The generator's Metal5 bottom
-# plate lies 0.6 um round the MIM with the top plate (TopMetal1) inside it. Top plates leave on 2 um
-# TopMetal1 straps, bottom plates on 1 um Metal5 straps, each down to its trunk.
-# TopVia1 cuts are 0.42 um squares 0.42 um apart inside a 0.1 um border, 0.42 um inside TopMetal1
+# compensation capacitors over the left column
+# boostp's is 0.6 pF (vdd to gate4) and boostn's 0.3 pF (gate6 to vss). The generator's metal5
+# bottom plate lies 0.6 um round the mim.
+# topvia1 cuts are 0.42 um squares 0.42 um apart, 0.1 um inside the via area and 0.42 um inside topmetal1
 proc topvia {x y {n 1}} {
     set h [expr {$n == 1 ? 0.31 : 0.42*(2*$n - 1)/2.0 + 0.1}]
     set m [expr {max(1.0, $h + 0.45)}]
@@ -476,7 +466,7 @@ foreach {name side x0} [list ccp $SP $xp ccn $SN [expr {$xp - 4.0 - $SN}]] {
     set CX($name) [expr {$x0 + $side/2.0 + 0.6}]
     set CY($name) [expr {$ycap + $side/2.0 + 0.6}]
 }
-# boostp: bottom plate (gate4) right in Metal5, top plate (vdd) in TopMetal1
+# boostp's plates
 set yb [expr {$CY(ccp) - 5.0}]
 rect metal5 [expr {$CX(ccp) + $SP/2.0}] [expr {$yb-0.5}] [expr {$XT(gate4)+0.5}] [expr {$yb+0.5}]
 via via4 $XT(gate4) $yb
@@ -486,7 +476,7 @@ rect metal6 [expr {$CX(ccp) + $SP/2.0 - 2.2}] [expr {$yt-1.0}] [expr {$XT(vdd)+1
 topvia $XT(vdd) $yt 2
 via via4 $XT(vdd) $yt 3 2
 lappend YS(vdd) $yt
-# boostn: both straps rise over boostp's capacitor, then run right
+# boostn's plates, over boostp's capacitor
 set ys1 [expr {$ycap + $SP + 1.2 + 1.5}]
 set ys2 [expr {$ys1 + 3.0}]
 rect metal5 [expr {$CX(ccn)-3.5}] [expr {$CY(ccn)+$SN/2.0+0.6}] [expr {$CX(ccn)-2.5}] [expr {$ys1+0.5}]
@@ -501,14 +491,14 @@ lappend YS(gate6) $ys2
 
 # trunks, ring and ports
 set PORTS {vdd vss inp inn out iref vcmi}
-# inp and inn trunks run over the same span, so that their lengths match
+# inp and inn trunks over the same span
 foreach n {inp inn} { set YS($n) [concat $YS(inp) $YS(inn)] }
 foreach n [array names XT] {
     if {$YS($n) eq ""} { error "net $n reaches no row" }
     set y0 [tcl::mathfunc::min {*}$YS($n)]
     set y1 [tcl::mathfunc::max {*}$YS($n)]
     set h [expr {[supply $n] ? $WIDE/2.0 : 0.2}]
-    # a port's trunk runs on 1.4 um past its last junction, so that its label lies on bare Metal4
+    # a port's trunk runs on past its last junction, because a label over a via moves to the via layer
     if {$n in $PORTS} { set y1 [expr {$y1 + 1.4}] }
     rect metal4 [expr {$XT($n)-$h}] [expr {$y0-0.2}] [expr {$XT($n)+$h}] [expr {$y1+0.2}]
     set YT($n) $y1
