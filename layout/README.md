@@ -54,7 +54,7 @@ Each PMOS column sits in one NWell with an ntap strip over its first row and und
 | LU.b | every part of an N+ area outside an NWell lies within 20 um of a substrate tie |
 | M1.e, M1.f, Mn.e, Mn.f, TM2.bR | 0.22 um beside Metal1 wider than 0.3 um, and 0.24 um beside Metal2 to Metal5 wider than 0.39 um, over a parallel run above 1 um; 0.6 um where width and run both pass 10 um; 5 um beside TopMetal2 wider than 5 um over a run above 50 um |
 
-The kit's main KLayout deck, which signoff's DRC runs whole on every drawn cell, checks the wide-line rules as they are stated. Its LU.b flags an N+ area only when no part of it lies within 20 um of a tie, so it does not check that every part does. layout/latchup.py measures LU.b as it is stated, on every drawn GDS (`make latchup`). The core is drawn to both rules. Its worst N+ point lies 11.9 um from a tie (latchup.py at revision 5c13648), and its 1.6 um supply trunks stand 0.8 um from their neighbours.
+The kit's main KLayout deck, which signoff's DRC runs whole on every drawn cell, checks the wide-line rules as they are stated. Its LU.b flags an N+ area only when no part of it lies within 20 um of a tie, so it does not check that every part does. layout/latchup.py measures LU.b as it is stated, on every drawn GDS (`make latchup`). The core is drawn to both rules, and its worst N+ point lies 11.9 um from a tie (latchup.py at revision 5c13648).
 
 ## Checks and figures
 
