@@ -581,31 +581,6 @@ C {lab_wire.sym} 4150 1220 0 0 {name=l39 sig_type=std_logic lab=p1b}
 C {lab_wire.sym} 2580 2840 0 0 {name=l40 sig_type=std_logic lab=p2b}
 N 3920 340 4820 340 {}
 N 2560 2120 4820 2120 {}
-C {sg13g2_pr/cap_cpara.sym} 4560 370 0 0 {name=C1 C=10f model=cparasitic spiceprefix=X}
-N 4560 400 4560 420 {}
-C {lab_pin.sym} 4560 420 0 1 {name=l41 sig_type=std_logic lab=vss}
-T {estimate, lines across the stage} 4660 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 4560 850 0 0 {name=C2 C=10f model=cparasitic spiceprefix=X}
-N 4560 880 4560 900 {}
-C {lab_pin.sym} 4560 900 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {estimate, lines across the stage} 4660 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 4560 -10 0 0 {name=C3 C=10f model=cparasitic spiceprefix=X}
-N 4560 20 4560 40 {}
-C {lab_pin.sym} 4560 40 0 1 {name=l43 sig_type=std_logic lab=vss}
-T {estimate, lines across the stage} 4660 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 4560 1610 0 0 {name=C4 C=10f model=cparasitic spiceprefix=X}
-N 4560 1640 4560 1660 {}
-C {lab_pin.sym} 4560 1660 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {estimate, lines across the stage} 4660 1600 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 4560 2150 0 0 {name=C5 C=10f model=cparasitic spiceprefix=X}
-N 4560 2180 4560 2200 {}
-C {lab_pin.sym} 4560 2200 0 1 {name=l45 sig_type=std_logic lab=vss}
-T {estimate, lines across the stage} 4660 2140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 4560 2470 0 0 {name=C6 C=10f model=cparasitic spiceprefix=X}
-N 4560 2500 4560 2520 {}
-C {lab_pin.sym} 4560 2520 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {estimate, lines across the stage} 4660 2460 0 0 0.15 0.15 {}
-T {wire loads} 4520 -130 0 0 0.25 0.25 {}
 N -160 0 3930 0 {}
 N -160 620 3930 620 {}
 N -160 880 310 880 {}
