@@ -217,8 +217,8 @@ set XT(vdd) [expr {$XT(vss) + $PITCH}]
 set YS(vss) {}
 set YS(vdd) {}
 
-# tracks: each net's metal3 runs from its pins to its trunk, and takes the first level of its
-# side of the row where it clears the tracks already there by 0.4 um
+# tracks: each net's metal3 runs from its pins to its trunk, the shortest nearest the row, each on
+# the first level where it clears the tracks already there by 0.4 um
 proc levels {pins} {
     set spans {}
     foreach p $pins {
@@ -229,18 +229,32 @@ proc levels {pins} {
     set list {}
     dict for {n xs} $spans {
         lappend xs $::XT($n)
-        lappend list [list $n [expr {[tcl::mathfunc::min {*}$xs]-0.2}] [expr {[tcl::mathfunc::max {*}$xs]+0.2}]]
+        set x0 [expr {[tcl::mathfunc::min {*}$xs]-0.2}]
+        set x1 [expr {[tcl::mathfunc::max {*}$xs]+0.2}]
+        lappend list [list $n $x0 $x1 [expr {$x1 - $x0}]]
     }
-    set ends {}
+    set taken {}
     set out {}
-    foreach s [lsort -real -index 1 $list] {
+    foreach s [lsort -real -index 3 $list] {
         lassign $s n x0 x1
         set i 0
-        while {$i < [llength $ends] && [lindex $ends $i] + 0.4 > $x0} { incr i }
-        if {$i == [llength $ends]} { lappend ends $x1 } else { lset ends $i $x1 }
+        while 1 {
+            set free 1
+            if {$i < [llength $taken]} {
+                foreach t [lindex $taken $i] {
+                    lassign $t a b
+                    if {$x0 < $b + 0.4 && $a < $x1 + 0.4} { set free 0; break }
+                }
+            } else {
+                lappend taken {}
+            }
+            if {$free} { break }
+            incr i
+        }
+        lset taken $i [concat [lindex $taken $i] [list [list $x0 $x1]]]
         lappend out [list $n $i $x0 $x1]
     }
-    return [list [llength $ends] $out]
+    return [list [llength $taken] $out]
 }
 
 # metal2 drops from pins to their tracks, joined where two of one net land close together
