@@ -64,82 +64,31 @@ set DEV {
     M68 {pmos p2b_sense p2b vdd 1 0.13}                 M67 {nmos p2b_sense p2b vss 0.5 0.13}
 }
 
-# one pmos row over one nmos row in the order of the schematic, each output driver beside the
-# gates that feed it; an item is one kit device, and only the long-channel ones could share a
-# diffusion, because the generator's gate contacts at l = 0.13 um are closer than M1.b allows
-set BANDS {
-    {
-        {{m2 M2} {m4 M4} {m8 M8} {m9 M9} {m10 M10}
-         {m12 M12} {m14 M14} {m16 M16} {m18 M18} {m22 M22} {m24 M24} {m20 M20}
-         {m26 M26} {m28 M28} {m30 M30} {m32 M32} {m35 M35} {m36 M36} {m42 M42} {m41 M41}
-         {m38 M38} {m44 M44} {m46 M46}
-         {m50 M50} {m51 M51} {m52 M52} {m54 M54} {m56 M56} {m58 M58} {m60 M60} {m64 M64}
-         {m66 M66} {m62 M62} {m68 M68}}
-        {{m1 M1} {m3 M3} {m5 M5} {m6 M6} {m7 M7}
-         {m11 M11} {m13 M13} {m15 M15} {m17 M17} {m21 M21} {m23 M23} {m19 M19}
-         {m25 M25} {m27 M27} {m29 M29} {m31 M31} {m33 M33} {m34 M34} {m40 M40} {m39 M39}
-         {m37 M37} {m43 M43} {m45 M45}
-         {m47 M47} {m48 M48} {m49 M49} {m53 M53} {m55 M55} {m57 M57} {m59 M59} {m63 M63}
-         {m65 M65} {m61 M61} {m67 M67}}
-    }
+# one pmos row over one nmos row, in the order of the schematic, each output driver beside the
+# gates that feed it; each column is one pair of kit devices of one length, source left
+set PAIRS {
+    {M2 M1} {M4 M3} {M8 M5} {M9 M6} {M10 M7}
+    {M12 M11} {M14 M13} {M16 M15} {M18 M17} {M22 M21} {M24 M23} {M20 M19}
+    {M26 M25} {M28 M27} {M30 M29} {M32 M31} {M35 M33} {M36 M34} {M42 M40} {M41 M39}
+    {M38 M37} {M44 M43} {M46 M45}
+    {M50 M47} {M51 M48} {M52 M49} {M54 M53} {M56 M55} {M58 M57} {M60 M59} {M64 M63}
+    {M66 M65} {M62 M61} {M68 M67}
 }
 set PORTS {vdd vss clk p1 p1b p1e p1eb p2 p2b}
+set RAILS {vdd vss}
+set PITCH 0.8
 
-# nets that stay inside one diffusion (the stacks) get no track
-set GATES {}
-dict for {d v} $DEV { dict lappend GATES [lindex $v 2] $d }
-proc inner {net} {
-    if {[dict exists $::GATES $net] || $net in $::PORTS} { return 0 }
-    set owners {}
-    dict for {d v} $::DEV {
-        lassign $v type dr g s
-        if {$dr eq $net || $s eq $net} { lappend owners $::OWNER($d) }
-    }
-    return [expr {[llength [lsort -unique $owners]] == 1}]
-}
-
-# strips and gates of a run of fingers, each turned to share its left neighbour's strip
-proc chain {seq} {
-    foreach first {1 0} {
-        set strips {}
-        set gates {}
-        set ok 1
-        foreach d $seq {
-            lassign [dict get $::DEV $d] type dr g s
-            if {$strips eq ""} {
-                set strips [expr {$first ? [list $s $dr] : [list $dr $s]}]
-            } else {
-                set left [lindex $strips end]
-                if {$left eq $dr} { lappend strips $s } elseif {$left eq $s} { lappend strips $dr } else { set ok 0; break }
-            }
-            lappend gates $g
-        }
-        if {$ok} { return [list $type $strips $gates] }
-    }
-    error "fingers $seq cannot share one diffusion"
-}
-
-# finger width and length of an item, the device's w shared among its own fingers
-proc size {seq} {
-    set sizes {}
-    foreach d [lsort -unique $seq] {
-        lassign [dict get $::DEV $d] type dr g s w l
-        set n [llength [lsearch -all -exact $seq $d]]
-        lappend sizes [list [expr {round(double($w)/$n*200.0)/200.0}] $l]
-    }
-    if {[llength [lsort -unique $sizes]] != 1} { error "fingers $seq differ in size: $sizes" }
-    return [lindex $sizes 0]
-}
-
-# one kit device with its diffusion's lower-left corner at (x, y)
-proc seg {name type w l nf x y} {
+# one kit device with its diffusion's lower-left corner at (x, y); the nmos has its gate contact
+# under the diffusion, so that both rows keep their gates on the outer side
+proc seg {name type w l x y} {
+    set contacts [expr {$type eq "pmos" ? {topc 1 botc 0} : {topc 0 botc 1}}]
     box 0 0 0 0
     magic::gencell sg13g2::sg13_lv_$type $name \
-        {*}[dict merge [sg13g2::sg13_lv_${type}_defaults] [list w $w l $l nf $nf botc 0 viagate 0]]
+        {*}[dict merge [sg13g2::sg13_lv_${type}_defaults] [list w $w l $l nf 1 viagate 0] $contacts]
     select clear
     select cell $name
     set mx [expr {$type eq "pmos" ? 0.31 : 0.0}]
-    set my [expr {$type eq "pmos" ? 0.31 : 0.18}]
+    set my [expr {$type eq "pmos" ? 0.31 : 0.37}]
     move to [um [expr {$x-$mx}]] [um [expr {$y-$my}]]
     select clear
 }
@@ -151,54 +100,70 @@ proc tie {kind x0 x1 y} {
     rect ${kind}c [expr {$x0+0.12}] [expr {$y-0.13}] [expr {$x1-0.12}] [expr {$y+0.13}]
 }
 
-# which item holds each device
-foreach band $BANDS {
-    foreach items $band {
-        foreach it $items { foreach d [lindex $it 1] { set OWNER($d) [lindex $it 0][lindex [dict get $DEV $d] 0] } }
+# placement along x, columns 0.3 um apart, the pmos diffusions level at their bottoms and the
+# nmos ones at their tops, both next to the middle; pins are {net x height-from-that-edge l}, a
+# gate's at its via1 0.6 um beyond the diffusion
+set placed [dict create pmos {} nmos {}]
+set sd [dict create pmos {} nmos {}]
+set gt [dict create pmos {} nmos {}]
+set wmax [dict create pmos 0 nmos 0]
+set x 3.0
+foreach pair $PAIRS {
+    set ls {}
+    foreach d $pair {
+        lassign [dict get $DEV $d] type dr g s w l
+        set dir [expr {$type eq "pmos" ? 1 : -1}]
+        dict lappend placed $type [list [string tolower $d] $w $l $x]
+        dict lappend sd $type [list $s [expr {$x+0.15}] [expr {$dir*$w/2.0}] $l]
+        dict lappend sd $type [list $dr [expr {$x+0.53+$l}] [expr {$dir*$w/2.0}] $l]
+        dict lappend gt $type [list $g [expr {$x+0.34+$l/2.0}] [expr {$dir*($w+0.6)}] $l $w]
+        dict set wmax $type [expr {max([dict get $wmax $type], $w)}]
+        lappend ls $l
+    }
+    if {[lindex $ls 0] != [lindex $ls 1]} { error "pair $pair differs in length" }
+    set x [expr {$x + 0.98 + $l}]
+}
+set XROW $x
+
+# the output of a long-channel delay stage feeds only the next column and is wired there in place
+# in metal2, without a track or trunk, because each femtofarad on it slows the chain by about
+# 0.1 ns at ss_hot
+proc pins {type side net} { return [lsearch -all -inline -index 0 [dict get [set ::$side] $type] $net] }
+set LOCAL {}
+foreach n [lsort -unique [lsearch -all -inline -index 0 -subindices [concat {*}[dict values $sd]] *]] {
+    if {$n in $PORTS} { continue }
+    set dp [pins pmos sd $n]; set dn [pins nmos sd $n]
+    set gp [pins pmos gt $n]; set gn [pins nmos gt $n]
+    if {[llength $dp] != 1 || [llength $dn] != 1 || [llength $gp] != 1 || [llength $gn] != 1} { continue }
+    lassign [lindex $dp 0] - xd hdp l
+    lassign [lindex $gp 0] - xg hgp
+    if {$l < 0.5 || $xd != [lindex $dn 0 1] || $xg != [lindex $gn 0 1] || $xg < $xd || $xg - $xd > 1.5} { continue }
+    lappend LOCAL [list $n $xd $xg $hdp [lindex $dn 0 2] $hgp [lindex $gn 0 2]]
+}
+set LOCALNETS [lsearch -all -inline -index 0 -subindices $LOCAL *]
+
+# a node between two stacked devices in neighbouring columns is bridged in metal2 just off the
+# diffusions, on the source/drain side
+set BRIDGE {}
+foreach type {pmos nmos} {
+    foreach n [lsort -unique [lsearch -all -inline -index 0 -subindices [dict get $sd $type] *]] {
+        if {$n in $PORTS || $n in $RAILS} { continue }
+        set ps [pins $type sd $n]
+        if {[llength $ps] != 2 || [pins $type gt $n] ne "" || [pins [expr {$type eq "pmos" ? "nmos" : "pmos"}] sd $n] ne ""} { continue }
+        if {[pins [expr {$type eq "pmos" ? "nmos" : "pmos"}] gt $n] ne ""} { continue }
+        lassign [lsort -real [list [lindex $ps 0 1] [lindex $ps 1 1]]] xa xb
+        if {abs($xb - $xa - 0.6) > 0.01} { continue }
+        lappend BRIDGE [list $type $n $xa $xb [lindex $ps 0 2] [lindex $ps 1 2]]
+        lappend LOCALNETS $n
     }
 }
-foreach d [dict keys $DEV] { if {![info exists OWNER($d)]} { error "device $d is not placed" } }
 
-# placement along x: items 0.3 um apart from the left edge, strips 0.38 um plus l apart; each row
-# keeps its pins as {net x height-over-the-diffusion}, the source/drain pins apart from the gates
-set X0 3.0
-set PITCH 0.8
-set SPREAD 0.8
-set XROW 0
-set ROWS {}
-foreach band $BANDS {
-    foreach items $band {
-        set x $X0
-        set placed {}
-        set sd {}
-        set gt {}
-        set wmax 0
-        foreach it $items {
-            lassign $it name seq
-            lassign [chain $seq] type strips gates
-            lassign [size $seq] w l
-            set p [expr {$l + 0.38}]
-            lappend placed [list $name$type $type $w $l [llength $gates] $x]
-            set k 0
-            foreach n $strips { lappend sd [list $n [expr {$x+0.15+$k*$p}] [expr {$w/2.0}]]; incr k }
-            set k 0
-            foreach n $gates { lappend gt [list $n [expr {$x+0.15+($k+0.5)*$p}] [expr {$w+0.6}] $l]; incr k }
-            set wmax [expr {max($wmax, $w)}]
-            set x [expr {$x + 0.6 + [llength $gates]*$p}]
-        }
-        set XROW [expr {max($XROW, $x)}]
-        lappend ROWS [dict create type $type items $placed sd $sd gt $gt wmax $wmax]
-    }
-}
-
-# one vertical metal4 trunk a net, on its own column near the middle of its pins
+# every other net gets one vertical metal4 trunk, on its own column near the middle of its pins
 set want {}
-foreach r $ROWS {
-    foreach p [concat [dict get $r sd] [dict get $r gt]] {
-        lassign $p n x
-        if {$n in {vdd vss} || [inner $n]} { continue }
-        dict lappend want $n $x
-    }
+foreach p [concat {*}[dict values $sd] {*}[dict values $gt]] {
+    lassign $p n x
+    if {$n in $RAILS || $n in $LOCALNETS} { continue }
+    dict lappend want $n $x
 }
 set order {}
 dict for {n xs} $want {
@@ -207,7 +172,7 @@ dict for {n xs} $want {
 set last -1e9
 foreach o [lsort -real -index 1 $order] {
     lassign $o n x
-    set x [expr {round(max($x, $last + $SPREAD)*200.0)/200.0}]
+    set x [expr {round(max($x, $last + $PITCH)*200.0)/200.0}]
     set XT($n) $x
     set YS($n) {}
     set last $x
@@ -223,7 +188,7 @@ proc levels {pins} {
     set spans {}
     foreach p $pins {
         lassign $p n x
-        if {![info exists ::XT($n)] || $n in {vdd vss}} { continue }
+        if {![info exists ::XT($n)] || $n in $::RAILS} { continue }
         dict lappend spans $n $x
     }
     set list {}
@@ -258,13 +223,13 @@ proc levels {pins} {
 }
 
 # metal2 drops from pins to their tracks, joined where two of one net land close together
-proc drops {pins tracks ybot} {
+proc drops {pins tracks ref} {
     set at {}
     foreach p $pins {
         lassign $p n x h
         if {![dict exists $tracks $n]} { continue }
         set y [dict get $tracks $n]
-        set y0 [expr {$ybot + $h}]
+        set y0 [expr {$ref + $h}]
         rect metal2 [expr {$x-0.1}] [expr {min($y, $y0)}] [expr {$x+0.1}] [expr {max($y, $y0)}]
         via via2 $x $y
         dict lappend at $n $x
@@ -278,83 +243,110 @@ proc drops {pins tracks ybot} {
     }
 }
 
-proc draw {r top} {
-    dict with r {}
-    lassign [levels $gt] ng gtracks
-    lassign [levels $sd] ns sdtracks
-    puts "row [lindex $items 0 0]: $ng gate levels, $ns source/drain levels"
-    set ytop [expr {$top - 0.4 - $ng*$::PITCH}]
-    set ybot [expr {$ytop - $wmax}]
-    foreach it $items {
-        lassign $it name t w l nf x
-        seg $name $t $w $l $nf $x $ybot
+# a row's devices, gate risers, rail straps and rail strips' metal2, and its stack bridges; ref is
+# the level edge of its diffusions, ytie its tie strip's y
+proc row {type ref ytie} {
+    set dir [expr {$type eq "pmos" ? 1 : -1}]
+    set rail [expr {$type eq "pmos" ? "vdd" : "vss"}]
+    foreach it [dict get $::placed $type] {
+        lassign $it name w l x
+        seg $name $type $w $l $x [expr {$dir > 0 ? $ref : $ref - $w}]
     }
-    set yg {}
-    foreach t $gtracks {
-        lassign $t n i x0 x1
-        set y [expr {$ytop + 0.8 + $i*$::PITCH}]
-        dict set yg $n $y
-        lappend ::TRACKS [list $n $y $x0 $x1]
+
+    # the generator's own gate via at l = 0.13 um sits too close to the strips' metal2, so each gate
+    # leaves its contact in metal1 for a via1 of its own beyond the diffusion, as wide as the via
+    # over a long gate's contact bar to leave no notch
+    foreach p [dict get $::gt $type] {
+        lassign $p n x h l w
+        lassign [expr {$l > 0.5 ? {0.19 0.04} : {0.13 0.12}}] half from
+        set y0 [expr {$ref + $dir*($w + $from)}]
+        set y [expr {$ref + $h}]
+        rect metal1 [expr {$x-$half}] [expr {min($y, $y0)}] [expr {$x+$half}] [expr {max($y, $y0)}]
+        via via1 $x $y
     }
+
+    foreach p [dict get $::sd $type] {
+        lassign $p n x h
+        set y [expr {$ref + $h}]
+        if {$n eq $rail} {
+            rect metal1 [expr {$x-0.1}] [expr {min($y, $ytie)}] [expr {$x+0.1}] [expr {max($y, $ytie)}]
+            # the generator's metal2 on a narrow strip is under M2.d's area alone
+            set end [expr {$ref - $dir*0.6}]
+            rect metal2 [expr {$x-0.1}] [expr {min($y, $end)}] [expr {$x+0.1}] [expr {max($y, $end)}]
+        } elseif {abs($h) < 0.25} {
+            # and so is the metal1 on a strip of a 0.3 um device
+            set end [expr {$ref - $dir*0.3}]
+            rect metal1 [expr {$x-0.1}] [expr {min($y, $end)}] [expr {$x+0.1}] [expr {max($y, $end)}]
+        }
+    }
+
+    foreach b $::BRIDGE {
+        lassign $b t n xa xb ha hb
+        if {$t ne $type} { continue }
+        set y [expr {$ref - $dir*0.25}]
+        foreach x [list $xa $xb] h [list $ha $hb] {
+            rect metal2 [expr {$x-0.1}] [expr {min($y, $ref + $h) - 0.1}] [expr {$x+0.1}] [expr {max($y, $ref + $h) + 0.1}]
+        }
+        rect metal2 [expr {$xa-0.1}] [expr {$y-0.1}] [expr {$xb+0.1}] [expr {$y+0.1}]
+    }
+}
+
+set TRACKS {}
+proc tracks {pins y0 dir} {
+    lassign [levels $pins] count list
     set ys {}
-    foreach t $sdtracks {
+    foreach t $list {
         lassign $t n i x0 x1
-        set y [expr {$ybot - 0.6 - $i*$::PITCH}]
+        set y [expr {$y0 + $dir*$i*$::PITCH}]
         dict set ys $n $y
         lappend ::TRACKS [list $n $y $x0 $x1]
     }
-    drops $gt $yg $ybot
-    drops $sd $ys $ybot
-
-    # the rail's strips reach the tie strip under the row in metal1
-    set ytie [expr {$ybot - 0.6 - max($ns-1, 0)*$::PITCH - 1.1}]
-    set rail [expr {$type eq "pmos" ? "vdd" : "vss"}]
-    foreach p $sd {
-        lassign $p n x h
-        # a strip of a 0.3 um device has too little metal1 for M1.d alone
-        if {$n ne $rail} {
-            if {$h < 0.25} { rect metal1 [expr {$x-0.1}] [expr {$ybot - 0.3}] [expr {$x+0.1}] [expr {$ybot + $h}] }
-            continue
-        }
-        rect metal1 [expr {$x-0.1}] $ytie [expr {$x+0.1}] [expr {$ybot + $h}]
-        # the generator's metal2 on a narrow strip is under M2.d's area, so it is lengthened
-        rect metal2 [expr {$x-0.1}] [expr {$ybot - 0.6}] [expr {$x+0.1}] [expr {$ybot + $h}]
-    }
-
-    # gate contacts carry no via from the generator: its via at l = 0.13 um sits too close to the
-    # strips' metal2, so each gate rises 0.48 um in metal1 to a via1 of its own
-    foreach p $gt {
-        lassign $p n x h l
-        # as wide as the via over a long gate's contact bar, to leave no notch under the via
-        lassign [expr {$l > 0.5 ? {0.19 0.56} : {0.13 0.48}}] half rise
-        rect metal1 [expr {$x-$half}] [expr {$ybot + $h - $rise}] [expr {$x+$half}] [expr {$ybot + $h}]
-        via via1 $x [expr {$ybot + $h}]
-    }
-    return $ytie
+    return $ys
 }
 
 load clkgen -force
 
-# each band: an nwell over the pmos row with its ntap strip under it, then the nmos row with its
-# ptap strip; the strips reach their rails' trunks in metal1 at the right
-set TRACKS {}
-set t0 [expr {$X0 - 0.3}]
-set t1 [expr {$XROW + 0.5}]
+# from the top: the pmos gates' tracks, the pmos row, its source/drain tracks and ntap strip, then
+# the ptap strip, the nmos source/drain tracks, the nmos row and its gates' tracks
+set wp [dict get $wmax pmos]
+set wn [dict get $wmax nmos]
+lassign [levels [dict get $gt pmos]] gp
+lassign [levels [dict get $sd pmos]] sp
+lassign [levels [dict get $sd nmos]] sn
 set top -1.4
-foreach {prow nrow} $ROWS {
-    set y [draw $prow $top]
-    tie ntap $t0 $t1 $y
-    rect nwell [expr {$X0 - 0.8}] [expr {$y - 0.6}] [expr {$t1 + 0.5}] [expr {$top + 0.6}]
-    rect metal1 [expr {$t1-0.5}] [expr {$y-0.2}] $XT(vdd) [expr {$y+0.2}]
-    stack $XT(vdd) $y
-    lappend YS(vdd) $y
+set ybp [expr {$top - 0.4 - $gp*$PITCH - $wp}]
+set yn [expr {$ybp - 0.6 - max($sp-1, 0)*$PITCH - 1.1}]
+set yp [expr {$yn - 1.4}]
+set ytn [expr {$yp - 1.1 - max($sn-1, 0)*$PITCH - 0.6}]
 
-    set y [draw $nrow [expr {$y - 2.3}]]
-    tie ptap $t0 $t1 $y
-    rect metal1 [expr {$t1-0.5}] [expr {$y-0.2}] $XT(vss) [expr {$y+0.2}]
-    stack $XT(vss) $y
-    lappend YS(vss) $y
-    set top [expr {$y - 2.1}]
+set t0 2.7
+set t1 [expr {$XROW + 0.5}]
+tie ntap $t0 $t1 $yn
+rect nwell 2.2 [expr {$yn - 0.6}] [expr {$t1 + 0.5}] [expr {$top + 0.6}]
+tie ptap $t0 $t1 $yp
+foreach {rail y} [list vdd $yn vss $yp] {
+    rect metal1 [expr {$t1-0.5}] [expr {$y-0.2}] $XT($rail) [expr {$y+0.2}]
+    stack $XT($rail) $y
+    lappend YS($rail) $y
+}
+
+row pmos $ybp $yn
+row nmos $ytn $yp
+foreach {type side y0 dir ref} [list pmos gt [expr {$ybp + $wp + 0.8}] 1 $ybp pmos sd [expr {$ybp - 0.6}] -1 $ybp \
+                                      nmos sd [expr {$ytn + 0.6}] 1 $ytn nmos gt [expr {$ytn - $wn - 0.8}] -1 $ytn] {
+    drops [dict get [set $side] $type] [tracks [dict get [set $side] $type] $y0 $dir] $ref
+}
+
+# the in-place outputs: out from each drain to the next column's gate via, and a strap across the
+# middle from the pmos drain to the nmos drain
+foreach t $LOCAL {
+    lassign $t n xd xg hdp hdn hgp hgn
+    foreach {ref hd hg} [list $ybp $hdp $hgp $ytn $hdn $hgn] {
+        set y [expr {$ref + $hg}]
+        rect metal2 [expr {$xd-0.1}] [expr {min($y, $ref + $hd)}] [expr {$xd+0.1}] [expr {max($y, $ref + $hd)}]
+        rect metal2 [expr {$xd-0.1}] [expr {$y-0.1}] $xg [expr {$y+0.1}]
+    }
+    rect metal2 [expr {$xd-0.1}] [expr {$ytn + $hdn}] [expr {$xd+0.1}] [expr {$ybp + $hdp}]
 }
 
 foreach t $TRACKS {
@@ -370,11 +362,11 @@ foreach n [array names XT] {
     set y0 [tcl::mathfunc::min {*}$YS($n)]
     set y1 [tcl::mathfunc::max {*}$YS($n)]
     rect metal4 [expr {$XT($n)-0.2}] [expr {$y0-0.2}] [expr {$XT($n)+0.2}] [expr {$y1+0.2}]
-    set YB($n) $y0
+    set YL($n) $y0
 }
 set k 1
 foreach n $PORTS {
-    box [um [expr {$XT($n)-0.2}]] [um [expr {$YB($n)-0.2}]] [um [expr {$XT($n)+0.2}]] [um [expr {$YB($n)+0.2}]]
+    box [um [expr {$XT($n)-0.2}]] [um [expr {$YL($n)-0.2}]] [um [expr {$XT($n)+0.2}]] [um [expr {$YL($n)+0.2}]]
     label $n c metal4
     port make $k
     incr k
