@@ -1,6 +1,6 @@
 # Drawn core
 
-layout/ota_core.tcl is the Magic script that draws ota_core: the folded-cascode OTA, its two boosters (boostn, boostp) and its bias generator, as one flat cell of the kit's own devices. `make layout` runs it in batch mode and writes build/layout/ota_core.gds (with build/layout/magic.log); nothing else is written, and no GDS, extraction or waveform is committed. The capacitors, switches and clock generator of the stage stay schematic.
+layout/ota_core.tcl is the Magic script that draws ota_core: the folded-cascode OTA, its two boosters (boostn, boostp) and its bias generator, as one flat cell of the kit's own devices. `make layout` runs it in batch mode and writes build/layout/ota_core.gds (with build/layout/magic.log); nothing else is written, and no GDS, extraction or waveform is committed. The capacitors and switches of the stage stay schematic, and the clock generator is drawn by a script of its own (Clock generator, below).
 
 ![ota_core as drawn](../doc/plots/ota_core_layout.png)
 
@@ -55,3 +55,48 @@ Wiring capacitance of some nodes, the sum of the extracted netlist's capacitors 
 | out | 71 | inp, inn | 15, 23 |
 
 The cell is 164.3 um by 180.8 um (29733 um², signoff's figure ota_core.area_um2 in CI's run of revision 4c71d5e). Each figure of the stage with the extracted core is in the datasheet, with the run that made it.
+
+## Clock generator
+
+layout/clkgen.tcl draws clkgen, the 68 devices of xschem/clkgen.sch, as one row of 34 columns, each a PMOS over the NMOS of the same length that shares its gate net. The columns follow the schematic from left to right, so the delay chains and the output drivers lie in the one row and each driver stands beside the gates that feed it:
+
+| Columns | Devices |
+|---|---|
+| input buffer, sampling gate | M2/M1, M4/M3, the stack M8 to M10 over M5 to M7 |
+| sampling delay chain, early drivers | M12/M11 to M22/M21, then p1e (M24/M23) and p1eb (M20/M19) |
+| early and early_bar chains, p1 and p1b logic | M26/M25 to M32/M31, the NOR M35, M36 over M33, M34, the NAND M42, M41 over M40, M39 |
+| p1 and p1b drivers, p1b sense | M38/M37, M44/M43, M46/M45 |
+| hold gate, hold delay chain | M50 to M52 over M47 to M49, M54/M53 to M64/M63 |
+| p2 and p2b drivers, p2b sense | M66/M65, M62/M61, M68/M67 |
+
+Every device is a single finger of the kit's generator, the drivers included (6 um and 3 um). At l = 0.13 um the generator puts the gate contacts of neighbouring fingers 0.08 um apart in Metal1 (M1.b), and its own gate via lies too close to the strips' Metal2 (M2.b), so the gate vias are drawn by the script instead, 0.6 um beyond each diffusion on a Metal1 riser. The gates face outward (PMOS contacts on top, NMOS contacts underneath), and the middle of the cell holds the ntap strip under the PMOS row and the ptap strip over the NMOS row, which every rail strip reaches in Metal1. The NWell covers the PMOS row and the ntap strip.
+
+Each net has a Metal3 track on each side of a row where it has pins, packed with the shortest nearest the row, and one Metal4 trunk near the middle of its pins. The ports are labelled on the lower ends of their trunks, vdd and vss on the via stacks at the right ends of the tie strips. Two kinds of net are wired in place in Metal2 without a trunk. A node between two stacked devices in neighbouring columns is bridged just off the diffusions. The output of each long-channel stage of the two delay chains (sample_delay1, sample_delay3, hold_delay1 and hold_delay3) runs from its drains to the next column's gate vias, with a strap across the middle. These stages drive only a few femtofarads, so their wiring sets much of release_ns. The drawing of revision 03a5b7b ran these outputs on tracks and trunks (about 4.2 fF each) and gave a release_ns of 4.30 ns at ss_hot, and its extracted netlist with only the wiring of sample_delay1 and sample_delay3 removed gave 2.81 ns. In place they carry about 2.5 fF.
+
+The cell is 49.9 um by 31.0 um (clkgen.area_um2 1546 um², 200.7 fF of wiring). The worst distance from an N+ area to a substrate tie is 7.6 um (layout/latchup.py).
+
+Wiring capacitance of the outputs, the sum of the extracted netlist's capacitors on each net (`signoff extract signoff/trisca_clkgen.toml clkgen` at revision 9f032a3):
+
+| Net | Wiring (fF) | Net | Wiring (fF) |
+|---|---|---|---|
+| p1 | 14.2 | p2 | 29.8 |
+| p1b | 10.0 | p2b | 7.6 |
+| p1e | 13.6 | clk | 3.7 |
+| p1eb | 10.5 | | |
+
+p2 is the largest because it runs back to the sampling gate at the other end of the row. The schematic no longer carries the 10 fF estimates on the outputs.
+
+signoff/trisca_clkgen.toml (kind analog) signs off clkgen alone: DRC, LVS, pex and the rows clk_gap and clk_lead on the clkgen bench, with the stage's switches as their schematics. signoff/trisca.toml gives clkgen its layout key, so every bench of the stage simulates the extracted generator. The planted fault tests/faults/clkgen_feedback_before_chain.patch takes the hold gate's feedback from sample_gate in both the schematic and the script, so LVS still passes and clk_gap must fail.
+
+Figures of the clkgen bench, extracted layout against schematic (`signoff run signoff/trisca_clkgen.toml` and `signoff sim signoff/trisca_clkgen.toml clkgen --schematic --samples 0` at revision 9f032a3):
+
+| Corner | gap_ns extracted | gap_ns schematic | lead_ns extracted | lead_ns schematic | release_ns extracted | release_ns schematic |
+|---|---|---|---|---|---|---|
+| tt | 1.41 | 1.19 | 1.60 | 0.72 | 2.70 | 2.24 |
+| ss_hot | 2.07 | 1.71 | 2.20 | 0.96 | 3.67 | 3.01 |
+| ss_cold | 1.55 | 1.27 | 1.83 | 0.79 | 3.04 | 2.48 |
+| ff_cold | 0.95 | 0.82 | 1.16 | 0.53 | 1.98 | 1.67 |
+| ff_hot | 1.33 | 1.15 | 1.40 | 0.64 | 2.46 | 2.09 |
+
+The lead grows most, because early_n and early_bar_n, the outputs of the early chains' long-channel stages, also feed the p1 and p1b logic several columns away and keep their tracks (about 14 and 12 fF).
+
