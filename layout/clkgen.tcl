@@ -66,6 +66,8 @@ set DEV {
 
 # one pmos row over one nmos row, in the order of the schematic, each output driver beside the
 # gates that feed it; each column is one pair of kit devices of one length, source left
+# every device is one finger, the 6 um drivers too, because the generator puts the gate contacts
+# of neighbouring fingers at l = 0.13 um 0.08 um apart (M1.b)
 set PAIRS {
     {M2 M1} {M4 M3} {M8 M5} {M9 M6} {M10 M7}
     {M12 M11} {M14 M13} {M16 M15} {M18 M17} {M22 M21} {M24 M23} {M20 M19}
