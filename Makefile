@@ -42,6 +42,9 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) $(abspath $@) >$*.log 2>&1 </dev/null
 	@grep -q '^$*: ' build/layout/$*.log || { echo "magic drew no $* (build/layout/$*.log)" >&2; rm -f $@; exit 1; }
 
+# the two smaller gates source the plain gate's script
+build/layout/tgate_x.gds build/layout/tgate_dummy.gds: layout/tgate.tcl
+
 # LU.b as the rule states it, on every drawn leaf (the kit's deck checks less: layout/README.md)
 latchup: $(DRAWN:%=build/layout/%.gds)
 	$(PYTHON_EXE) layout/latchup.py $^

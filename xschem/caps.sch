@@ -67,19 +67,3 @@ N 1120 350 1120 400 {lab=a}
 N 560 400 710 400 {lab=a}
 N 710 400 1120 400 {lab=a}
 N 710 120 710 400 {lab=a}
-T {wire loads} -470 -140 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} -440 -50 0 0 {name=CX C=5f model=cparasitic spiceprefix=X}
-N -440 -20 -440 0 {lab=vss}
-C {lab_pin.sym} -440 0 0 1 {name=l1 sig_type=std_logic lab=vss}
-T {top-plate straps and the
-route to the ota} -350 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -440 150 0 0 {name=CA C=15f model=cparasitic spiceprefix=X}
-N -440 180 -440 200 {lab=vss}
-C {lab_pin.sym} -440 200 0 1 {name=l2 sig_type=std_logic lab=vss}
-T {four bottom plates at about
-3 fF each, and the route} -350 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -440 470 0 0 {name=CB C=15f model=cparasitic spiceprefix=X}
-N -440 500 -440 520 {lab=vss}
-C {lab_pin.sym} -440 520 0 1 {name=l3 sig_type=std_logic lab=vss}
-T {four bottom plates at about
-3 fF each, and the route} -350 460 0 0 0.2 0.2 {}

@@ -38,12 +38,3 @@ w for 400 ohm worst at ss_cold} -120 130 0 0 0.2 0.2 {}
 T {shortest l gives the most
 conductance per fF of gate
 near 0.65 V, where the nmos fades} 240 130 0 0 0.2 0.2 {}
-T {wire loads} 520 -160 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 540 -70 0 0 {name=CA C=3f model=cparasitic spiceprefix=X}
-N 540 -40 540 -20 {lab=vss}
-C {lab_pin.sym} 540 -20 0 1 {name=l3 sig_type=std_logic lab=vss}
-T {estimate} 640 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 540 130 0 0 {name=CB C=3f model=cparasitic spiceprefix=X}
-N 540 160 540 180 {lab=vss}
-C {lab_pin.sym} 540 180 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {estimate} 640 120 0 0 0.2 0.2 {}

@@ -34,10 +34,5 @@ and ss by 0.5 mV at the input} -120 130 0 0 0.2 0.2 {}
 T {l as the gate's pmos, 18u of its 44u:
 each um moves every corner by about
 +0.5 mV at the input} 240 130 0 0 0.2 0.2 {}
-T {wire load} 520 -160 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 540 -70 0 0 {name=CA C=3f model=cparasitic spiceprefix=X}
-N 540 -40 540 -20 {lab=vss}
-C {lab_pin.sym} 540 -20 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {estimate} 640 -80 0 0 0.2 0.2 {}
 N 380 100 540 100 {lab=a}
 C {lab_pin.sym} 540 100 0 1 {name=l3 sig_type=std_logic lab=a}

@@ -36,12 +36,3 @@ T {6u: a 24u nmos needed a 9u dummy, whose
 gate leaked 0.48 nA into x at ff_hot} -120 130 0 0 0.2 0.2 {}
 T {as the plain gate's pmos, its well
 on the t-switch's middle node} 240 130 0 0 0.2 0.2 {}
-T {wire loads} 520 -160 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 540 -70 0 0 {name=CA C=3f model=cparasitic spiceprefix=X}
-N 540 -40 540 -20 {lab=vss}
-C {lab_pin.sym} 540 -20 0 1 {name=l3 sig_type=std_logic lab=vss}
-T {estimate} 640 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 540 130 0 0 {name=CB C=3f model=cparasitic spiceprefix=X}
-N 540 160 540 180 {lab=vss}
-C {lab_pin.sym} 540 180 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {estimate} 640 120 0 0 0.2 0.2 {}
