@@ -1,6 +1,6 @@
 # Drawn core
 
-layout/ota_core.tcl is the Magic script that draws ota_core: the folded-cascode OTA, its two boosters (boostn, boostp) and its bias generator, as one flat cell of the kit's own devices. `make layout` runs it in batch mode and writes build/layout/ota_core.gds (with build/layout/magic.log); nothing else is written, and no GDS, extraction or waveform is committed. The capacitors, switches and clock generator of the stage stay schematic.
+layout/ota_core.tcl is the Magic script that draws ota_core: the folded-cascode OTA, its two boosters (boostn, boostp) and its bias generator, as one flat cell of the kit's own devices. `make layout` runs it in batch mode and writes build/layout/ota_core.gds (with build/layout/magic.log); nothing else is written, and no GDS, extraction or waveform is committed. The capacitor array and the transmission gates have scripts of their own, described below.
 
 ![ota_core as drawn](../doc/plots/ota_core_layout.png)
 
@@ -55,3 +55,76 @@ Wiring capacitance of some nodes, the sum of the extracted netlist's capacitors 
 | out | 71 | inp, inn | 15, 23 |
 
 The cell is 164.3 um by 180.8 um (29733 um², signoff's figure ota_core.area_um2 in CI's run of revision 4c71d5e). Each figure of the stage with the extracted core is in the datasheet, with the run that made it.
+
+## Capacitor array
+
+layout/caps.tcl draws caps: Cs (x to a) and Cf (x to b), 1 pF each, as eight 0.25 pF cap_cmim units of 12.86 um square from the kit's generator. The units stand in two rows, s f f s over f s s f, so that Cs and Cf share one centroid, and a ring of sixteen dummy units of the same size surrounds them. Units in a row are 2 um apart. The two active rows are 4 um apart and 3 um from the dummy rows.
+
+| Net | Layers | Route |
+|---|---|---|
+| x | TopMetal1 | a 2 um strap from each top plate into the gap between the active rows, and one 2 um spine along that gap, which leaves on the left between two dummies |
+| a, b | Metal5, Metal4, Metal3 | a Metal5 tab on the outer side of each bottom plate, a via4 0.96 um from the MIM, a Metal4 stub to a Metal3 bus above the upper row or below the lower one (a inner, b outer), and two Metal4 lines in the gap before the last column, which leave at the bottom |
+| vss | Metal1 on a ptap ring | 2 um outside the array, under every dummy's tie |
+
+Both active rows meet the spine alike, mirrored about it, so every Cs unit has a Cf unit with the same x metal beside it. The bottom-plate routes all lie on the outer sides of the rows, so that no a or b metal lies under or beside the x spine or its straps. MIM.i keeps a via4 0.81 um from the MIM, which is why each bottom plate needs its tab.
+
+Both plates of every dummy are tied to vss. A TopMetal1 strap and a TopVia1 take the top plate onto a Metal5 tab of its bottom plate, and a via stack takes the tab down to the ring. Each dummy then extracts as a cap_cmim with both terminals on vss, which LVS drops and which carries no charge in simulation. A floating top plate would extract as a device that the schematic lacks.
+
+signoff/trisca_caps.toml (kind analog) signs off caps alone with the bench benches/caps.sp. The bench holds every plate at vdd/2, drives x with an AC source at 1 MHz and holds a and b with sources whose currents give Cs and Cf. The rest of the current of x is its parasitic, which comes mostly from the spine's TopMetal1 edges over the substrate (about 6 fF) and from the sidewall between the outer units' top plates and the dummies' (about 7 fF).
+
+| Corner | Cs (pF) | Cf (pF) | cap_ratio, abs(Cf/Cs - 1) (%) | x_parasitic (fF) |
+|---|---|---|---|---|
+| tt | 1.0063 | 1.0062 | 0.0074 | 13.9 |
+| ss_hot | 1.1057 | 1.1057 | 0.0068 | 13.9 |
+| ss_cold | 1.1053 | 1.1052 | 0.0068 | 13.9 |
+| ff_cold | 0.9068 | 0.9068 | 0.0082 | 13.9 |
+| ff_hot | 0.9072 | 0.9072 | 0.0082 | 13.9 |
+
+The limits are 0.1% and 20 fF. The small remaining mismatch comes from the a and b buses, which are not mirrored between the rows.
+
+| Net | Wiring (fF) | To x | To a | To b | To vss |
+|---|---|---|---|---|---|
+| x | 25.4 | | 5.8 | 5.7 | 13.9 |
+| a | 39.3 | 5.8 | | 16.2 | 17.4 |
+| b | 42.5 | 5.7 | 16.2 | | 20.6 |
+
+The cell is 101.4 um by 73.2 um (7424 um², caps.area_um2). The figures are from the extracted array, `signoff run signoff/trisca_caps.toml` at revision ff3dc52, and the wiring from `signoff extract signoff/trisca_caps.toml caps` at the same revision. The array has no N+ diffusion, so latchup.py has nothing to measure there.
+
+## Transmission gates
+
+layout/tgate.tcl draws tgate, and layout/tgate_x.tcl and layout/tgate_dummy.tcl set their own devices and then source it (the Makefile knows that both depend on tgate.tcl).
+
+| Cell | NMOS (gate on) | PMOS (gate onb) | Strips, left to right |
+|---|---|---|---|
+| tgate | 24/0.35 um, 4 fingers of 6 um | 44/0.13 um, 8 fingers of 5.5 um | a b a b .. a |
+| tgate_x | 6/0.35 um, 1 finger | 44/0.13 um, 8 fingers of 5.5 um | a b a b .. a |
+| tgate_dummy | 0.75/0.35 um, 1 finger | 18/0.13 um, 4 fingers of 4.5 um | a only |
+
+Each device is one kit device from the generator, with its gate contacts on top. The NMOS stands on the left and the PMOS 2 um to its right, diffusions level. A Metal3 track for a (low) and one for b (high) cross both devices, with a via2 on every strip of their net. The generator's Metal2 covers only the lower 40% of the a strips and the upper 40% of the b strips, which halves the sidewall capacitance between neighbouring strips (a to b in tgate is 8.9 fF, against 17.6 fF with full cover). The gates rise in Metal2 to a Metal2 bar for each device that runs out to its pin. At l = 0.13 um the generator's gate contacts are only 0.08 um apart (M1.b), so a Metal1 bar joins them.
+
+The PMOS has an ntap strip under it in an NWell of its own, and a ptap ring surrounds the whole gate and ties the NMOS. The ring also keeps every other well away from this one, because the well pin vdd of tgate_x and tgate_dummy is the signal node zero in the stage.
+
+| Pin (Metal2) | Side |
+|---|---|
+| a, on, vss | left |
+| b, onb, vdd | right |
+
+The devices of tgate_dummy have source and drain both on a, but their gates are on on and onb, so LVS does not drop them as shorted dummies. It compares their sizes like any other device (a PMOS drawn with three fingers fails with W=13.5 against 18), and the extracted netlist that the benches simulate keeps all five fingers. Note that Magic gives the whole PMOS diffusion of node a to one finger's source (as = 5.99 pm², ps = 49.7 um) and still gives each finger its drain, so the dummy PMOS's junction area reads 10.1 um² where 8.2 um² is drawn, and the NMOS's reads 0.26 um² against 0.51 um². The plain gates' areas add up as drawn.
+
+signoff/trisca_tgate.toml (kind analog) signs off the three cells, and the row switch_ron runs benches/tgate_ron.sp on the extracted tgate. The extraction is of capacitance only, so the on-resistance is that of the schematic.
+
+| Corner | switch_ron, extracted (ohm) | Schematic (ohm) |
+|---|---|---|
+| tt | 134.2 | 134 |
+| ss_hot | 237.6 | |
+| ss_cold | 400.3 | 400 |
+| ff_cold | 79.7 | |
+| ff_hot | 93.1 | |
+
+| Cell | Size (um) | a (fF) | b (fF) | a to b (fF) | Worst distance to a tie, latchup.py (um) |
+|---|---|---|---|---|---|
+| tgate | 15.06 by 11.26 | 11.6 | 10.8 | 8.9 | 5.01 |
+| tgate_x | 12.87 by 11.26 | 9.6 | 9.1 | 7.5 | 3.13 |
+| tgate_dummy | 10.83 by 9.76 | 2.0 | | | 3.06 |
+
+The wiring is the sum of the extracted capacitors on each net, which includes the coupling between a and b, from `signoff extract signoff/trisca_tgate.toml tgate tgate_x tgate_dummy` at revision ff3dc52. The on-resistance is from `signoff run signoff/trisca_tgate.toml` at the same revision.
