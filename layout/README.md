@@ -4,7 +4,7 @@ layout/ota_core.tcl is the Magic script that draws ota_core: the folded-cascode 
 
 ![ota_core as drawn](../doc/plots/ota_core_layout.png)
 
-The picture is made by `make layout-plot` (scripts/plot_layout.py, the kit's KLayout layer colours) from the GDS that `make layout` builds.
+The pictures on this page are made by `make layout-plot` (scripts/plot_layout.py, the kit's KLayout layer colours) from the GDS that `make layout` builds.
 
 ## How it is drawn
 
@@ -58,6 +58,8 @@ The cell is 164.3 um by 180.8 um (29733 um², signoff's figure ota_core.area_um2
 
 ## Capacitor array
 
+![caps as drawn](../doc/plots/caps_layout.png)
+
 layout/caps.tcl draws caps: Cs (x to a) and Cf (x to b), 1 pF each, as eight 0.25 pF cap_cmim units of 12.86 um square from the kit's generator. The units stand in two rows, s f f s over f s s f, so that Cs and Cf share one centroid, and a ring of sixteen dummy units of the same size surrounds them. Units in a row are 2 um apart. The two active rows are 4 um apart and 3 um from the dummy rows.
 
 | Net | Layers | Route |
@@ -91,6 +93,8 @@ The limits are 0.1% and 20 fF. The small remaining mismatch comes from the a and
 The cell is 101.4 um by 73.2 um (7424 um², caps.area_um2). The figures are from the extracted array, `signoff run signoff/trisca_caps.toml` at revision ff3dc52, and the wiring from `signoff extract signoff/trisca_caps.toml caps` at the same revision. The array has no N+ diffusion, so latchup.py has nothing to measure there.
 
 ## Transmission gates
+
+![tgate as drawn](../doc/plots/tgate_layout.png)
 
 layout/tgate.tcl draws tgate, and layout/tgate_x.tcl and layout/tgate_dummy.tcl set their own devices and then source it (the Makefile knows that both depend on tgate.tcl).
 
