@@ -113,17 +113,17 @@ The PMOS has an ntap strip under it in an NWell of its own, and a ptap ring surr
 | a, on, vss | left |
 | b, onb, vdd | right |
 
-The devices of tgate_dummy have source and drain both on a, but their gates are on on and onb, so LVS does not drop them as shorted dummies. It compares their sizes like any other device (a PMOS drawn with three fingers fails with W=13.5 against 18), and the extracted netlist that the benches simulate keeps all five fingers. Note that Magic gives the whole PMOS diffusion of node a to one finger's source (as = 5.99 pm², ps = 49.7 um) and still gives each finger its drain, so the dummy PMOS's junction area reads 10.1 um² where 8.2 um² is drawn, and the NMOS's reads 0.26 um² against 0.51 um². The plain gates' areas add up as drawn.
+The devices of tgate_dummy have source and drain both on a, but their gates are on on and onb, so LVS does not drop them as shorted dummies. It compares their sizes like any other device (a PMOS drawn with three fingers fails with W=13.5 against 18), and the extracted netlist that the benches simulate keeps all five fingers. Note that Magic gives the whole PMOS diffusion of node a to one finger's source (as = 5.99 um², ps = 49.7 um) and still gives each finger its drain, so the dummy PMOS's junction area reads 10.1 um² where 8.2 um² is drawn, and the NMOS's reads 0.26 um² against 0.51 um². The junction areas of tgate add up as drawn.
 
 signoff/trisca_tgate.toml (kind analog) signs off the three cells, and the row switch_ron runs benches/tgate_ron.sp on the extracted tgate. The extraction is of capacitance only, so the on-resistance is that of the schematic.
 
 | Corner | switch_ron, extracted (ohm) | Schematic (ohm) |
 |---|---|---|
-| tt | 134.2 | 134 |
-| ss_hot | 237.6 | |
-| ss_cold | 400.3 | 400 |
-| ff_cold | 79.7 | |
-| ff_hot | 93.1 | |
+| tt | 134.2 | 134.2 |
+| ss_hot | 237.6 | 237.6 |
+| ss_cold | 400.3 | 400.3 |
+| ff_cold | 79.7 | 79.7 |
+| ff_hot | 93.1 | 93.1 |
 
 | Cell | Size (um) | a (fF) | b (fF) | a to b (fF) | Worst distance to a tie, latchup.py (um) |
 |---|---|---|---|---|---|
@@ -131,4 +131,4 @@ signoff/trisca_tgate.toml (kind analog) signs off the three cells, and the row s
 | tgate_x | 12.87 by 11.26 | 9.6 | 9.1 | 7.5 | 3.13 |
 | tgate_dummy | 10.83 by 9.76 | 2.0 | | | 3.06 |
 
-The wiring is the sum of the extracted capacitors on each net, which includes the coupling between a and b, from `signoff extract signoff/trisca_tgate.toml tgate tgate_x tgate_dummy` at revision ff3dc52. The on-resistance is from `signoff run signoff/trisca_tgate.toml` at the same revision.
+The wiring is the sum of the extracted capacitors on each net, which includes the coupling between a and b, from `signoff extract signoff/trisca_tgate.toml tgate tgate_x tgate_dummy` at revision ff3dc52. The on-resistance is from `signoff run signoff/trisca_tgate.toml` at the same revision, and the schematic's from `signoff sim signoff/trisca_tgate.toml tgate_ron --schematic`.
