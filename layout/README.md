@@ -113,7 +113,7 @@ The PMOS has an ntap strip under it in an NWell of its own, and a ptap ring surr
 | a, on, vss | left |
 | b, onb, vdd | right |
 
-The devices of tgate_dummy have source and drain both on a, but their gates are on on and onb, so LVS does not drop them as shorted dummies. It compares their sizes like any other device (a PMOS drawn with three fingers fails with W=13.5 against 18), and the extracted netlist that the benches simulate keeps all five fingers. Note that Magic gives the whole PMOS diffusion of node a to one finger's source (as = 5.99 um², ps = 49.7 um) and still gives each finger its drain, so the dummy PMOS's junction area reads 10.1 um² where 8.2 um² is drawn, and the NMOS's reads 0.26 um² against 0.51 um². The junction areas of tgate add up as drawn.
+The devices of tgate_dummy have source and drain both on a, but their gates are on on and onb, so LVS does not drop them as shorted dummies. It compares their sizes like any other device (a PMOS drawn with three fingers fails with W=13.5 against 18), and the extracted netlist that the benches simulate keeps all five fingers. Note that Magic gives the whole PMOS diffusion of node a to one finger's source (as = 5.99 um², ps = 49.7 um) and leaves as = 0 on the other three, for which the kit's subcircuit then computes both as and ad by its own rule. The dummy PMOS therefore simulates with 16.0 um² of junction on a (x in the stage) where 8.2 um² is drawn and the schematic has 8.2 um². The NMOS comes out at 0.51 um², as drawn. Every device of tgate and tgate_x has both areas set, and they add up as drawn.
 
 signoff/trisca_tgate.toml (kind analog) signs off the three cells, and the row switch_ron runs benches/tgate_ron.sp on the extracted tgate. The extraction is of capacitance only, so the on-resistance is that of the schematic.
 
