@@ -1,5 +1,8 @@
 import importlib.util
 import math
+import os
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -120,3 +123,30 @@ def test_one_failing_cell_fails_the_run(tmp_path):
 
 def test_no_arguments_is_an_error():
     assert run().returncode == 2
+
+
+# the planted fault: a tie strip left out of a copy of a layout script
+PATCH = ROOT / "tests" / "faults" / "layout_tie_strip_missing.patch"
+MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+
+
+def draw(script, gds):
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script), str(gds)],
+                            cwd=gds.parent, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=600)
+    assert gds.is_file(), result.stdout[-2000:] + result.stderr[-2000:]
+
+
+def test_planted_missing_tie_strip_is_caught(tmp_path):
+    patched = re.search(r"^\+\+\+ b/(layout/\S+\.tcl)$", PATCH.read_text(), re.MULTILINE).group(1)
+    for name in ("clean", "patched"):
+        shutil.copytree(ROOT / "layout", tmp_path / name / "layout")
+    subprocess.run(["git", "apply", str(PATCH)], cwd=tmp_path / "patched", check=True)
+
+    verdicts = {}
+    for name in ("clean", "patched"):
+        gds = tmp_path / name / "cell.gds"
+        draw(tmp_path / name / patched, gds)
+        verdicts[name] = run(gds)
+    assert verdicts["clean"].returncode == 0, verdicts["clean"].stdout
+    assert verdicts["patched"].returncode == 1
+    assert "fail" in verdicts["patched"].stdout
