@@ -24,8 +24,25 @@ rin in_source in 100
 xdut vdd 0 in vcm out clk iref trisca
 xadc out track trackb vdd 0 adc_load
 
-* the unity-gain sampling loop needs a start near its solution for the operating point
-.nodeset v(out)={vdd/2} v(xdut.x)={vdd/2}
+* the unity-gain sampling loop and the clock generator start in the sampling state, the plates at
+* the first input level: with every leaf extracted the operating point at ss_cold otherwise fails
+* through gmin and source stepping alike, or converges only by chance
+.nodeset v(out)={vdd/2} v(xdut.x)={vdd/2} v(vcm)={vdd/2}
++ v(xdut.xstage.a)={vdd/2+0.1} v(xdut.xstage.b)={vdd/2+0.1} v(xdut.xstage.xswitches.zero)={vdd/2}
++ v(xdut.xstage.p1)={vdd} v(xdut.xstage.p1b)=0 v(xdut.xstage.p1e)={vdd} v(xdut.xstage.p1eb)=0
++ v(xdut.xstage.p2)=0 v(xdut.xstage.p2b)={vdd}
++ v(xdut.xstage.xclock.clk_n)=0 v(xdut.xstage.xclock.clk_buffer)={vdd}
++ v(xdut.xstage.xclock.sample_gate)={vdd} v(xdut.xstage.xclock.sample_delay1)=0
++ v(xdut.xstage.xclock.sample_delay2)={vdd} v(xdut.xstage.xclock.sample_delay3)=0
++ v(xdut.xstage.xclock.sample_ready)={vdd} v(xdut.xstage.xclock.sample_ready_n)=0
++ v(xdut.xstage.xclock.early_n)=0 v(xdut.xstage.xclock.early_delay)={vdd}
++ v(xdut.xstage.xclock.early_bar_n)={vdd} v(xdut.xstage.xclock.early_bar_delay)=0
++ v(xdut.xstage.xclock.p1_drive)=0 v(xdut.xstage.xclock.p1b_drive)={vdd}
++ v(xdut.xstage.xclock.p1b_sense)={vdd}
++ v(xdut.xstage.xclock.hold_gate)=0 v(xdut.xstage.xclock.hold_delay1)={vdd}
++ v(xdut.xstage.xclock.hold_delay2)=0 v(xdut.xstage.xclock.hold_delay3)={vdd}
++ v(xdut.xstage.xclock.hold_ready)=0 v(xdut.xstage.xclock.hold_ready_n)={vdd}
++ v(xdut.xstage.xclock.p2b_sense)=0
 .ic v(xadc.sample)={vdd/2}
 
 .control

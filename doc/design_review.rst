@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work against the specification alone. Each finding below came with a failing case, the architecture was changed as shown, and no limit was eased. Case 8 comes from a second reading of the architecture against the specification, cases 9 to 13 from the review of the gain-boosted revision with the first cut's measured figures, case 14 from a stage simulation of the first cut, and cases 15 to 19 from a review of the signed-off stage (its netlists, benches, model and layout, with single benches at single corners). The fix column states the design as it is built. The last column names only a test or run that covers the case in full, and says plainly what is not covered.
+The architecture was reviewed before any design work against the specification alone. Each finding below came with a failing case, the architecture was changed as shown, and no limit was eased. Case 8 comes from a second reading of the architecture against the specification, cases 9 to 13 from the review of the gain-boosted revision with the first cut's measured figures, case 14 from a stage simulation of the first cut, cases 15 to 19 from a review of the signed-off stage (its netlists, benches, model and layout, with single benches at single corners), and cases 20 and 21 from a review of the drawn core against the kit's rules and its extracted netlist. The fix column states the design as it is built. The last column names only a test or run that covers the case in full, and says plainly what is not covered.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +85,7 @@ The architecture was reviewed before any design work against the specification a
    * - 15
      - The stage's output sat 9.1 mV below 2 in − vcm at tt and 11.7 mV below at ss_cold_hv, from the charge that the x switch leaves on x when p1e falls, which the auto-zero does not remove. The offset row judges the OTA alone, and the settle and gain figures take differences, so nothing measured it.
      - serious
-     - Only the gate on x opens with p1e. The gate on out stays closed until p1, so the OTA holds the T-switch's middle node while x is released, and a half-size dummy on x (tgate_dummy, NMOS 9 um and PMOS 19 um) takes back the gate's charge. Attempts in doc/failures.md (The stage's own offset).
+     - Only the gate on x opens with p1e. The gate on out stays closed until p1, so the OTA holds the T-switch's middle node while x is released, and a dummy on x (tgate_dummy, NMOS 0.75 um and PMOS 18 um, switched in antiphase) takes back the gate's charge. Attempts in doc/failures.md (The stage's own offset).
      - Row stage_offset (±2 mV at the input, a row of the project's own) on the stage bench at every corner, with the ADC's switched load, and row stage_offset_sigma (30 fixed-seed mismatch samples of the stage_offset bench at tt). ``tests/test_measure.py::test_stage_offset_is_input_referred_with_its_sign``.
    * - 16
      - The benches were kinder than the ADC. A switched ADC capacitor moved the offset to −13.8 mV at tt, one that closes before p1e falls corrupts the sample (61% gain error), vcm from 1 kohm and 10 pF gives 1.07 mV of settling error at tt, and no hold reached the ends of the output range, where the step from vcmi is largest.
@@ -107,3 +107,13 @@ The architecture was reviewed before any design work against the specification a
      - serious
      - Tests with Cs unequal to Cf, with an overshooting settling signal and with known answers for model_figures, corner_stage and the bench's main. Each of 26 single-line mutants, these fourteen among them, was applied to a copy of the model or its bench, and each fails at least one test (revision 7972633).
      - ``tests/test_model.py`` and ``tests/test_model_bench.py``. The mutants themselves are not kept in the project.
+   * - 20
+     - The kit's LU.b, in the deck that signoff's DRC runs, flags an N+ area only when no part of it touches the ties grown by 20 um, while the rule requires every part of it within 20 um. The core's true worst was 18.0 um, and a plausible resize of M5/M6 to 22.0 um passes the kit's deck.
+     - serious
+     - layout/latchup.py measures the distance from every point of every N+ area outside an NWell to the nearest substrate tie on each drawn GDS, prints the worst and fails above 20 um or on a missing or unreadable GDS. The kit's LU.b stays open in signoff/pending under a reason that starts with 'tool:'. A ptap strip now lies under each NWell of the core, and its worst distance is 11.9 um.
+     - ``make latchup`` on every drawn cell in CI. ``tests/test_latchup.py`` with known distances, a strip that touches the grown tie at one end and reaches 22 um at the other, and the planted patch tests/faults/layout_tie_strip_missing.patch (the clock generator's ptap strip left out), which must fail.
+   * - 21
+     - The input pair's dummies were separate diffusions, so four of M1's six fingers sat at a diffusion end against two of M2's, and the gate pitch differed at the row ends. inn carried 22.8 fF of wiring against inp's 15.3 fF. Every supply junction was one via, at up to 60% of the kit's current limit.
+     - minor
+     - Each row of the pair is one diffusion with a dummy finger at each end, so every active finger has a neighbour on both sides at one pitch, and a ptap ring closes round the pair. inp and inn each have three gate tracks with the same kinds of neighbour, and their trunks stand between two vss shields. Every supply junction has two cuts or more, and the supply trunks are 1.6 um wide.
+     - DRC and LVS of the redrawn core (signoff/trisca_core.toml). The extracted wiring of inp and inn, 15.51 and 15.53 fF (``signoff extract signoff/trisca_core.toml ota_core`` at revision 5c13648), is printed in layout/README.md. No test compares the two nets.

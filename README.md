@@ -65,15 +65,16 @@ The specification's limits are in signoff/trisca.limits.toml, a copy of the lock
 
 | Command | What it does |
 |---|---|
-| `make test` | installs the Python packages, builds the netlists and the layout, runs the tests in tests/ and `signoff run` on every configuration in signoff/ (the stage in signoff/trisca.toml, the drawn core's DRC, LVS and gain in signoff/trisca_core.toml); .ci/run calls it |
+| `make test` | installs the Python packages, builds the netlists and the layouts, measures LU.b on every drawn cell (`make latchup`), runs the tests in tests/ and `signoff run` on every configuration in signoff/ (the stage in signoff/trisca.toml, and each drawn leaf's DRC, LVS and row in its own); .ci/run calls it |
 | `make stage` | simulates the whole stage at tt and plots its output into build/plots/stage_tt.png (`make stage STAGE_PLOT=doc/plots/stage_tt.png` refreshes the committed plot) |
-| `make layout` | draws the OTA core with Magic from layout/ota_core.tcl into build/layout/ota_core.gds |
+| `make layout` | draws every leaf with Magic from its script, layout/CELL.tcl, into build/layout/CELL.gds |
+| `make latchup` | the distance from every point of every N+ area outside an NWell to the nearest substrate tie, on every drawn cell (layout/latchup.py) |
 | `make psrr` | the supply rejection at every corner, a bench that no row reads and that `signoff run` therefore leaves out |
 | `make vcm-sweep` | the stage over the vcm source's resistance at tt and ss_hot, into doc/vcm_sweep.md |
 | `make sine-check` | a transistor sine at tt and ss_cold beside the model's, into doc/sine_check.md |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, into build/crossings (recorded in doc/crossings.md) |
 | `make model-records` | the model's 16384-sample spectrum and static linearity at every corner, from the folders of the last `make test`, into doc/model_records.md |
-| `make plots`, `make layout-plot` | the datasheet's curves from the same folders, and the picture of the drawn core |
+| `make plots`, `make layout-plot` | the datasheet's curves from the same folders, and the pictures of the drawn leaves |
 | `make characterise` | device characterisation, outside CI |
 
 ## Layout of the repository
@@ -82,15 +83,15 @@ The specification's limits are in signoff/trisca.limits.toml, a copy of the lock
 |---|---|
 | xschem/ | leaf cells (ota, boostn, boostp, bias, tgate, tgate_x, tgate_dummy, caps, clkgen) as xschem schematics and symbols, with the reason for each device size beside it |
 | spice/ | hand-written levels: ota_core (OTA with its bias generator) and trisca (the stage, its switches and the sampling switch of two gates) |
-| layout/ | the Magic script that draws ota_core, and a description of the drawn core |
-| benches/ | ngspice decks, one a bench, the command benches (model, boost, margins), the ADC's load (adc.spi), the measurement code that the benches call, and the corners of the crossing and sine runs |
+| layout/ | one Magic script a drawn leaf (ota_core, caps, tgate, tgate_x, tgate_dummy, clkgen), the latch-up measurement and a description of the drawn leaves |
+| benches/ | ngspice decks, one a bench (the capacitor array's among them), the command benches (model, boost, margins), the ADC's load (adc.spi), the measurement code that the benches call, and the corners of the crossing and sine runs |
 | model/ | the Python model of the stage (trisca.py) |
 | scripts/ | device characterisation, the records of the model, the vcm sweep and the sine check, and the plots |
-| signoff/ | the sign-off configurations (the stage, and the drawn core alone), the locked limits copy and the pending list |
-| tests/ | pytest tests of the model, the measurement code and the benches' netlist handling, and the planted faults (two in circuits, one in the layout, one in the clock generator) |
+| signoff/ | the sign-off configurations (the stage, and each drawn leaf alone: trisca_core, trisca_caps, trisca_tgate, trisca_clkgen), the locked limits copy and the pending list |
+| tests/ | pytest tests of the model, the measurement code, the latch-up measurement and the benches' netlist handling, and the planted faults (two in circuits, two in the layout, one in the clock generator) |
 | doc/ | the datasheet, the design review, the failure record, the records of runs outside CI, and the plots |
 | .ci/ | the CI script, which installs what it needs and runs `make test` |
 
 ## Documents
 
-doc/datasheet.md is the reference manual: every row at every corner with the run that made it, the ADC interface, the model and its error budget, the design report at 1.2 V and the planted faults. doc/design_review.rst keeps the faults found in the architecture and in the built stage, each with its fix and the test or run that covers it. doc/failures.md records each design failure with its cause and fix. layout/README.md describes the drawn core. doc/crossings.md, doc/vcm_sweep.md, doc/sine_check.md and doc/model_records.md are records of runs outside CI.
+doc/datasheet.md is the reference manual: every row at every corner with the run that made it, the ADC interface, the model and its error budget, the design report at 1.2 V and the planted faults. doc/design_review.rst keeps the faults found in the architecture and in the built stage, each with its fix and the test or run that covers it. doc/failures.md records each design failure with its cause and fix. layout/README.md describes the drawn leaves. doc/crossings.md, doc/vcm_sweep.md, doc/sine_check.md and doc/model_records.md are records of runs outside CI.

@@ -35,7 +35,7 @@ Every hold starts from out = vcmi + Vos, so the OTA slews from vcmi towards the 
 | Booster of M6 | boostn | xschem | PMOS-input folded cascode with a PMOS mirror, compensated by 0.3 pF to vss |
 | Booster of M4 | boostp | xschem | NMOS-input folded cascode with a high-swing NMOS cascode mirror, compensated by 0.6 pF to vdd |
 | Bias generator | bias | xschem | 10 uA reference mirror, cascode bias diodes, quiet PMOS line, vcmi replica stack, sink bias of boostn (vbnb) |
-| Transmission gate | tgate | xschem | NMOS 24/0.35 um, PMOS 44/0.13 um, with its two estimated wire loads |
+| Transmission gate | tgate | xschem | NMOS 24/0.35 um, PMOS 44/0.13 um |
 | Gate on x | tgate_x | xschem | the T-switch's gate on x: NMOS 6/0.35 um, PMOS 44/0.13 um |
 | Dummy on x | tgate_dummy | xschem | NMOS 0.75/0.35 um and PMOS 18/0.13 um with drain and source on x, switched in antiphase to tgate_x |
 | Capacitors | caps | xschem | Cs and Cf of four 0.25 pF cap_cmim units each, in two rows s f f s over f s s f |
@@ -257,11 +257,20 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 
 The first fault was measured before it was planted, because boostn might have absorbed it. It does not: with vbnc at 0.26 V casc5 falls to 3 mV, and boostn cannot lift it (tt, schematic with the fault).
 
-## Drawn core
+## Drawn leaves
 
 ![ota_core as drawn](plots/ota_core_layout.png)
 
-The OTA core (OTA, both boosters and the bias generator) is drawn by layout/ota_core.tcl, a Magic script that places the kit's devices in two columns of rows round a channel of Metal4 trunks and wires every finger by hand; layout/README.md describes it. The input pair is common-centroid (ABBA over BAAB over ABBA, between dummies), M9/M10 and M7/M8 are interleaved in one diffusion each, M3/M4 and M5/M6 stand in common-centroid units, and each booster's input pair stands beside the trunks that it senses. The cell is 164.3 by 180.8 um. DRC, LVS and the dc_gain row of the drawn core pass in CI (signoff/trisca_core.toml, SIGNOFF PASS in the CI run above), and a planted layout fault (one strap of the input pair left out) fails LVS as it must. The picture is made by `make layout-plot` from the GDS that `make layout` builds.
+Every leaf is drawn by a Magic script of its own in layout/, which places the kit's devices and wires every finger by hand, and layout/README.md describes each. The levels above the leaves are not drawn, and spice/trisca.spice gives each route between blocks an estimated load (20 fF on x, a, b, out, p1, p1b, p2 and p2b, 10 fF on p1e and p1eb).
+
+| Leaf | Drawing | Size (um) |
+|---|---|---|
+| ota_core | two columns of rows round a channel of Metal4 trunks; the input pair common-centroid (ABBA over BAAB over ABBA) with a dummy finger at each end of each diffusion and a ptap ring; M9/M10 and M7/M8 interleaved, M3/M4 and M5/M6 in common-centroid units; inp and inn between vss shields | 170.1 by 172.5 |
+| caps | eight 0.25 pF cap_cmim units, s f f s over f s s f, in a ring of sixteen dummy units tied to vss; the top plates on one TopMetal1 spine (x), a and b on the outer sides | 101.4 by 73.2 |
+| tgate, tgate_x, tgate_dummy | NMOS and PMOS side by side, the PMOS in its own NWell, a ptap ring round each gate, pins on Metal2 | 15.1 by 11.3, 12.9 by 11.3, 10.8 by 9.8 |
+| clkgen | one row of 34 columns, each a PMOS over an NMOS, in the schematic's order, with the drivers beside the gates that they feed | 49.9 by 31.0 |
+
+Each leaf has a configuration of its own, which signs it off with DRC, LVS and one row on its extracted netlist: signoff/trisca_core.toml (dc_gain), signoff/trisca_caps.toml (cap_ratio and x_parasitic), signoff/trisca_tgate.toml (switch_ron) and signoff/trisca_clkgen.toml (clk_gap and clk_lead). The pictures are made by `make layout-plot` from the GDS that `make layout` builds.
 
 ## Limitations
 
@@ -270,6 +279,6 @@ The OTA core (OTA, both boosters and the bias generator) is drawn by layout/ota_
 - The noise stretch row is not met, for the reason given under Performance. The figure is an estimate from .noise and kT/C.
 - The supply rejection is a figure of `make psrr` and no row judges it, since `signoff run` leaves out a bench that no row reads.
 - The output still drifts during a long hold, from what leaks into x through the T-switch's gate on x and its dummy. In use, a hold lasts about 45 ns and the drift in it is a few microvolts.
-- Only the OTA core is drawn. The capacitors, switches and clock generator are schematics whose wire loads are estimates.
-- The script of the project's own that the specification asks for, measuring LU.b and the space beside wide lines, is not written, and stands in signoff/pending. The kit's main deck, which signoff's DRC runs on the drawn core, checks the wide-line rules as stated but not LU.b.
+- The levels above the leaves are not drawn, and their routes are estimated loads.
+- The kit's LU.b, in the deck that signoff's DRC runs, checks less than the rule states, so it stands in signoff/pending under a 'tool:' reason, and layout/latchup.py measures the rule as stated on every drawn cell in CI. The project writes no script for the space beside wide lines, because the kit's main deck checks those rules as stated on every drawn cell, and that item also stands in signoff/pending.
 - The fully differential version with switched-capacitor common-mode feedback is not built, and stands in signoff/pending.

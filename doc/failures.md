@@ -203,3 +203,7 @@ The first model bench at ff_hot with the closer fit failed: no fit of up to twel
 ## Sampling-phase open loop at ss_cold
 
 The model bench's sampling-phase open loop at ss_cold found no operating point (gmin and source stepping failed) and fell back to one with out at 0 V and the servo at its clamp, so the open-loop gain read about 1e-9 and the auto-zero noise share 16 uVrms. Without the ADC's load the operating point converges directly. The ADC's switch is open in the sampling phase and its capacitor floats, so the sampling phase now goes without the ADC's load, which leaves out the junction of its gate on out (a few tens of fF). The sampling-phase open loop also holds out at vcmi now, where the sampling phase holds it, instead of at vdd/2.
+
+## Release of x with the drawn clock generator
+
+The first two drawings of the clock generator (revisions 8e0e1fd and 03a5b7b) ran every net on Metal3 tracks into Metal4 trunks. The long-channel stages of the delay chains drive only a few femtofarads, and the 4.2 fF of each such route slowed them so much that x was released 4.30 ns after clk fell at ss_hot, and the stage's settle row failed there with 6.22 mV. The extracted netlist of 03a5b7b with only the wiring of sample_delay1 and sample_delay3 removed released x at 2.81 ns, so these outputs set it. The outputs of the four long-channel stages and the nodes inside the stacks are now wired in place in Metal2 (about 2.5 fF), and release_ns at ss_hot is 3.67 ns extracted against 3.01 ns on the schematic (revision 9f032a3).

@@ -1,12 +1,27 @@
-# Drawn core
+# Drawn leaves
 
-layout/ota_core.tcl is the Magic script that draws ota_core: the folded-cascode OTA, its two boosters (boostn, boostp) and its bias generator, as one flat cell of the kit's own devices. `make layout` runs it in batch mode and writes build/layout/ota_core.gds (with build/layout/ota_core.log); nothing else is written, and no GDS, extraction or waveform is committed. The capacitors, switches and clock generator of the stage stay schematic.
+Every leaf of the stage is drawn by a Magic script of its own in this folder, which places the kit's devices and wires them by hand-placed routes. `make layout` runs each script in batch mode and writes build/layout/CELL.gds (with build/layout/CELL.log). Nothing else is written, and no GDS, extraction or waveform is committed. Each leaf is signed off alone by a configuration of kind analog (DRC, LVS, its extracted netlist and one row), and signoff/trisca.toml gives every leaf its layout key, so every bench of the stage simulates every leaf extracted. The levels above (trisca, trisca_switches, trisca_sample) are not drawn, and spice/trisca.spice carries estimated loads for the routes between the blocks.
+
+| Leaf | Script | Configuration, row | Size (um) | Worst distance to a tie (um) |
+|---|---|---|---|---|
+| ota_core (OTA, boosters, bias generator) | ota_core.tcl | trisca_core, dc_gain | 170.1 by 172.5 | 11.90 |
+| caps (Cs, Cf) | caps.tcl | trisca_caps, cap_ratio and x_parasitic | 101.4 by 73.2 | no N+ area |
+| tgate | tgate.tcl | trisca_tgate, switch_ron | 15.06 by 11.26 | 5.01 |
+| tgate_x | tgate_x.tcl | trisca_tgate | 12.87 by 11.26 | 3.13 |
+| tgate_dummy | tgate_dummy.tcl | trisca_tgate | 10.83 by 9.76 | 3.06 |
+| clkgen | clkgen.tcl | trisca_clkgen, clk_gap and clk_lead | 49.9 by 31.0 | 7.60 |
+
+The last column is the worst distance from any point of an N+ area outside an NWell to the nearest substrate tie, printed by layout/latchup.py (`make latchup`) at revision f7770b6 (Rules that need care, at the end).
+
+## OTA core
+
+layout/ota_core.tcl draws ota_core: the folded-cascode OTA, its two boosters (boostn, boostp) and its bias generator, as one flat cell of the kit's own devices.
 
 ![ota_core as drawn](../doc/plots/ota_core_layout.png)
 
 The pictures on this page are made by `make layout-plot` (scripts/plot_layout.py, the kit's KLayout layer colours) from the GDS that `make layout` builds.
 
-## How it is drawn
+### How it is drawn
 
 Every transistor is drawn by the kit's generator (`magic::gencell`) as one diffusion of fingers, and the script wires each finger by hand: a Metal2 drop from each source/drain strip to a Metal3 track under the row, a Metal2 riser from each gate to a Metal3 track over it. The tracks run into one channel of vertical Metal4 trunks, one trunk a net, where a via joins each track to its trunk. Signal trunks are 0.4 um wide on a 0.8 um pitch. No router, generator library or schematic writer is used.
 
@@ -47,16 +62,7 @@ The compensation capacitors (boostp's 0.6 pF to vdd, 20 um square; boostn's 0.3 
 
 Each PMOS column sits in one NWell with an ntap strip over its first row and under each row. Each NMOS row has a ptap strip under it, and one more ptap strip lies just under each NWell, over the first NMOS row. Every strip reaches its supply trunk in Metal1. The pair's ring joins the vss trunk and both shields at its lower edge, and a ptap ring surrounds the core.
 
-## Rules that need care
-
-| Rule | Requirement |
-|---|---|
-| LU.b | every part of an N+ area outside an NWell lies within 20 um of a substrate tie |
-| M1.e, M1.f, Mn.e, Mn.f, TM2.bR | 0.22 um beside Metal1 wider than 0.3 um, and 0.24 um beside Metal2 to Metal5 wider than 0.39 um, over a parallel run above 1 um; 0.6 um where width and run both pass 10 um; 5 um beside TopMetal2 wider than 5 um over a run above 50 um |
-
-The kit's main KLayout deck, which signoff's DRC runs whole on every drawn cell, checks the wide-line rules as they are stated. Its LU.b flags an N+ area only when no part of it lies within 20 um of a tie, so it does not check that every part does. layout/latchup.py measures LU.b as it is stated, on every drawn GDS (`make latchup`). The core is drawn to both rules, and its worst N+ point lies 11.9 um from a tie (latchup.py at revision 5c13648).
-
-## Checks and figures
+### Checks and figures
 
 signoff/trisca_core.toml (kind analog) signs off ota_core alone: the kit's DRC decks, LVS (Magic extraction, netgen) and the dc_gain row on the extracted netlist. signoff/trisca.toml gives ota_core its layout key, so every bench of the stage simulates the extracted core. A planted fault (tests/faults/layout_pair_strap_missing.patch) leaves out the fold1 track over the middle input row, and lvs must fail with it.
 
@@ -194,3 +200,12 @@ signoff/trisca_tgate.toml (kind analog) signs off the three cells, and the row s
 | tgate_dummy | 10.83 by 9.76 | 2.0 | | | 3.06 |
 
 The wiring is the sum of the extracted capacitors on each net, which includes the coupling between a and b, from `signoff extract signoff/trisca_tgate.toml tgate tgate_x tgate_dummy` at revision ff3dc52. The on-resistance is from `signoff run signoff/trisca_tgate.toml` at the same revision, and the schematic's from `signoff sim signoff/trisca_tgate.toml tgate_ron --schematic`.
+
+## Rules that need care
+
+| Rule | Requirement |
+|---|---|
+| LU.b | every part of an N+ area outside an NWell lies within 20 um of a substrate tie |
+| M1.e, M1.f, Mn.e, Mn.f, TM2.bR | 0.22 um beside Metal1 wider than 0.3 um, and 0.24 um beside Metal2 to Metal5 wider than 0.39 um, over a parallel run above 1 um; 0.6 um where width and run both pass 10 um; 5 um beside TopMetal2 wider than 5 um over a run above 50 um |
+
+The kit's main KLayout deck, which signoff's DRC runs whole on every drawn cell, checks the wide-line rules as they are stated. Its LU.b flags an N+ area only when no part of it lies within 20 um of a tie, so it does not check that every part does. layout/latchup.py measures LU.b as it is stated on every drawn GDS (`make latchup`, in CI), and fails above 20 um or on a GDS that is missing or unreadable. The kit's LU.b therefore stands in signoff/pending under a reason that starts with 'tool:'. A planted patch, tests/faults/layout_tie_strip_missing.patch, leaves the clock generator's ptap strip out of a copy of its script, and tests/test_latchup.py expects latchup.py to fail on the GDS that the copy draws. Every leaf is drawn to both rules.
