@@ -5,7 +5,7 @@ CELLS := ota_core tgate tgate_x tgate_dummy caps clkgen
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cells layout latchup layout-plot test signoff stage psrr crossings vcm-sweep sine-check characterise clean model-records plots
+.PHONY: all netlists cells layout latchup layout-plot test signoff stage psrr crossings vcm-sweep sine-check dummy-check characterise clean model-records plots
 
 all: cells layout
 
@@ -105,6 +105,14 @@ vcm-sweep: deps cells layout
 	  --out build/vcm_sweep >build/vcm_sweep.log 2>&1 || echo "signoff sim exited $$?" >&2
 	python3 scripts/vcm_sweep.py build/vcm_sweep.log build/vcm_sweep $(VCM_CORNERS) $(VCM_SOURCES) >build/vcm_sweep.md
 	mv build/vcm_sweep.md doc/vcm_sweep.md
+
+# the stage with the dummy on x from its schematic, whose junction areas are the drawn ones, kept
+# out of ci: the extraction misstates them (signoff/pending)
+DUMMY_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_cold_hv
+
+dummy-check: deps cells layout
+	signoff sim signoff/trisca.toml stage --corner $(DUMMY_CORNERS) -D dummy_layout= --samples 0 -j 2 \
+	  --out build/dummy_check
 
 # a transistor sine at two corners beside the model's at the same tone, kept out of ci
 SINE_CORNERS := tt ss_cold

@@ -47,8 +47,9 @@ ldc x out 1e9
 + v(xdut.xclock.hold_ready)={(1-sampling)*vdd} v(xdut.xclock.hold_ready_n)={sampling*vdd}
 + v(xdut.xclock.p2b_sense)={(1-sampling)*vdd}
 
-* the unity-gain loop starts near its solution
-.nodeset v(out)={vdd/2} v(x)={vdd/2}
+* the unity-gain loop and the plates start near their solution: with every leaf extracted the
+* hold-phase operating point at tt otherwise failed through gmin and source stepping alike
+.nodeset v(out)={vdd/2} v(x)={vdd/2} v(xdut.a)={vdd/2} v(xdut.b)={vdd/2} v(xdut.xswitches.zero)={vdd/2}
 
 * bias lines near their ff_cold levels: without them the hold-phase operating point failed at
 * ff_cold once the sampling switches had two gates, through gmin and source stepping alike

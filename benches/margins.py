@@ -138,10 +138,13 @@ def find_devices(flat, table=None):
 
 
 def unknown_devices(flat, found):
-    """Instances with a drain or source on an inner net of the ota that no device of the tables plays."""
+    """Instances with a drain or source on an inner net of the ota that no device of the tables plays.
+
+    A dummy finger with drain, gate and source on one net carries no current, and is left out."""
     known = {path for paths in found.values() for path in paths}
     return [path for path, _, nets in flat
-            if path not in known and any(net.startswith("xota_") for net in (nets[0], nets[2]))]
+            if path not in known and not nets[0] == nets[1] == nets[2]
+            and any(net.startswith("xota_") for net in (nets[0], nets[2]))]
 
 
 def deck(header, netlist, offset, found):

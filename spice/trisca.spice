@@ -27,14 +27,15 @@ xsample_a in a p1 p1b vdd vss trisca_sample
 xsample_b in b p1 p1b vdd vss trisca_sample
 
 * x to out as a t-switch
-* the gate on x has its well on the middle node, which the hold phase ties to vcm, so that its
-* junction on x sits near zero bias instead of at vdd; the tie goes to vcm and not to vcmi because
-* the middle node's charge, dumped on the ota's input reference, slows every hold at ss and 1.26 V
+* the wells of the gate on x and of its dummy sit on vcm, where the middle node also sits in the
+* hold, so the junctions on x see at most vcm - vcmi (0.13 v) while the stage holds; wells on the
+* middle node stepped from vcmi to vcm at every hold start, and the junctions on x passed on a
+* charge that followed vcm - vcmi over the corners (stage offset -1.95 to +1.66 mV when drawn)
 * only the gate on x opens with p1e: the gate on out stays closed until p1, so the ota holds the
 * middle node while x is released, and out's own kick never reaches x; the dummy on x takes back
 * the charge that the gate on x leaves there, which the auto-zero cannot remove
-xzero_x x zero p1e p1eb zero vss tgate_x
-xzero_dummy x p1eb p1e zero vss tgate_dummy
+xzero_x x zero p1e p1eb vcm vss tgate_x
+xzero_dummy x p1eb p1e vcm vss tgate_dummy
 xzero_out zero out p1 p1b vdd vss tgate
 xzero_tie zero vcm p2 p2b vdd vss tgate
 

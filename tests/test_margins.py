@@ -116,6 +116,14 @@ def test_a_device_that_the_tables_do_not_know_is_listed():
     assert margins.unknown_devices(flat, margins.find_devices(flat)) == ["xota.xm11"]
 
 
+def test_a_shorted_dummy_on_a_signal_net_is_left_out():
+    dummies = ("X901 xota_fold1 xota_fold1 xota_fold1 vss sg13_lv_nmos w=4u l=0.25u\n"
+               "X902 xota_fold2 vss xota_fold2 vss sg13_lv_nmos w=4u l=0.25u\n")
+    flat = margins.devices(flat_core().replace(".ends", dummies + ".ends"))
+    # drain, gate and source on one net: no current, left out; a gate elsewhere still counts
+    assert margins.unknown_devices(flat, margins.find_devices(flat)) == ["x902"]
+
+
 def test_deck_takes_the_worst_finger():
     found = margins.find_devices(margins.devices(flat_core()))
     text = margins.deck("header.spice", "cells.spice", 0.25, found)

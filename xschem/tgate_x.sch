@@ -35,4 +35,4 @@ whose gate, on in the hold, leaks into x} -60 -210 0 0 0.2 0.2 {}
 T {6u: a 24u nmos needed a 9u dummy, whose
 gate leaked 0.48 nA into x at ff_hot} -120 130 0 0 0.2 0.2 {}
 T {as the plain gate's pmos, its well
-on the t-switch's middle node} 240 130 0 0 0.2 0.2 {}
+on vcm in the stage} 240 130 0 0 0.2 0.2 {}

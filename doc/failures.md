@@ -207,3 +207,9 @@ The model bench's sampling-phase open loop at ss_cold found no operating point (
 ## Release of x with the drawn clock generator
 
 The first two drawings of the clock generator (revisions 8e0e1fd and 03a5b7b) ran every net on Metal3 tracks into Metal4 trunks. The long-channel stages of the delay chains drive only a few femtofarads, and the 4.2 fF of each such route slowed them so much that x was released 4.30 ns after clk fell at ss_hot, and the stage's settle row failed there with 6.22 mV. The extracted netlist of 03a5b7b with only the wiring of sample_delay1 and sample_delay3 removed released x at 2.81 ns, so these outputs set it. The outputs of the four long-channel stages and the nodes inside the stacks are now wired in place in Metal2 (about 2.5 fF), and release_ns at ss_hot is 3.67 ns extracted against 3.01 ns on the schematic (revision 9f032a3).
+
+## The stage offset with every leaf drawn
+
+With every leaf extracted, the stage offset spread from −1.95 mV at ff_hot to +1.66 mV at ss_cold (at the input, stage bench, `signoff run signoff/trisca.toml` at revision 3f8e3a5), against −0.76 and +0.72 mV with schematic leaves. It followed vcm − vcmi, which is −0.133 V at ss_cold and +0.080 V at ff_hot. Single-corner runs with one leaf back on its schematic found where it came from. With tgate_x's schematic the offset read +0.09 mV at ss_cold and −2.96 mV at ff_hot, and with clkgen's schematic +1.70 mV at ss_cold. With tgate_dummy's schematic, whose junction areas are the drawn ones, it read +2.23 mV at ss_cold, outside the stage_offset row.
+
+The wells of tgate_x and tgate_dummy sat on the T-switch's middle node, which follows out while the stage samples and is tied to vcm through the hold. At every hold start the wells stepped from vcmi to vcm after x was released, and the PMOS junctions on x carried a charge of their capacitance times vcm − vcmi onto the summing node. The extracted gate and dummy have larger junctions and perimeters on x than the schematics compute, and their a-to-b wiring adds 7.5 fF, so the drawn stage carried more of that charge. Both wells now sit on vcm, where the middle node also sits through the hold, so nothing steps under the junctions on x, and their bias in the hold is the same as before. The offset then read −0.35 mV at ss_cold and −0.53 mV at ff_hot (stage bench, every leaf extracted).
