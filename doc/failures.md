@@ -210,6 +210,6 @@ The first two drawings of the clock generator (revisions 8e0e1fd and 03a5b7b) ra
 
 ## The stage offset with every leaf drawn
 
-With every leaf extracted, the stage offset spread from −1.95 mV at ff_hot to +1.66 mV at ss_cold (at the input, stage bench, `signoff run signoff/trisca.toml` at revision 3f8e3a5), against −0.76 and +0.72 mV with schematic leaves. It followed vcm − vcmi, which is −0.133 V at ss_cold and +0.080 V at ff_hot. Single-corner runs with one leaf back on its schematic found where it came from. With tgate_x's schematic the offset read +0.09 mV at ss_cold and −2.96 mV at ff_hot, and with clkgen's schematic +1.70 mV at ss_cold. With tgate_dummy's schematic, whose junction areas are the drawn ones, it read +2.23 mV at ss_cold, outside the stage_offset row.
+With every leaf extracted, the stage offset spread from −1.95 mV at ff_hot to +1.66 mV at ss_cold (at the input, stage bench, `signoff run signoff/trisca.toml` at revision b5f2ede), against −0.76 and +0.72 mV with schematic leaves. It followed vcm − vcmi, which is −0.133 V at ss_cold and +0.080 V at ff_hot. Single-corner runs with one leaf back on its schematic found where it came from. With tgate_x's schematic the offset read +0.09 mV at ss_cold and −2.96 mV at ff_hot, and with clkgen's schematic +1.70 mV at ss_cold. With tgate_dummy's schematic, whose junction areas are the drawn ones, it read +2.23 mV at ss_cold, outside the stage_offset row.
 
-The wells of tgate_x and tgate_dummy sat on the T-switch's middle node, which follows out while the stage samples and is tied to vcm through the hold. At every hold start the wells stepped from vcmi to vcm after x was released, and the PMOS junctions on x carried a charge of their capacitance times vcm − vcmi onto the summing node. The extracted gate and dummy have larger junctions and perimeters on x than the schematics compute, and their a-to-b wiring adds 7.5 fF, so the drawn stage carried more of that charge. Both wells now sit on vcm, where the middle node also sits through the hold, so nothing steps under the junctions on x, and their bias in the hold is the same as before. The offset then read −0.35 mV at ss_cold and −0.53 mV at ff_hot (stage bench, every leaf extracted).
+The wells of tgate_x and tgate_dummy sat on the T-switch's middle node, which follows out while the stage samples and is tied to vcm through the hold. At every hold start the wells stepped from vcmi to vcm after x was released, and the PMOS junctions on x carried a charge of their capacitance times vcm − vcmi onto the summing node. The extracted gate and dummy have larger junctions and perimeters on x than the schematics compute, and their a-to-b wiring adds 7.5 fF, so the drawn stage carried more of that charge. Both wells now sit on vcm, where the middle node also sits through the hold, so nothing steps under the junctions on x, and their bias in the hold is the same as before. The offset then read −0.35 mV at ss_cold and −0.53 mV at ff_hot (stage bench, every leaf extracted, revision caa93e3 with the wells moved).
