@@ -15,7 +15,7 @@ The architecture was reviewed before any design work against the specification a
    * - 1
      - Output stacks at an inversion coefficient of 2 to 3 with the cascode bias device at one fifth of its partner. In moderate inversion a device needs about 2UT√(IC + 1/4) + 3UT to saturate, not Vov, so at ss_hot M8 and M10 sit about 45 mV inside triode. Gain falls to about 52 dB at mid-range and 40 dB at the range ends, which also breaks the gain of two and the SFDR.
      - fatal
-     - The cascode bias devices are sized from the kit's characterised VGS against current (``make characterise``). XMBNC and XMBPC run at 13 and 10 times the current density of M6 and M4, far below a quarter of their partners' W/L per unit current, and split the stacks' margin at ss_hot (doc/failures.md, Cascode margins after boosting). The 30 mV on M8 and M10 is not reached: in CI's run of revision 734c52d the margins bench reads 13.7 mV on M8 and 12.1 mV on M10 at ss_hot, −5.8 mV on M8 at ff_hot, and −14.8 mV on boostn's XCASC2 there. Three resizes reached 19.05 mV, but the one that did missed the settle row (doc/failures.md, Saturation margins at the range ends).
+     - The cascode bias devices are sized from the kit's characterised VGS against current (``make characterise``). XMBNC and XMBPC run at 13 and 10 times the current density of M6 and M4, far below a quarter of their partners' W/L per unit current, and split the stacks' margin at ss_hot (doc/failures.md, Cascode margins after boosting). The 30 mV on M8 and M10 is not reached: in CI's run of revision cf4c529, with every leaf drawn, the margins bench reads 13.7 mV on M8 and 12.1 mV on M10 at ss_hot, −5.8 mV on M8 at ff_hot, and −14.8 mV on boostn's XCASC2 there. Three resizes reached 19.05 mV, but the one that did missed the settle row (doc/failures.md, Saturation margins at the range ends).
      - Row margin_min (20 mV, a row of the project's own) on the margins bench at every corner, which prints every device of the signal path at both range ends; it is unmet and listed in signoff/pending. Row dc_gain at every corner.
    * - 2
      - The settling error took its final value just before p2 falls, 5 to 7 ns after the 40 ns point. With τ = 5.9 ns a true error of 0.51 mV reads 0.29 mV and passes, and a slow tail is hidden.
@@ -85,7 +85,7 @@ The architecture was reviewed before any design work against the specification a
    * - 15
      - The stage's output sat 9.1 mV below 2 in − vcm at tt and 11.7 mV below at ss_cold_hv, from the charge that the x switch leaves on x when p1e falls, which the auto-zero does not remove. The offset row judges the OTA alone, and the settle and gain figures take differences, so nothing measured it.
      - serious
-     - Only the gate on x opens with p1e. The gate on out stays closed until p1, so the OTA holds the T-switch's middle node while x is released, and a dummy on x (tgate_dummy, NMOS 0.75 um and PMOS 18 um, switched in antiphase) takes back the gate's charge. Attempts in doc/failures.md (The stage's own offset).
+     - Only the gate on x opens with p1e. The gate on out stays closed until p1, so the OTA holds the T-switch's middle node while x is released, and a dummy on x (tgate_dummy, NMOS 0.75 um and PMOS 18 um, switched in antiphase) takes back the gate's charge. The wells of the gate on x and of the dummy sit on vcm, so that nothing steps under their junctions on x at the hold start, which spread the drawn stage's offset over the corners while they sat on the middle node. Attempts in doc/failures.md (The stage's own offset, and The stage offset with every leaf drawn).
      - Row stage_offset (±2 mV at the input, a row of the project's own) on the stage bench at every corner, with the ADC's switched load, and row stage_offset_sigma (30 fixed-seed mismatch samples of the stage_offset bench at tt). ``tests/test_measure.py::test_stage_offset_is_input_referred_with_its_sign``.
    * - 16
      - The benches were kinder than the ADC. A switched ADC capacitor moved the offset to −13.8 mV at tt, one that closes before p1e falls corrupts the sample (61% gain error), vcm from 1 kohm and 10 pF gives 1.07 mV of settling error at tt, and no hold reached the ends of the output range, where the step from vcmi is largest.

@@ -31,8 +31,8 @@ def main(argv):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    # the cell's own box: zoom_fit on a view without a window gives a square one
+    box = view.cellview(0).cell.dbbox().enlarged(1.0, 1.0)
     height = max(1, round(WIDTH * box.height() / box.width()))
     view.save_image_with_options(str(png), WIDTH, height, 0, 0, 0, box, False)
     print(f"plot_layout: {png} ({WIDTH} x {height})")

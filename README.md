@@ -30,30 +30,30 @@ The OTA is a single-ended folded cascode (NMOS input pair, PMOS folding sources 
 
 ## Results
 
-Every figure below comes from CI's run of `signoff run` on signoff/trisca.toml and signoff/trisca_core.toml, on a clean clone of revision 734c52d, which took 43 minutes and exited 0. trisca_core ends in SIGNOFF PASS. trisca ends in SIGNOFF OPEN: every row of the specification is met, and the one row that is missed, margin_min of the project's own, stands in signoff/pending with its best figure. The OTA core in the run is the extracted layout (drawn by layout/ota_core.tcl and extracted by signoff), and the capacitors, switches and clock generator are schematics with estimated wire loads. The stage bench loads out with the ADC's switched 1 pF and drives holds to both ends of the 0.5 Vpp range. sfdr, model_agreement and noise come from the model (model/trisca.py) on block simulations of the stage at the corner. The worst corner is the one that sets the figure, over the five corners of the specification and ss_cold_hv (ss, 1.26 V, −40 C), a corner of the project's own. The datasheet gives every corner.
+Every figure below comes from CI's run of `signoff run` on every configuration in signoff/, on a clean clone of revision cf4c529 with an empty HOME, which took 59 minutes and exited 0. The configurations of the drawn leaves (trisca_core, trisca_caps, trisca_tgate, trisca_clkgen) end in SIGNOFF PASS. trisca ends in SIGNOFF OPEN: every row of the specification is met, and the one row that is missed, margin_min of the project's own, stands in signoff/pending with its best figure. Every leaf in the run is the extracted layout (drawn by its script in layout/ and extracted by signoff), and the routes between the blocks are estimated loads. The stage bench loads out with the ADC's switched 1 pF and drives holds to both ends of the 0.5 Vpp range. sfdr, model_agreement and noise come from the model (model/trisca.py) on block simulations of the stage at the corner. The worst corner is the one that sets the figure, over the five corners of the specification and ss_cold_hv (ss, 1.26 V, −40 C), a corner of the project's own. The datasheet gives every corner.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| settle, error 40 ns into a hold | ≤ 0.4 mV | 0.048 | 0.138 (ss_hot) | met |
-| pm, hold-phase loop | ≥ 60 deg | 73.8 | 70.5 (ff_hot) | met |
-| pm_sample, sampling-phase loop | ≥ 60 deg | 67.9 | 64.6 (ff_hot) | met |
+| settle, error 40 ns into a hold | ≤ 0.4 mV | 0.032 | 0.111 (ss_hot) | met |
+| pm, hold-phase loop | ≥ 60 deg | 74.1 | 70.9 (ff_hot) | met |
+| pm_sample, sampling-phase loop | ≥ 60 deg | 67.5 | 63.9 (ff_hot) | met |
 | dc_gain, lowest over 0.5 Vpp | ≥ 60 dB | 89.5 | 84.3 (ss_hot) | met |
-| function, gain error | ≤ 0.5% | 0.008 | 0.032 (ss_cold) | met |
+| function, gain error | ≤ 0.5% | 0.011 | 0.030 (ss_cold) | met |
 | startup, time to valid hold samples | ≤ 2 us | 0.120 | 0.120 (ss_hot) | met |
-| clk_gap, non-overlap | ≥ 0.2 ns | 1.19 | 0.82 (ff_cold) | met |
-| clk_lead, p1e ahead of p1 | ≥ 0.2 ns | 0.71 | 0.53 (ff_cold) | met |
-| sfdr (model), 0.5 Vpp at 1.006 MHz | ≥ 60 dB | 91.2 | 69.3 (ss_cold) | met |
-| model_agreement, each direction | ≤ 4 ns | 0.64 | 2.49 (ss_cold_hv) | met |
-| settle_30ns (stretch) | ≤ 30 ns | 26.6 | 32.8 (ss_hot) | not met |
-| noise (stretch), estimate | ≤ 200 uVrms | 417 | 478 (ff_hot) | not met |
-| stage_offset (own), at the input | −2 to 2 mV | −0.20 | −0.76 (ff_hot) | met |
+| clk_gap, non-overlap | ≥ 0.2 ns | 1.40 | 0.94 (ff_cold) | met |
+| clk_lead, p1e ahead of p1 | ≥ 0.2 ns | 1.59 | 1.15 (ff_cold) | met |
+| sfdr (model), 0.5 Vpp at 1.006 MHz | ≥ 60 dB | 89.2 | 69.2 (ss_cold) | met |
+| model_agreement, each direction | ≤ 4 ns | 1.38 | 3.53 (ss_hot) | met |
+| settle_30ns (stretch) | ≤ 30 ns | 27.9 | 29.7 (ss_hot) | met |
+| noise (stretch), estimate | ≤ 200 uVrms | 425 | 489 (ff_hot) | not met |
+| stage_offset (own), at the input | −2 to 2 mV | −0.59 | −0.67 (ff_cold) | met |
 | margin_min (own), signal path | ≥ 20 mV | 14.4 | −14.8 (ff_hot) | open |
-| offset, OTA, sigma of 30 samples | ≤ 4 mV | 2.30 | tt only | met |
-| supply, OTA, bias and clock generator | ≤ 1.0 mA | 0.486 | tt only | met |
-| function_tt, gain error | ≤ 0.5% | 0.008 | tt only | met |
-| stage_offset_sigma (own), sigma of 30 samples | ≤ 4 mV | 0.13 | tt only | met |
+| offset, OTA, sigma of 30 samples | ≤ 4 mV | 2.29 | tt only | met |
+| supply, OTA, bias and clock generator | ≤ 1.0 mA | 0.488 | tt only | met |
+| function_tt, gain error | ≤ 0.5% | 0.011 | tt only | met |
+| stage_offset_sigma (own), sigma of 30 samples | ≤ 4 mV | 0.05 | tt only | met |
 
-The project adds rows of its own beyond those above: switch_ron and switch_tau on one transmission gate, boost_pm, boost_gain and boost_input_margin on the boosters, and the stage's offset with its mismatch run. The datasheet gives each at every corner. The noise stretch row is not met, because the current sources of the folded cascode add their noise to the pair's, and the settle_30ns stretch row is missed at ss_hot, where the ADC's capacitor brings the opposite sample's charge to every hold. signoff/pending also lists the parts not built yet: the script that measures LU.b and the space beside wide lines, and the fully differential version.
+The project adds rows of its own beyond those above: switch_ron and switch_tau on one transmission gate, boost_pm, boost_gain and boost_input_margin on the boosters, the stage's offset with its mismatch run, and cap_ratio and x_parasitic on the drawn capacitor array. The datasheet gives each at every corner. The noise stretch row is not met, because the current sources of the folded cascode add their noise to the pair's. signoff/pending also lists two items where the sign-off's tools check less than the rule or misstate the drawing (the kit's LU.b, for which layout/latchup.py stands in, and the extraction's junction areas of shorted devices, for which `make dummy-check` stands in), the space beside wide lines, which the kit's deck checks, and the fully differential version, which is not built.
 
 ![Stage output at tt](doc/plots/stage_tt.png)
 

@@ -52,73 +52,73 @@ Each booster holds the drain of a current source at the drain of its mirror part
 
 ## Performance
 
-Every figure of the tables below is from CI's run (`.ci/run`, which runs `signoff run` on signoff/trisca.toml and signoff/trisca_core.toml) on a clean clone of revision 734c52d with an empty HOME, which took 43 minutes and exited 0. The OTA core in it is the extracted layout (drawn by layout/ota_core.tcl and extracted by signoff, capacitance only), and the capacitors, switches and clock generator are schematics with estimated wire loads. trisca_core ends in SIGNOFF PASS. trisca ends in SIGNOFF OPEN, because the margin_min row of the project's own is missed and stands in signoff/pending, with every other row met. offset, supply, function_tt and the two mismatch rows are judged at tt only. ss_cold_hv (ss, 1.26 V, −40 C, wcs passives) is a corner of the project's own, kept from the crossing runs (doc/crossings.md).
+Every figure of the tables below is from CI's run (`.ci/run`, which runs `signoff run` on every configuration in signoff/) on a clean clone of revision cf4c529 with an empty HOME, which took 59 minutes and exited 0. Every leaf in it is the extracted layout (drawn by its script in layout/ and extracted by signoff, capacitance only), and the routes between the blocks are the estimated loads of spice/trisca.spice. trisca_core, trisca_caps, trisca_tgate and trisca_clkgen end in SIGNOFF PASS. trisca ends in SIGNOFF OPEN, because the margin_min row of the project's own is missed and stands in signoff/pending, with every other row met. offset, supply, function_tt and the two mismatch rows are judged at tt only. ss_cold_hv (ss, 1.26 V, −40 C, wcs passives) is a corner of the project's own, kept from the crossing runs (doc/crossings.md).
 
 The stage bench drives holds at vdd/2 ± 0.2 V and at the ends of the range, vdd/2 ± 0.25 V, into the ADC's switched 1 pF (ADC interface below), and reads each hold at clk's rise. settle_rise_ns and settle_fall_ns split settle_ns by the direction in which the output leaves vcmi. release_ns is the time from clk's fall to p1e and p1eb fully off, the earliest that the ADC may track.
 
 | Row, figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_hv |
 |---|---|---|---|---|---|---|---|
-| settle, error 40 ns into a hold (mV) | ≤ 0.4 | 0.048 | 0.138 | 0.057 | 0.055 | 0.104 | 0.056 |
-| settle_30ns (stretch), settle_ns (ns) | ≤ 30 | 26.6 | 32.8 | 27.9 | 20.4 | 24.6 | 26.4 |
-| settle_rise_ns, rising holds (ns) |  | 25.4 | 32.8 | 24.5 | 19.4 | 23.4 | 22.8 |
-| settle_fall_ns, falling holds (ns) |  | 26.6 | 32.5 | 27.9 | 20.4 | 24.6 | 26.4 |
-| function, gain error (%) | ≤ 0.5 | 0.008 | 0.003 | 0.032 | 0.004 | 0.005 | 0.023 |
-| stage_offset, at the input (mV) | −2 to 2 | −0.20 | 0.46 | 0.72 | −0.63 | −0.76 | 0.26 |
-| pm, hold loop (deg) | ≥ 60 | 73.8 | 74.5 | 75.1 | 72.6 | 70.5 | 75.0 |
-| pm_sample, sampling loop (deg) | ≥ 60 | 67.9 | 68.2 | 67.6 | 67.0 | 64.6 | 68.8 |
+| settle, error 40 ns into a hold (mV) | ≤ 0.4 | 0.032 | 0.111 | 0.039 | 0.045 | 0.104 | 0.036 |
+| settle_30ns (stretch), settle_ns (ns) | ≤ 30 | 27.9 | 29.7 | 29.1 | 21.0 | 25.1 | 29.1 |
+| settle_rise_ns, rising holds (ns) |  | 25.5 | 29.2 | 25.2 | 19.4 | 23.0 | 24.1 |
+| settle_fall_ns, falling holds (ns) |  | 27.9 | 29.7 | 29.1 | 21.0 | 25.1 | 29.1 |
+| function, gain error (%) | ≤ 0.5 | 0.011 | 0.003 | 0.030 | 0.010 | 0.011 | 0.026 |
+| stage_offset, at the input (mV) | −2 to 2 | −0.59 | −0.38 | −0.35 | −0.67 | −0.53 | −0.53 |
+| pm, hold loop (deg) | ≥ 60 | 74.1 | 74.8 | 75.4 | 73.0 | 70.9 | 75.3 |
+| pm_sample, sampling loop (deg) | ≥ 60 | 67.5 | 67.9 | 67.6 | 66.4 | 63.9 | 68.5 |
 | dc_gain, lowest over 0.5 Vpp (dB) | ≥ 60 | 89.5 | 84.3 | 92.6 | 94.6 | 84.7 | 94.5 |
 | startup, time to valid hold samples (us) | ≤ 2 | 0.120 | 0.120 | 0.120 | 0.120 | 0.120 | 0.120 |
-| clk_gap, non-overlap (ns) | ≥ 0.2 | 1.19 | 1.71 | 1.27 | 0.82 | 1.15 | 1.08 |
-| clk_lead, p1e ahead of p1 (ns) | ≥ 0.2 | 0.71 | 0.96 | 0.79 | 0.53 | 0.64 | 0.64 |
-| release_ns, x released after clk falls (ns) |  | 2.25 | 3.02 | 2.49 | 1.68 | 2.09 | 2.04 |
-| boost_pm, boosters' own loops (deg) | ≥ 60 | 66.3 | 68.9 | 61.9 | 62.3 | 62.5 | 61.7 |
+| clk_gap, non-overlap (ns) | ≥ 0.2 | 1.40 | 2.05 | 1.54 | 0.94 | 1.32 | 1.29 |
+| clk_lead, p1e ahead of p1 (ns) | ≥ 0.2 | 1.59 | 2.19 | 1.83 | 1.15 | 1.39 | 1.46 |
+| release_ns, x released after clk falls (ns) |  | 2.71 | 3.68 | 3.05 | 1.98 | 2.46 | 2.49 |
+| boost_pm, boosters' own loops (deg) | ≥ 60 | 65.1 | 68.5 | 61.4 | 60.9 | 61.1 | 61.1 |
 | boost_gain, boosters' own gain (dB) | ≥ 34 | 40.7 | 38.9 | 44.3 | 42.9 | 36.6 | 44.6 |
 | boost_input_margin, boosters' inputs (mV) | ≥ 50 | 278 | 265 | 383 | 299 | 182 | 394 |
 | margin_min, signal path (mV), open | ≥ 20 | 14.4 | 11.0 | 4.8 | 17.1 | −14.8 | 9.8 |
 | switch_ron, one gate over the output range (ohm) | ≤ 500 | 134 | 238 | 400 | 80 | 93 | 197 |
 | switch_tau, one gate times 2 pF (ns) | ≤ 1 | 0.27 | 0.48 | 0.80 | 0.16 | 0.19 | 0.39 |
-| drift of a 1 us hold (mV/us) |  | 0.031 | 0.127 | 0.028 | 0.033 | −0.047 | 0.028 |
-| supply current while clocked (mA) | ≤ 1.0 at tt | 0.486 | 0.470 | 0.438 | 0.504 | 0.526 | 0.459 |
-| offset, OTA, sigma of 30 mismatch samples at tt (mV) | ≤ 4 | 2.30 | | | | | |
-| stage_offset_sigma, stage, sigma of 30 mismatch samples at tt (mV) | ≤ 4 | 0.13 | | | | | |
+| drift of a 1 us hold (mV/us) |  | 0.028 | 0.125 | 0.018 | 0.029 | −0.048 | 0.017 |
+| supply current while clocked (mA) | ≤ 1.0 at tt | 0.488 | 0.473 | 0.440 | 0.506 | 0.529 | 0.462 |
+| offset, OTA, sigma of 30 mismatch samples at tt (mV) | ≤ 4 | 2.29 | | | | | |
+| stage_offset_sigma, stage, sigma of 30 mismatch samples at tt (mV) | ≤ 4 | 0.05 | | | | | |
 
-stage_offset, stage_offset_sigma, margin_min, boost_pm, boost_gain, boost_input_margin, switch_ron and switch_tau are rows of the project's own. Each sampling switch has two gates in parallel, so its own resistance is half of switch_ron's gate and its time constant a quarter of switch_tau. The 30 mismatch samples of the stage's own offset span −0.45 to 0.10 mV at the input, and those of the OTA's offset −5.4 to 3.7 mV, which the auto-zero removes.
+stage_offset, stage_offset_sigma, margin_min, boost_pm, boost_gain, boost_input_margin, switch_ron and switch_tau are rows of the project's own. Each sampling switch has two gates in parallel, so its own resistance is half of switch_ron's gate and its time constant a quarter of switch_tau. The 30 mismatch samples of the stage's own offset span −0.71 to −0.52 mV at the input, and those of the OTA's offset −3.7 to 3.7 mV, which the auto-zero removes.
 
-The model's rows, from the same run. The model runs on block simulations of the extracted core and of the stage's network at the corner, and the transistors' settling times come from the model bench's own run of the stage bench's deck.
+The model's rows, from the same run. The model runs on block simulations of the extracted leaves and of the stage's network at the corner, and the transistors' settling times come from the model bench's own run of the stage bench's deck.
 
 | Row, figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_hv |
 |---|---|---|---|---|---|---|---|
-| sfdr, 0.5 Vpp at 1.006 MHz (dB) | ≥ 60 | 91.2 | 82.8 | 69.3 | 102.8 | 94.6 | 78.3 |
-| model_agreement, larger of the two directions (ns) | ≤ 4 | 0.64 | 0.31 | 1.45 | 1.83 | 1.49 | 2.49 |
-| difference, rising holds (ns) |  | 0.64 | 0.31 | 1.45 | 1.83 | 0.49 | 2.49 |
-| difference, falling holds (ns) |  | 0.43 | 0.02 | 1.34 | 0.32 | 1.49 | 0.64 |
-| noise (stretch), estimate (uVrms) | ≤ 200 | 417 | 439 | 362 | 387 | 478 | 354 |
-| model, rising holds (ns) |  | 26.0 | 32.5 | 25.9 | 21.2 | 23.8 | 25.3 |
-| transistors, rising holds (ns) |  | 25.4 | 32.8 | 24.5 | 19.4 | 23.4 | 22.8 |
-| model, falling holds (ns) |  | 26.1 | 32.4 | 29.2 | 20.1 | 23.1 | 27.0 |
-| transistors, falling holds (ns) |  | 26.6 | 32.5 | 27.9 | 20.4 | 24.6 | 26.4 |
-| model offset, at the input (mV) |  | −0.24 | 0.44 | 0.67 | −0.73 | −0.85 | 0.24 |
-| hd2_dbc |  | −91.2 | −82.8 | −69.3 | −106.1 | −94.6 | −78.3 |
-| hd3_dbc |  | −94.0 | −84.6 | −82.6 | −102.8 | −110.6 | −87.7 |
-| noise shares: kT/C (uVrms) |  | 91 | 95 | 77 | 85 | 105 | 77 |
-| hold (uVrms) |  | 233 | 254 | 209 | 210 | 261 | 202 |
-| auto-zero (uVrms) |  | 333 | 345 | 285 | 314 | 387 | 281 |
+| sfdr, 0.5 Vpp at 1.006 MHz (dB) | ≥ 60 | 89.2 | 83.8 | 69.2 | 98.9 | 93.9 | 78.4 |
+| model_agreement, larger of the two directions (ns) | ≤ 4 | 1.38 | 3.53 | 0.91 | 1.33 | 2.32 | 1.76 |
+| difference, rising holds (ns) |  | 0.46 | 3.53 | 0.91 | 1.19 | 0.63 | 1.09 |
+| difference, falling holds (ns) |  | 1.38 | 3.33 | 0.68 | 1.33 | 2.32 | 1.76 |
+| noise (stretch), estimate (uVrms) | ≤ 200 | 425 | 446 | 367 | 395 | 489 | 360 |
+| model, rising holds (ns) |  | 25.9 | 32.7 | 26.2 | 20.6 | 23.6 | 25.2 |
+| transistors, rising holds (ns) |  | 25.5 | 29.2 | 25.2 | 19.4 | 23.0 | 24.1 |
+| model, falling holds (ns) |  | 26.5 | 33.1 | 29.7 | 19.6 | 22.8 | 27.4 |
+| transistors, falling holds (ns) |  | 27.9 | 29.7 | 29.1 | 21.0 | 25.1 | 29.1 |
+| model offset, at the input (mV) |  | −0.63 | −0.41 | −0.34 | −0.78 | −0.64 | −0.52 |
+| hd2_dbc |  | −89.2 | −83.8 | −69.2 | −98.9 | −93.9 | −78.4 |
+| hd3_dbc |  | −94.2 | −84.4 | −82.2 | −103.5 | −111.2 | −87.6 |
+| noise shares: kT/C (uVrms) |  | 91 | 95 | 76 | 84 | 104 | 76 |
+| hold (uVrms) |  | 237 | 257 | 211 | 214 | 266 | 205 |
+| auto-zero (uVrms) |  | 340 | 352 | 290 | 322 | 396 | 286 |
 | gm1 (mS) |  | 1.056 | 0.898 | 1.128 | 1.292 | 1.015 | 1.187 |
-| OTA unity-gain frequency, hold load (MHz) |  | 74.1 | 58.5 | 76.3 | 97.8 | 73.4 | 79.6 |
-| hold load at 10 MHz (pF) |  | 2.06 | 2.19 | 2.17 | 1.93 | 1.92 | 2.19 |
-| sampling load at 10 MHz (pF) |  | 2.44 | 2.60 | 2.55 | 2.25 | 2.25 | 2.62 |
-| Cs = Cf (pF) |  | 1.001 | 1.100 | 1.099 | 0.901 | 0.901 | 1.099 |
-| Cin (fF) |  | 42.6 | 42.3 | 43.3 | 43.6 | 42.6 | 42.9 |
-| parasitic on x (fF) |  | 79.9 | 82.7 | 80.6 | 77.7 | 77.8 | 81.1 |
-| x switch's charge (fC) |  | 0.50 | −0.79 | −1.43 | 1.33 | 1.43 | −0.48 |
-| p2 rises after clk falls (ns) |  | 4.60 | 6.29 | 5.14 | 3.36 | 4.30 | 4.23 |
-| ADC's sample after p2 rises (ns) |  | 45.4 | 43.7 | 44.9 | 46.6 | 45.7 | 45.8 |
+| OTA unity-gain frequency, hold load (MHz) |  | 75.0 | 59.1 | 76.8 | 99.2 | 74.3 | 80.5 |
+| hold load at 10 MHz (pF) |  | 2.05 | 2.19 | 2.17 | 1.92 | 1.91 | 2.19 |
+| sampling load at 10 MHz (pF) |  | 2.45 | 2.63 | 2.58 | 2.26 | 2.26 | 2.63 |
+| Cs = Cf (pF) |  | 1.006 | 1.106 | 1.105 | 0.907 | 0.907 | 1.105 |
+| Cin (fF) |  | 36.7 | 36.4 | 37.3 | 37.7 | 36.7 | 37.0 |
+| parasitic on x (fF) |  | 94.8 | 99.0 | 95.5 | 91.6 | 92.7 | 95.8 |
+| x switch's charge (fC) |  | 1.29 | 1.04 | 0.74 | 1.43 | 1.08 | 1.12 |
+| p2 rises after clk falls (ns) |  | 6.37 | 8.85 | 7.29 | 4.57 | 5.79 | 5.93 |
+| ADC's sample after p2 rises (ns) |  | 43.6 | 41.1 | 42.7 | 45.4 | 44.2 | 44.1 |
 | slewing current up (uA) |  | 103 | 100 | 89 | 108 | 116 | 95 |
 | slewing current down (uA) |  | 109 | 106 | 99 | 113 | 115 | 104 |
 | gain above 60 dB from (V) |  | 0.19 | 0.22 | 0.14 | 0.15 | 0.19 | 0.15 |
 | gain above 60 dB to (V) |  | 1.01 | 0.91 | 0.95 | 1.11 | 1.01 | 1.11 |
 | sampling switch, highest resistance over vdd/2 ± 0.15 V (ohm) |  | 67 | 119 | 200 | 40 | 47 | 99 |
-| drift from leakage into x (mV/us) |  | 0.031 | 0.127 | 0.019 | 0.033 | −0.047 | 0.018 |
+| drift from leakage into x (mV/us) |  | 0.028 | 0.125 | 0.017 | 0.029 | −0.048 | 0.017 |
 
 The noise stretch row is not met: the kT/C share is the smallest, and the OTA's noise in the hold phase and frozen by the auto-zero dominate, each carrying the noise of the current sources M9/M10 and M7/M8 besides the pair's. The figure is an estimate from .noise and kT/C, since ngspice has no periodic noise analysis.
 
@@ -126,13 +126,26 @@ The boost bench breaks each booster's loop at its output inside ota_core, at bot
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_hv |
 |---|---|---|---|---|---|---|
-| boostn unity-gain frequency, lower of the two range ends (MHz) | 94 | 76 | 90 | 121 | 97 | 94 |
-| boostp unity-gain frequency, lower of the two range ends (MHz) | 70 | 54 | 68 | 94 | 70 | 73 |
+| boostn unity-gain frequency, lower end (MHz) | 93 | 76 | 89 | 119 | 96 | 93 |
+| boostp unity-gain frequency, lower end (MHz) | 68 | 53 | 67 | 91 | 69 | 72 |
 | 1.5 times the higher loop crossover (MHz) | 69 | 54 | 68 | 92 | 72 | 71 |
 
-boostp sits on the bound at ss_hot, ss_cold and ff_cold and 2 MHz under it at ff_hot, where settle and pm_sample hold with the margins above.
+boostp sits 0.5 to 1.0 MHz under the bound at tt, ss_hot, ss_cold and ff_cold and 2.9 MHz under it at ff_hot, where settle and pm_sample hold with the margins above.
 
-The schematic of ota_core without wire loads was last run bench by bench at revision c16ab82, with a fixed 1 pF load on out, and those figures are in the history of this file. It has not been run with the ADC's switched load.
+Each drawn leaf is also signed off alone by its own configuration, on its extracted netlist, at the five corners of the specification.
+
+| Configuration, row, figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| trisca_core, dc_gain, lowest over 0.5 Vpp (dB) | ≥ 60 | 89.5 | 84.3 | 92.6 | 94.6 | 84.7 |
+| trisca_caps, cap_ratio, abs(Cf/Cs − 1) (%) | ≤ 0.1 | 0.0074 | 0.0068 | 0.0068 | 0.0082 | 0.0082 |
+| trisca_caps, x_parasitic (fF) | ≤ 20 | 13.9 | 13.9 | 13.9 | 13.9 | 13.9 |
+| trisca_caps, Cs (pF) |  | 1.0063 | 1.1057 | 1.1053 | 0.9068 | 0.9072 |
+| trisca_caps, Cf (pF) |  | 1.0062 | 1.1057 | 1.1052 | 0.9068 | 0.9072 |
+| trisca_tgate, switch_ron (ohm) | ≤ 500 | 134 | 238 | 400 | 80 | 93 |
+| trisca_clkgen, clk_gap (ns) | ≥ 0.2 | 1.40 | 2.05 | 1.54 | 0.94 | 1.32 |
+| trisca_clkgen, clk_lead (ns) | ≥ 0.2 | 1.59 | 2.19 | 1.83 | 1.15 | 1.39 |
+
+The schematics with their former wire-load estimates were last run as a whole in CI's run of revision 734c52d, and those figures are in the history of this file.
 
 ![Stage output at tt](plots/stage_tt.png)
 
@@ -150,17 +163,17 @@ The stage drives the ADC's sampling capacitor directly, so the ADC's switch is p
 
 | Requirement on the ADC | Value | Reason |
 |---|---|---|
-| track switch closes | 4 ns or more after clk falls (the bench: 5 ns) | p1e and p1eb are fully off 3.02 ns after clk falls at worst (release_ns of the clkgen bench at ss_hot, CI's run of revision 734c52d), and a load that tracks before x is released disturbs the sample being taken |
+| track switch closes | 4 ns or more after clk falls (the bench: 5 ns) | p1e and p1eb are fully off 3.69 ns after clk falls at worst (release_ns of the clkgen bench at ss_hot with the clock generator drawn, CI's run of revision cf4c529), and a load that tracks before x is released disturbs the sample being taken |
 | sample taken (track switch opens) | at clk's rise or before | p2 falls a gate delay after clk rises, and out returns to vcmi once the sampling phase begins |
 | sampling capacitor | 1 pF | the settle, function and stage_offset rows are judged with it |
 | the ADC's own switch | bottom-plate sampling, or a charge that does not depend on the level | the bench's single gate adds its own charge to the held sample: 58.4 dB of SFDR at tt and 48.2 dB at ss_cold in the held sample, against 85 and 68 dB at out (doc/sine_check.md) |
 | vcm source | 300 ohm or less, with 10 pF at the port | each hold dumps Cs (in − vcm) into vcm. With 500 ohm the settling error at ss_hot reaches 0.548 mV against the 0.4 mV row (doc/vcm_sweep.md) |
 
-The vcm sweep (`make vcm-sweep`, revision 02b8f9c) and the sine check (`make sine-check`, revision d3aa19d) were run before the gate on x got its own cell and its dummy shrank, and have not been run since. The charge that each hold dumps into vcm is that of the capacitors, which did not change. The sine check's figure at tt depends on the x switch's charge against level, which did change, so its tt row describes the earlier switch.
+The vcm sweep (`make vcm-sweep`, revision 02b8f9c) and the sine check (`make sine-check`, revision d3aa19d) were run before the gate on x got its own cell and its dummy shrank, with schematic leaves other than the core, and have not been run since. The charge that each hold dumps into vcm is that of the capacitors, which did not change. The sine check's figure at tt depends on the x switch's charge against level, which did change, so its tt row describes the earlier switch.
 
 ### Supply rejection
 
-A 10 mV tone at 0.9375 MHz (3 cycles in 32 samples) on vdd, with the input held at vdd/2 + 0.1 V and the bench's sources clean, leaves the tone below in the hold samples (`make psrr`, the psrr bench at every corner on revision f3492d2, extracted core). It is printed and no row judges it.
+A 10 mV tone at 0.9375 MHz (3 cycles in 32 samples) on vdd, with the input held at vdd/2 + 0.1 V and the bench's sources clean, leaves the tone below in the hold samples (`make psrr`, the psrr bench at every corner on revision f3492d2, extracted core, schematic leaves otherwise, and the T-switch's wells on its middle node). It is printed and no row judges it, and it has not been run with every leaf drawn.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_hv |
 |---|---|---|---|---|---|---|
@@ -171,24 +184,24 @@ The dominant path is the bias generator. With the tone on one part's supply at a
 
 ## Error budget
 
-The model's share of each error at the ends of the 0.5 Vpp output range, from `make model-records` on the model bench's block simulations of CI's run of revision 734c52d (doc/model_records.md). A full-scale output step is 0.25 V from mid-range, and the ADC samples the held output at clk's rise, 43.7 to 46.6 ns into the hold.
+The model's share of each error at the ends of the 0.5 Vpp output range, from `make model-records` on the model bench's block simulations of CI's run of revision cf4c529 (doc/model_records.md). A full-scale output step is 0.25 V from mid-range, and the ADC samples the held output at clk's rise, 41.1 to 45.4 ns into the hold.
 
 | Error | tt | Worst corner |
 |---|---|---|
-| finite gain, static error of the output | 17.4 uV | 36.0 uV (ss_hot) |
+| finite gain, static error of the output | 7.5 uV | 28.3 uV (ss_hot) |
 | capacitor mismatch, gain error sigma (kit matching, four units each) | 0.028% | the same everywhere |
-| settling residual at the ADC's sample | 15.8 uV | 24.9 uV (ff_hot) |
-| slewing, settling time it adds to a full-scale hold | 2.1 ns | 3.5 ns (ss_cold) |
+| settling residual at the ADC's sample | 15.7 uV | 59.8 uV (ss_hot) |
+| slewing, settling time it adds to a full-scale hold | 2.3 ns | 3.5 ns (ss_cold) |
 | swing, OTA output limits | 0.00 to 1.19 V | 0.00 to 1.13 V (ss) |
 | swing, output range with more than 60 dB of gain, against 0.32 to 0.82 V | 0.19 to 1.01 V | 0.22 to 0.91 V (ss_hot) |
 | lowest open-loop gain in the range | 89.4 dB | 84.1 dB (ss_hot) |
-| static linearity, largest deviation from a line over the range | 8.3 uV | 21.9 uV (ss_hot) |
-| kT/C noise | 91 uVrms | 105 uVrms (ff_hot) |
-| OTA noise, hold and auto-zero | 233 and 333 uVrms | 261 and 387 uVrms (ff_hot) |
-| leakage, drift within a hold | 1.4 uV | 5.6 uV (ss_hot) |
-| stage offset, input-referred | −0.24 mV | −0.85 mV (ff_hot) |
+| static linearity, largest deviation from a line over the range | 11.0 uV | 22.2 uV (ss_hot) |
+| kT/C noise | 91 uVrms | 104 uVrms (ff_hot) |
+| OTA noise, hold and auto-zero | 237 and 340 uVrms | 266 and 396 uVrms (ff_hot) |
+| leakage, drift within a hold | 1.2 uV | 5.1 uV (ss_hot) |
+| stage offset, input-referred | −0.63 mV | −0.78 mV (ff_cold) |
 
-The noise sets the stage's resolution: about 417 uVrms at tt against a 0.5 Vpp full scale (177 mVrms) is a signal-to-noise ratio of 52.5 dB. The distortion is set by the sampling switches' on-resistance against level at ss_cold and by the x switch's charge against input level at tt. The OTA's gain against level contributes −115 dBc of HD2 or less (doc/sine_check.md, which names its revision).
+The noise sets the stage's resolution: about 425 uVrms at tt against a 0.5 Vpp full scale (177 mVrms) is a signal-to-noise ratio of 52.4 dB. The distortion is set by the sampling switches' on-resistance against level at ss_cold and by the x switch's charge against input level at tt. The OTA's gain against level contributes −115 dBc of HD2 or less (doc/sine_check.md, which names its revision).
 
 ![Model spectrum at ss_cold](plots/model_spectrum.png)
 
@@ -232,9 +245,9 @@ The lecture's folded cascode was designed for a larger supply. At 1.2 V, with 1.
 
 **Gain-boosted cascodes.** The lecture's two-level folded cascode reached at most 52.3 dB at tt and 45.3 dB at ss_hot at the ends of the output range over seven sizings (doc/failures.md, DC gain of the classic folded cascode at 1.2 V), because the kit's 1.2 V NMOS has a gm/gds of only 6 to 10 with 0.15 V across it. M4 and M6 are therefore regulated cascodes after Bult and Geelen (A fast-settling CMOS op amp for SC circuits with 90-dB DC gain, IEEE JSSC 25(6), 1990). A booster of 34 dB or more at both range ends leaves the dc_gain row more than 20 dB of margin at every corner (rows dc_gain and boost_gain).
 
-With the gain in the boosters, M4 and M6 were shortened to 80/0.25 um and 55/0.5 um, which cuts their gate load about fivefold. boostn has a PMOS input pair, because its inputs sit at 0.1 to 0.15 V, and boostp an NMOS pair, because its inputs sit about 0.18 V below vdd. Both are folded, since a plain five-transistor pair would leave its input devices out of saturation while the output sits near mid-rail. Each is compensated at its output, and the crossover of its own loop (37 to 95 MHz over the corners, boost bench in CI's run of revision 734c52d) is set well below the non-dominant poles of its folding nodes and mirror. boostp's cascodes carry 17 uA, because at 7 uA the pole of its folding nodes, with the drawn core's wiring on them, cost its loop 6 degrees (doc/failures.md). boostp's mirror is a high-swing cascode mirror biased from vbnc, because a simple mirror left it at 31 to 38 dB.
+With the gain in the boosters, M4 and M6 were shortened to 80/0.25 um and 55/0.5 um, which cuts their gate load about fivefold. boostn has a PMOS input pair, because its inputs sit at 0.1 to 0.15 V, and boostp an NMOS pair, because its inputs sit about 0.18 V below vdd. Both are folded, since a plain five-transistor pair would leave its input devices out of saturation while the output sits near mid-rail. Each is compensated at its output, and the crossover of its own loop (36 to 94 MHz over the corners, boost bench in CI's run of revision cf4c529) is set well below the non-dominant poles of its folding nodes and mirror. boostp's cascodes carry 17 uA, because at 7 uA the pole of its folding nodes, with the drawn core's wiring on them, cost its loop 6 degrees (doc/failures.md). boostp's mirror is a high-swing cascode mirror biased from vbnc, because a simple mirror left it at 31 to 38 dB.
 
-**Cascode bias voltages for swing.** The output range is vdd/2 ± 0.25 V, 0.32 to 0.82 V at 1.14 V, which leaves about 0.16 V for each device of the two output stacks. In moderate inversion a device saturates at about 2UT√(IC + 1/4) + 3UT rather than at its square-law overdrive, so the output stacks are sized for a low saturation voltage. vbnc and vbpc come from diode-connected bias devices at 13 and 10 times the current density of M6 and M4, far below a quarter of their partners' W/L per unit current. boostn holds casc6 at casc5, which can rise no higher than the gate of M7, so the NMOS stack has about 30 mV of margin in all at ss_hot and the PMOS stack about 25 mV. The bias devices split it evenly at ss_hot, where the margins bench reads 15.9 mV on M6 and 13.7 mV on M8 at the low end, and 12.4 mV on M4 and 12.1 mV on M10 at the high end. At ff_hot, where the gate of M7 is only 0.17 V, M7 sits 11.3 mV and M8 5.8 mV inside triode, and the gain there is 84.7 dB (margins and ota_dc benches in CI's run of revision 734c52d, extracted core). The row of the project's own that asks 20 mV of every device of the signal path is therefore open (Limitations). The bias device must stay at a quarter or less of its partner. Drawn at the size of M6 (the planted circuit fault below), it pulls vbnc down to 0.26 V and casc5 to 3 mV at tt, so that M7 and M8 work deep in triode and the OTA has a systematic offset of about 40 mV (operating point of the schematic with the fault). The OTA keeps 54.0 dB of gain, and the model's sfdr falls from 96.9 to 41.3 dB (model bench at tt on the extracted core with the fault, with the model of revision acc79cf).
+**Cascode bias voltages for swing.** The output range is vdd/2 ± 0.25 V, 0.32 to 0.82 V at 1.14 V, which leaves about 0.16 V for each device of the two output stacks. In moderate inversion a device saturates at about 2UT√(IC + 1/4) + 3UT rather than at its square-law overdrive, so the output stacks are sized for a low saturation voltage. vbnc and vbpc come from diode-connected bias devices at 13 and 10 times the current density of M6 and M4, far below a quarter of their partners' W/L per unit current. boostn holds casc6 at casc5, which can rise no higher than the gate of M7, so the NMOS stack has about 30 mV of margin in all at ss_hot and the PMOS stack about 25 mV. The bias devices split it evenly at ss_hot, where the margins bench reads 15.9 mV on M6 and 13.7 mV on M8 at the low end, and 12.4 mV on M4 and 12.1 mV on M10 at the high end. At ff_hot, where the gate of M7 is only 0.17 V, M7 sits 11.3 mV and M8 5.8 mV inside triode, and the gain there is 84.7 dB (margins and ota_dc benches in CI's run of revision cf4c529, every leaf extracted). The row of the project's own that asks 20 mV of every device of the signal path is therefore open (Limitations). The bias device must stay at a quarter or less of its partner. Drawn at the size of M6 (the planted circuit fault below), it pulls vbnc down to 0.26 V and casc5 to 3 mV at tt, so that M7 and M8 work deep in triode and the OTA has a systematic offset of about 40 mV (operating point of the schematic with the fault). The OTA keeps 54.0 dB of gain, and the model's sfdr falls from 96.9 to 41.3 dB (model bench at tt on the extracted core with the fault, with the model of revision acc79cf).
 
 **Channel lengths between gain and speed.** The kit's low-voltage NMOS has an intrinsic gain of only about 20 at L = 0.5 um, 25 at 1 um and 31 at 2 um. Before boosting, the NMOS side of the output resistance set the gain, and longer devices raised it too slowly while their gate area cost phase margin. With the boosters, M5 and M6 run at 0.5 um and M3 and M4 at 0.25 um, M7 and M8 keep 1.2 um for matching, M9/M10 run at 1 um, and the input pair at 0.25 um and an inversion coefficient of 0.7, for gm per unit current with a small input capacitance.
 
@@ -242,7 +255,7 @@ With the gain in the boosters, M4 and M6 were shortened to 80/0.25 um and 55/0.5
 
 **PMOS finger width.** The kit's PMOS model loses current density above about 15 um a finger (0.43 uA/um up to 12 um, 0.24 uA/um at 22 um, at the bias of vbp at tt). Every PMOS that mirrors vbp or vbp_quiet is drawn with 22 um fingers, so that the mirror ratios hold.
 
-**Switches.** At 1.14 V and −40 C the thresholds of a minimum-length transmission gate add up to about 1 V. The NMOS of the gate uses L = 0.35 um, whose threshold is about 0.12 V lower than at 0.13 um (reverse short-channel effect), and the PMOS the shortest length, which gives the most conductance per unit of gate capacitance near 0.65 V. The x switch is a T-switch: the gate on x has its n-well on the middle node, and a third gate ties that node to vcm in the hold phase. The junction and gate leakage of a plain gate's PMOS put 0.25 nA into x at ff_hot and made a long hold drift by 0.27 mV/us. The tie goes to vcm and not to vcmi, because the middle node's charge dumped on vcmi at every hold start slowed the settling past the settle row at ss, −40 C and 1.26 V. Only the gate on x opens with p1e, and the gate on out follows with p1, so the OTA holds the middle node while x is released. The gate on x (tgate_x) has a 6 um NMOS, a quarter of the plain gate's, because at vcmi its PMOS carries the conduction, and a dummy on x (tgate_dummy, NMOS 0.75 um and PMOS 18 um) takes back most of the charge that it leaves. A larger NMOS needed a larger dummy NMOS, which is on through the hold with its gate at vdd over x, and its gate current made the long holds drift by −0.52 mV/us at ff_hot (doc/failures.md, The stage's own offset). Each sampling switch is two gates in parallel: with one gate, the gate's on-resistance rose from 126 to 400 ohm over the input range at ss_cold, and the model's sfdr there was 65.4 dB, within 6 dB of the 60 dB row. Two gates give 71.4 dB.
+**Switches.** At 1.14 V and −40 C the thresholds of a minimum-length transmission gate add up to about 1 V. The NMOS of the gate uses L = 0.35 um, whose threshold is about 0.12 V lower than at 0.13 um (reverse short-channel effect), and the PMOS the shortest length, which gives the most conductance per unit of gate capacitance near 0.65 V. The x switch is a T-switch: a third gate ties its middle node to vcm in the hold phase, and the n-wells of the gate on x and of its dummy sit on vcm, so the junctions on x see at most vcm − vcmi while the stage holds. The junction and gate leakage of a plain gate's PMOS with its well on vdd put 0.25 nA into x at ff_hot and made a long hold drift by 0.27 mV/us. The wells first sat on the middle node, whose step from vcmi to vcm at every hold start then reached x through those junctions and spread the drawn stage's offset from −1.95 to +1.66 mV over the corners (doc/failures.md, The stage offset with every leaf drawn). The tie goes to vcm and not to vcmi, because the middle node's charge dumped on vcmi at every hold start slowed the settling past the settle row at ss, −40 C and 1.26 V. Only the gate on x opens with p1e, and the gate on out follows with p1, so the OTA holds the middle node while x is released. The gate on x (tgate_x) has a 6 um NMOS, a quarter of the plain gate's, because at vcmi its PMOS carries the conduction, and a dummy on x (tgate_dummy, NMOS 0.75 um and PMOS 18 um) takes back most of the charge that it leaves. A larger NMOS needed a larger dummy NMOS, which is on through the hold with its gate at vdd over x, and its gate current made the long holds drift by −0.52 mV/us at ff_hot (doc/failures.md, The stage's own offset). Each sampling switch is two gates in parallel: with one gate, the gate's on-resistance rose from 126 to 400 ohm over the input range at ss_cold, and the model's sfdr there was 65.4 dB, within 6 dB of the 60 dB row. Two gates give 71.4 dB.
 
 ## Planted faults
 
@@ -260,6 +273,8 @@ The first fault was measured before it was planted, because boostn might have ab
 ## Drawn leaves
 
 ![ota_core as drawn](plots/ota_core_layout.png)
+
+![caps as drawn](plots/caps_layout.png)
 
 Every leaf is drawn by a Magic script of its own in layout/, which places the kit's devices and wires every finger by hand, and layout/README.md describes each. The levels above the leaves are not drawn, and spice/trisca.spice gives each route between blocks an estimated load (20 fF on x, a, b, out, p1, p1b, p2 and p2b, 10 fF on p1e and p1eb).
 
@@ -280,5 +295,6 @@ Each leaf has a configuration of its own, which signs it off with DRC, LVS and o
 - The supply rejection is a figure of `make psrr` and no row judges it, since `signoff run` leaves out a bench that no row reads.
 - The output still drifts during a long hold, from what leaks into x through the T-switch's gate on x and its dummy. In use, a hold lasts about 45 ns and the drift in it is a few microvolts.
 - The levels above the leaves are not drawn, and their routes are estimated loads.
+- signoff's extraction misstates the junction areas of a device whose source and drain are one net. tgate_dummy's PMOS on x simulates with 16.0 um² of junction where 8.2 um² is drawn, and the input pair's dummy fingers carry 108.8 and 105.6 um² of junction on fold1 and fold2, far more than the pair's 4 um strips there, so the folding nodes simulate heavier than they are. The item stands in signoff/pending. `make dummy-check` runs the stage bench with tgate_dummy's schematic, whose areas are the drawn ones: the stage offset then reads +0.89 mV at ss_cold and +1.09 mV at ff_hot (revision cf4c529), against the extracted figures in the Performance table.
 - The kit's LU.b, in the deck that signoff's DRC runs, checks less than the rule states, so it stands in signoff/pending under a 'tool:' reason, and layout/latchup.py measures the rule as stated on every drawn cell in CI. The project writes no script for the space beside wide lines, because the kit's main deck checks those rules as stated on every drawn cell, and that item also stands in signoff/pending.
 - The fully differential version with switched-capacitor common-mode feedback is not built, and stands in signoff/pending.

@@ -213,3 +213,7 @@ The first two drawings of the clock generator (revisions 8e0e1fd and 03a5b7b) ra
 With every leaf extracted, the stage offset spread from −1.95 mV at ff_hot to +1.66 mV at ss_cold (at the input, stage bench, `signoff run signoff/trisca.toml` at revision b5f2ede), against −0.76 and +0.72 mV with schematic leaves. It followed vcm − vcmi, which is −0.133 V at ss_cold and +0.080 V at ff_hot. Single-corner runs with one leaf back on its schematic found where it came from. With tgate_x's schematic the offset read +0.09 mV at ss_cold and −2.96 mV at ff_hot, and with clkgen's schematic +1.70 mV at ss_cold. With tgate_dummy's schematic, whose junction areas are the drawn ones, it read +2.23 mV at ss_cold, outside the stage_offset row.
 
 The wells of tgate_x and tgate_dummy sat on the T-switch's middle node, which follows out while the stage samples and is tied to vcm through the hold. At every hold start the wells stepped from vcmi to vcm after x was released, and the PMOS junctions on x carried a charge of their capacitance times vcm − vcmi onto the summing node. The extracted gate and dummy have larger junctions and perimeters on x than the schematics compute, and their a-to-b wiring adds 7.5 fF, so the drawn stage carried more of that charge. Both wells now sit on vcm, where the middle node also sits through the hold, so nothing steps under the junctions on x, and their bias in the hold is the same as before. The offset then read −0.35 mV at ss_cold and −0.53 mV at ff_hot (stage bench, every leaf extracted, revision caa93e3 with the wells moved).
+
+## Operating points with every leaf extracted
+
+With every leaf extracted, the stage bench at ss_cold found its operating point only through ngspice's transient fallback, and with clkgen's or tgate_dummy's schematic in place of the layout it found none (gmin and source stepping failed, then the transient fallback stopped on vcm). The hold-phase loop bench at tt failed the same way, on iref (`signoff run signoff/trisca.toml` at revision b5f2ede). The stage benches now start the clock generator in the sampling state and the plates a and b at the first input level, and the loop bench starts a, b and the T-switch's middle node at vdd/2. Both then converge by gmin stepping. The margins bench also stopped in that run, because the input pair's dummy fingers, with drain, gate and source on fold1 or fold2, were taken for devices of the signal path that its tables lack. A device whose three terminals are one net carries no current, and the bench now leaves it out.

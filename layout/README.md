@@ -13,6 +13,8 @@ Every leaf of the stage is drawn by a Magic script of its own in this folder, wh
 
 The last column is the worst distance from any point of an N+ area outside an NWell to the nearest substrate tie, printed by layout/latchup.py (`make latchup`) at revision f7770b6 (Rules that need care, at the end).
 
+The summing node x runs through three leaves. Its extracted wiring is 25.4 fF in caps (13.9 fF of it to vss), 9.6 fF in tgate_x and 2.0 fF in tgate_dummy (revision ff3dc52), and 15.5 fF as inn in ota_core, against 15.5 fF on inp (revision 5c13648). spice/trisca.spice adds 20 fF for the routes between them.
+
 ## OTA core
 
 layout/ota_core.tcl draws ota_core: the folded-cascode OTA, its two boosters (boostn, boostp) and its bias generator, as one flat cell of the kit's own devices.
@@ -81,6 +83,8 @@ gate4 couples 11.3 fF into boostp's second folding node (17.4 fF at revision 4c7
 The cell is 170.1 um by 172.5 um (29335 um², signoff's figure ota_core.area_um2 from `signoff run signoff/trisca_core.toml` at revision 5c13648). Each figure of the stage with the extracted core is in the datasheet, with the run that made it.
 
 ## Clock generator
+
+![clkgen as drawn](../doc/plots/clkgen_layout.png)
 
 layout/clkgen.tcl draws clkgen, the 68 devices of xschem/clkgen.sch, as one row of 34 columns, each a PMOS over the NMOS of the same length that shares its gate net. The columns follow the schematic from left to right, so the delay chains and the output drivers lie in the one row and each driver stands beside the gates that feed it:
 
@@ -164,6 +168,8 @@ The cell is 101.4 um by 73.2 um (7424 um², caps.area_um2). The figures are from
 
 ![tgate as drawn](../doc/plots/tgate_layout.png)
 
+![tgate_x as drawn](../doc/plots/tgate_x_layout.png) ![tgate_dummy as drawn](../doc/plots/tgate_dummy_layout.png)
+
 layout/tgate.tcl draws tgate, and layout/tgate_x.tcl and layout/tgate_dummy.tcl set their own devices and then source it (the Makefile knows that both depend on tgate.tcl).
 
 | Cell | NMOS (gate on) | PMOS (gate onb) | Strips, left to right |
@@ -181,7 +187,7 @@ The PMOS has an ntap strip under it in an NWell of its own, and a ptap ring surr
 | a, on, vss | left |
 | b, onb, vdd | right |
 
-The devices of tgate_dummy have source and drain both on a, but their gates are on on and onb, so LVS does not drop them as shorted dummies. It compares their sizes like any other device (a PMOS drawn with three fingers fails with W=13.5 against 18), and the extracted netlist that the benches simulate keeps all five fingers. Note that Magic gives the whole PMOS diffusion of node a to one finger's source (as = 5.99 um², ps = 49.7 um) and leaves as = 0 on the other three, for which the kit's subcircuit then computes both as and ad by its own rule. The dummy PMOS therefore simulates with 16.0 um² of junction on a (x in the stage) where 8.2 um² is drawn and the schematic has 8.2 um². The NMOS comes out at 0.51 um², as drawn. Every device of tgate and tgate_x has both areas set, and they add up as drawn.
+The devices of tgate_dummy have source and drain both on a, but their gates are on on and onb, so LVS does not drop them as shorted dummies. It compares their sizes like any other device (a PMOS drawn with three fingers fails with W=13.5 against 18), and the extracted netlist that the benches simulate keeps all five fingers. Note that Magic gives the whole PMOS diffusion of node a to one finger's source (as = 5.99 um², ps = 49.7 um) and leaves as = 0 on the other three, for which the kit's subcircuit then computes both as and ad by its own rule. The dummy PMOS therefore simulates with 16.0 um² of junction on a (x in the stage) where 8.2 um² is drawn and the schematic has 8.2 um². The NMOS comes out at 0.51 um², as drawn. Every device of tgate and tgate_x has both areas set, and they add up as drawn. The stage is therefore also run with tgate_dummy from its schematic, whose areas are the drawn ones (`make dummy-check`, which signoff/pending names as the stand-in), and the stage offset then reads +0.89 mV at ss_cold and +1.09 mV at ff_hot (revision cf4c529), inside the ±2 mV row.
 
 signoff/trisca_tgate.toml (kind analog) signs off the three cells, and the row switch_ron runs benches/tgate_ron.sp on the extracted tgate. The extraction is of capacitance only, so the on-resistance is that of the schematic.
 
