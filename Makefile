@@ -73,9 +73,10 @@ stage: deps cells layout
 
 # signoff run leaves out a bench that no row reads, so the supply rejection is printed here
 PSRR_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_cold_hv
+PSRR_JOBS ?= 2
 
 psrr: deps cells layout
-	signoff sim signoff/trisca.toml psrr --corner $(PSRR_CORNERS) -j 2 --out build/psrr
+	signoff sim signoff/trisca.toml psrr --corner $(PSRR_CORNERS) -j $(PSRR_JOBS) --out build/psrr
 
 # crossing runs on the extracted core, kept out of ci
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_hot_bcs ff_cold_wcs

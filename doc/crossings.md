@@ -15,28 +15,28 @@ benches/crossings.toml includes signoff/trisca.toml and adds three of the corner
 
     signoff sim benches/crossings.toml BENCH --corner CORNER --out build/crossings/BENCH.CORNER
 
-for the benches ota_dc, boost, tgate_ron, clkgen, stage and loop at each crossing, on the extracted core, CROSSING_JOBS at a time (two unless set) and with loop last. The printed lines are collected in build/crossings/summary.txt. The target fails when any run exits non-zero, which a missed row also causes. Rows that the specification sets at tt alone (function_tt, supply) are printed at every named corner and are left out here.
+for the benches ota_dc, boost, tgate_ron, clkgen, stage and loop at each crossing, with every leaf extracted, CROSSING_JOBS at a time (two unless set) and with loop last. The printed lines are collected in build/crossings/summary.txt. The target fails when any run exits non-zero, which a missed row also causes. Rows that the specification sets at tt alone (function_tt, supply) are printed at every named corner and are left out here.
 
 ## Results
 
-Every figure is from the extracted OTA core (the drawn core of layout/ota_core.tcl, extracted by signoff; the capacitors, switches and clock generator are schematics with estimated wire loads), made by `make crossings` on 2026-12-26 from the sources of revision f3492d2, with the stage bench's switched ADC load and holds at both ends of the range, and the gate on x in its own cell with its dummy. No figure misses its limit. The model bench is not run at the crossings. The earlier passes are in the history of this file (revisions 64bbcf1, on the schematic, c16ab82, with one gate a sampling switch, and acc79cf, with a fixed 1 pF load).
+Every figure is from every leaf extracted (each drawn by its script in layout/ and extracted by signoff, with the routes between the blocks estimated in spice/trisca.spice), made by `make crossings CROSSING_JOBS=4` on 2026-12-26 from the sources of revision cf4c529, with the stage bench's switched ADC load and holds at both ends of the range, and the wells of the gate on x and its dummy on vcm. No figure misses its limit. The model bench is not run at the crossings. The earlier passes are in the history of this file (revisions 64bbcf1, on the schematic, c16ab82, with one gate a sampling switch, acc79cf, with a fixed 1 pF load, and f3492d2, with the core alone drawn).
 
 | Figure | Bench | Limit | ss_cold_hv | ff_hot_lv | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|---|---|
-| settle_err_mv | stage | ≤ 0.4 mV | 0.056 | 0.066 | 0.160 | 0.050 |
-| settle_ns (stretch) | stage | ≤ 30 ns | 26.4 | 25.5 | 27.6 | 24.1 |
-| gain_err_pct | stage | ≤ 0.5 % | 0.023 | 0.002 | 0.009 | 0.007 |
-| offset_mv (stage_offset) | stage | ±2 mV | 0.26 | −0.48 | 0.59 | −0.56 |
-| drift_mv_us | stage | | 0.028 | 0.036 | 0.155 | 0.027 |
-| pm_deg | loop | ≥ 60 deg | 75.0 | 70.6 | 72.4 | 74.7 |
-| pm_sample_deg | loop | ≥ 60 deg | 68.8 | 64.5 | 65.1 | 70.0 |
+| settle_err_mv | stage | ≤ 0.4 mV | 0.036 | 0.049 | 0.165 | 0.033 |
+| settle_ns (stretch) | stage | ≤ 30 ns | 29.1 | 26.3 | 24.5 | 24.8 |
+| gain_err_pct | stage | ≤ 0.5 % | 0.026 | 0.009 | 0.010 | 0.011 |
+| offset_mv (stage_offset) | stage | ±2 mV | −0.53 | −0.53 | −0.43 | −0.60 |
+| drift_mv_us | stage |  | 0.017 | 0.027 | 0.152 | 0.024 |
+| pm_deg | loop | ≥ 60 deg | 75.3 | 71.0 | 72.7 | 75.0 |
+| pm_sample_deg | loop | ≥ 60 deg | 68.5 | 63.9 | 64.7 | 69.6 |
 | gain_min_db | ota_dc | ≥ 60 dB | 94.5 | 82.9 | 84.3 | 94.6 |
-| boost_pm_deg | boost | ≥ 60 deg | 61.7 | 64.1 | 66.4 | 65.4 |
-| boost_gain_db | boost | ≥ 34 dB | 44.7 | 36.3 | 38.9 | 42.9 |
-| boostp unity-gain frequency | boost | | 73 MHz | 68 MHz | 63 MHz | 81 MHz |
-| gap_ns | clkgen | ≥ 0.2 ns | 1.08 | 1.29 | 1.71 | 0.82 |
-| lead_ns | clkgen | ≥ 0.2 ns | 0.64 | 0.74 | 0.96 | 0.53 |
-| release_ns | clkgen | | 2.04 | 2.38 | 3.02 | 1.68 |
+| boost_pm_deg | boost | ≥ 60 deg | 61.1 | 62.7 | 65.3 | 64.7 |
+| boost_gain_db | boost | ≥ 34 dB | 44.6 | 36.3 | 38.9 | 42.9 |
+| boostp unity-gain frequency | boost | | 72 MHz | 66 MHz | 61 MHz | 80 MHz |
+| gap_ns | clkgen | ≥ 0.2 ns | 1.29 | 1.48 | 2.05 | 0.94 |
+| lead_ns | clkgen | ≥ 0.2 ns | 1.46 | 1.61 | 2.19 | 1.15 |
+| release_ns | clkgen |  | 2.49 | 2.82 | 3.68 | 1.99 |
 | ron_max_ohm | tgate_ron | ≤ 500 ohm | 197 | 113 | 238 | 80 |
 | tau_sample_ns | tgate_ron | ≤ 1 ns | 0.39 | 0.23 | 0.48 | 0.16 |
 

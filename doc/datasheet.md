@@ -173,14 +173,14 @@ The vcm sweep (`make vcm-sweep`, revision 02b8f9c) and the sine check (`make sin
 
 ### Supply rejection
 
-A 10 mV tone at 0.9375 MHz (3 cycles in 32 samples) on vdd, with the input held at vdd/2 + 0.1 V and the bench's sources clean, leaves the tone below in the hold samples (`make psrr`, the psrr bench at every corner on revision f3492d2, extracted core, schematic leaves otherwise, and the T-switch's wells on its middle node). It is printed and no row judges it, and it has not been run with every leaf drawn.
+A 10 mV tone at 0.9375 MHz (3 cycles in 32 samples) on vdd, with the input held at vdd/2 + 0.1 V and the bench's sources clean, leaves the tone below in the hold samples (`make psrr PSRR_JOBS=3`, the psrr bench at every corner on the sources of revision cf4c529, every leaf extracted). It is printed and no row judges it.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_hv |
 |---|---|---|---|---|---|---|
-| psrr_db, output-referred (dB) | 36.1 | 34.1 | 32.8 | 37.6 | 38.7 | 35.2 |
-| hold_tone_mv, tone in the hold samples (mV) | 0.156 | 0.197 | 0.229 | 0.131 | 0.116 | 0.174 |
+| psrr_db, output-referred (dB) | 35.1 | 33.5 | 32.5 | 36.6 | 37.5 | 34.6 |
+| hold_tone_mv, tone in the hold samples (mV) | 0.176 | 0.211 | 0.237 | 0.148 | 0.134 | 0.186 |
 
-The dominant path is the bias generator. With the tone on one part's supply at a time at tt (copies of the psrr deck with each part on its own supply), the hold samples carry 0.248 mV from the bias generator, 0.106 mV from the OTA without its boosters, 0.062 mV from the clock generator, 0.030 mV from the boosters and 0.004 mV from the switches' wells, and the parts partly cancel to 0.169 mV. Within the bias generator the path is vcmi: x stores vcmi when p1e falls, and the hold forces x back to vcmi about 50 ns later, so the output carries about 2.05 times the change of vcmi between those instants, which grows 6 dB per octave of tone frequency. A cascode on vcmi's PMOS source or a capacitor from vcmi to vss are the candidates, and neither is built.
+The dominant path is the bias generator. With the tone on one part's supply at a time at tt (copies of the psrr deck with each part on its own supply, revision f3492d2 with the core alone drawn), the hold samples carry 0.248 mV from the bias generator, 0.106 mV from the OTA without its boosters, 0.062 mV from the clock generator, 0.030 mV from the boosters and 0.004 mV from the switches' wells, and the parts partly cancel to 0.169 mV. Within the bias generator the path is vcmi: x stores vcmi when p1e falls, and the hold forces x back to vcmi about 50 ns later, so the output carries about 2.05 times the change of vcmi between those instants, which grows 6 dB per octave of tone frequency. A cascode on vcmi's PMOS source or a capacitor from vcmi to vss are the candidates, and neither is built.
 
 ## Error budget
 
