@@ -71,6 +71,7 @@ The specification's limits are in signoff/trisca.limits.toml, a copy of the lock
 | `make latchup` | the distance from every point of every N+ area outside an NWell to the nearest substrate tie, on every drawn cell (layout/latchup.py) |
 | `make psrr` | the supply rejection at every corner, a bench that no row reads and that `signoff run` therefore leaves out |
 | `make vcm-sweep` | the stage over the vcm source's resistance at tt and ss_hot, into doc/vcm_sweep.md |
+| `make dummy-check` | the stage at every corner with tgate_dummy from its schematic, whose junction areas are the drawn ones (the extraction misstates them; signoff/pending) |
 | `make sine-check` | a transistor sine at tt and ss_cold beside the model's, into doc/sine_check.md |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, into build/crossings (recorded in doc/crossings.md) |
 | `make model-records` | the model's 16384-sample spectrum and static linearity at every corner, from the folders of the last `make test`, into doc/model_records.md |
@@ -88,7 +89,7 @@ The specification's limits are in signoff/trisca.limits.toml, a copy of the lock
 | model/ | the Python model of the stage (trisca.py) |
 | scripts/ | device characterisation, the records of the model, the vcm sweep and the sine check, and the plots |
 | signoff/ | the sign-off configurations (the stage, and each drawn leaf alone: trisca_core, trisca_caps, trisca_tgate, trisca_clkgen), the locked limits copy and the pending list |
-| tests/ | pytest tests of the model, the measurement code, the latch-up measurement and the benches' netlist handling, and the planted faults (two in circuits, two in the layout, one in the clock generator) |
+| tests/ | pytest tests of the model, the measurement code, the latch-up measurement and the benches' netlist handling, and the planted faults (two in circuits, two in the layouts, one in the clock generator) |
 | doc/ | the datasheet, the design review, the failure record, the records of runs outside CI, and the plots |
 | .ci/ | the CI script, which installs what it needs and runs `make test` |
 

@@ -259,14 +259,15 @@ With the gain in the boosters, M4 and M6 were shortened to 80/0.25 um and 55/0.5
 
 ## Planted faults
 
-Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project, and each must fail its row in CI. All four did in the CI run above.
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project, and each must fail its row in CI. All four did in the CI run above. A fifth, for the latch-up measurement, is applied by tests/test_latchup.py, which passed in the same run.
 
 | Fault | Slip | Fails | With the fault |
 |---|---|---|---|
 | bias_cascode_device_at_partner_size | the NMOS cascode bias device MBNC drawn at the size of M6, in the schematic and the layout alike | dc_gain | ota_dc prints no gain, because its servo, whose gain is 10 at dc, leaves the output about 4 mV from its levels against a systematic offset of about 40 mV. The model bench's sweep reads 54.0 dB, and the model's sfdr falls to 41.3 dB at tt (extracted core with the fault, model of revision acc79cf) |
 | stage_inputs_swapped | inp and inn of the OTA swapped in spice/trisca.spice | function_tt | positive feedback in both phases |
 | layout_pair_strap_missing | the fold1 strap of the middle row of the common-centroid input pair left out of the layout | lvs (trisca_core) | the extracted netlist no longer matches the schematic |
-| clkgen_feedback_before_chain | the hold-phase gate's non-overlap feedback taken at the sampling gate, ahead of the delay chain | clk_gap | p2 can turn on before p1 is off |
+| clkgen_feedback_before_chain | the hold-phase gate's non-overlap feedback taken at the sampling gate, ahead of the delay chain, in the schematic and the layout alike | clk_gap (trisca_clkgen) | p2 can turn on before p1 is off |
+| layout_tie_strip_missing | the clock generator's ptap strip left out of a copy of its layout script | layout/latchup.py | an N+ area with no substrate tie |
 
 The first fault was measured before it was planted, because boostn might have absorbed it. It does not: with vbnc at 0.26 V casc5 falls to 3 mV, and boostn cannot lift it (tt, schematic with the fault).
 
