@@ -29,10 +29,10 @@ T {drain and source both on a: the channel that forms
 as the switch beside it opens takes back the charge
 that the switch leaves on a} -60 -210 0 0 0.2 0.2 {}
 T {l as the gate's nmos, 0.75u of its 6u:
-each um pulls ff down by about 1.3 mV
-and ss by 0.5 mV at the input} -120 130 0 0 0.2 0.2 {}
+a wider one pulls the fast corners down,
+and its gate, on through the hold, leaks into x} -120 130 0 0 0.2 0.2 {}
 T {l as the gate's pmos, 18u of its 44u:
-each um moves every corner by about
-+0.5 mV at the input} 240 130 0 0 0.2 0.2 {}
+its width moves every corner alike
+(slopes in doc/failures.md, wells then on zero)} 240 130 0 0 0.2 0.2 {}
 N 380 100 540 100 {lab=a}
 C {lab_pin.sym} 540 100 0 1 {name=l3 sig_type=std_logic lab=a}

@@ -279,6 +279,8 @@ The first fault was measured before it was planted, because boostn might have ab
 
 Every leaf is drawn by a Magic script of its own in layout/, which places the kit's devices and wires every finger by hand, and layout/README.md describes each. The levels above the leaves are not drawn, and spice/trisca.spice gives each route between blocks an estimated load (20 fF on x, a, b, out, p1, p1b, p2 and p2b, 10 fF on p1e and p1eb).
 
+Sizes are signoff's area figures of each leaf in CI's run of revision cf4c529.
+
 | Leaf | Drawing | Size (um) |
 |---|---|---|
 | ota_core | two columns of rows round a channel of Metal4 trunks; the input pair common-centroid (ABBA over BAAB over ABBA) with a dummy finger at each end of each diffusion and a ptap ring; M9/M10 and M7/M8 interleaved, M3/M4 and M5/M6 in common-centroid units; inp and inn between vss shields | 170.1 by 172.5 |

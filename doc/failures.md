@@ -217,3 +217,7 @@ The wells of tgate_x and tgate_dummy sat on the T-switch's middle node, which fo
 ## Operating points with every leaf extracted
 
 With every leaf extracted, the stage bench at ss_cold found its operating point only through ngspice's transient fallback, and with clkgen's or tgate_dummy's schematic in place of the layout it found none (gmin and source stepping failed, then the transient fallback stopped on vcm). The hold-phase loop bench at tt failed the same way, on iref (`signoff run signoff/trisca.toml` at revision b5f2ede). The stage benches now start the clock generator in the sampling state and the plates a and b at the first input level, and the loop bench starts a, b and the T-switch's middle node at vdd/2. Both then converge by gmin stepping. The margins bench also stopped in that run, because the input pair's dummy fingers, with drain, gate and source on fold1 or fold2, were taken for devices of the signal path that its tables lack. A device whose three terminals are one net carries no current, and the bench now leaves it out.
+
+## A single-finger dummy on x
+
+The extraction misstates the junctions of a device whose source and drain are one net when it has several fingers (signoff/pending), while for one finger the kit's own rule for the missing area gives the drawn figure. Drawing tgate_dummy's PMOS as one 18 um finger was tried so that the simulated junction would match the drawing. Its extraction came out as a pnpMPA device in place of the PMOS, and LVS failed (`signoff extract signoff/trisca_tgate.toml tgate_dummy` on revision caa93e3 with that change). The dummy keeps its four fingers, and `make dummy-check` stands in for the drawn areas.

@@ -101,7 +101,7 @@ Every device is a single finger of the kit's generator, the drivers included (6 
 
 Each net has a Metal3 track on each side of a row where it has pins, packed with the shortest nearest the row, and one Metal4 trunk near the middle of its pins. The ports are labelled on the lower ends of their trunks, vdd and vss on the via stacks at the right ends of the tie strips. Two kinds of net are wired in place in Metal2 without a trunk. A node between two stacked devices in neighbouring columns is bridged just off the diffusions. The output of each long-channel stage of the two delay chains (sample_delay1, sample_delay3, hold_delay1 and hold_delay3) runs from its drains to the next column's gate vias, with a strap across the middle. These stages drive only a few femtofarads, so their wiring sets much of release_ns. The drawing of revision 03a5b7b ran these outputs on tracks and trunks (about 4.2 fF each) and gave a release_ns of 4.30 ns at ss_hot, and its extracted netlist with only the wiring of sample_delay1 and sample_delay3 removed gave 2.81 ns. In place they carry about 2.5 fF.
 
-The cell is 49.9 um by 31.0 um (clkgen.area_um2 1546 um², 200.7 fF of wiring). The worst distance from an N+ area to a substrate tie is 7.6 um (layout/latchup.py).
+The cell is 49.9 um by 31.0 um (clkgen.area_um2 1546 um², 200.7 fF of wiring, revision 9f032a3). The worst distance from an N+ area to a substrate tie is 7.6 um (layout/latchup.py in CI's run of revision cf4c529).
 
 Wiring capacitance of the outputs, the sum of the extracted netlist's capacitors on each net (`signoff extract signoff/trisca_clkgen.toml clkgen` at revision 9f032a3):
 
@@ -114,7 +114,7 @@ Wiring capacitance of the outputs, the sum of the extracted netlist's capacitors
 
 p2 is the largest because it runs back to the sampling gate at the other end of the row. The schematic no longer carries the 10 fF estimates on the outputs.
 
-signoff/trisca_clkgen.toml (kind analog) signs off clkgen alone: DRC, LVS, pex and the rows clk_gap and clk_lead on the clkgen bench, with the stage's switches as their schematics. signoff/trisca.toml gives clkgen its layout key, so every bench of the stage simulates the extracted generator. The planted fault tests/faults/clkgen_feedback_before_chain.patch takes the hold gate's feedback from sample_gate in both the schematic and the script, so LVS still passes and clk_gap must fail.
+signoff/trisca_clkgen.toml (kind analog) signs off clkgen alone: DRC, LVS, pex and the rows clk_gap and clk_lead on the clkgen bench, which loads the generator with the stage's switches as drawn (their configuration, trisca_tgate, signs them off). The figures below were made at revision 9f032a3, when the switches were still schematics; CI's run of revision cf4c529, with them drawn, reads clk_gap 1.40 ns at tt and 0.94 ns at ff_cold, and clk_lead 1.59 and 1.15 ns. signoff/trisca.toml gives clkgen its layout key, so every bench of the stage simulates the extracted generator. The planted fault tests/faults/clkgen_feedback_before_chain.patch takes the hold gate's feedback from sample_gate in both the schematic and the script, so LVS still passes and clk_gap must fail.
 
 Figures of the clkgen bench, extracted layout against schematic (`signoff run signoff/trisca_clkgen.toml` and `signoff sim signoff/trisca_clkgen.toml clkgen --schematic --samples 0` at revision 9f032a3):
 
