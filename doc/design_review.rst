@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work against the specification alone. Each finding below came with a failing case, the architecture was changed as shown, and no limit was eased. Case 8 comes from a second reading of the architecture against the specification, cases 9 to 13 from the review of the gain-boosted revision with the first cut's measured figures, case 14 from a stage simulation of the first cut, cases 15 to 19 from a review of the signed-off stage (its netlists, benches, model and layout, with single benches at single corners), and cases 20 and 21 from a review of the drawn core against the kit's rules and its extracted netlist. The fix column states the design as it is built. The last column names only a test or run that covers the case in full, and says plainly what is not covered.
+The architecture was reviewed before any design work against the specification alone. Each finding below came with a failing case, the architecture was changed as shown, and no limit was eased. Case 8 comes from a second reading of the architecture against the specification, cases 9 to 13 from the review of the gain-boosted revision with the first cut's measured figures, case 14 from a stage simulation of the first cut, cases 15 to 19 from a review of the signed-off stage (its netlists, benches, model and layout, with single benches at single corners), cases 20 and 21 from a review of the drawn core against the kit's rules and its extracted netlist, and case 22 from a stage run at ss_hot with the input held through the hold. The fix column states the design as it is built. The last column names only a test or run that covers the case in full, and says plainly what is not covered.
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +90,7 @@ The architecture was reviewed before any design work against the specification a
    * - 16
      - The benches were kinder than the ADC. A switched ADC capacitor moved the offset to −13.8 mV at tt, one that closes before p1e falls corrupts the sample (61% gain error), vcm from 1 kohm and 10 pF gives 1.07 mV of settling error at tt, and no hold reached the ends of the output range, where the step from vcmi is largest.
      - serious
-     - The stage bench loads out with the ADC's 1 pF through a transmission gate that closes 5 ns after clk falls, opens at clk's rise and holds its last sample, and its holds reach both ends of the 0.5 Vpp range. Every hold is read at the ADC's sample instant, clk's rise. The datasheet states the ADC's timing (its track switch may close no earlier than the x switch is released, which the clkgen bench prints as release_ns) and the largest vcm source, found by ``make vcm-sweep``.
+     - The stage bench loads out with the ADC's 1 pF through a transmission gate that closes 5 ns after clk falls, opens at clk's rise and holds its last sample, and its holds reach both ends of the 0.5 Vpp range. The hold samples are read at the ADC's sample instant, clk's rise, and settle 40 ns after p2 rises. The datasheet states the ADC's timing (its track switch may close no earlier than the x switch is released, which the clkgen bench prints as release_ns) and the largest vcm source, found by ``make vcm-sweep``.
      - Rows settle, settle_30ns (stretch), function, function_tt, supply and stage_offset on that bench at every corner. ``tests/test_measure.py::test_hold_ends_where_the_adc_samples`` and ``tests/test_clocks.py::test_release_is_the_latest_after_the_first_period``. The vcm sweep is a record outside CI (doc/vcm_sweep.md).
    * - 17
      - At the range ends M8 was 5.8 mV and M7 11.3 mV inside triode at ff_hot, boostn's output cascode 14.8 mV, and boostp's mirror cascode 95 mV, and no row judged any margin.
@@ -117,3 +117,8 @@ The architecture was reviewed before any design work against the specification a
      - minor
      - Each row of the pair is one diffusion with a dummy finger at each end, so every active finger has a neighbour on both sides at one pitch, and a ptap ring closes round the pair. inp and inn each have three gate tracks with the same kinds of neighbour, and their trunks stand between two vss shields. Every supply junction has two cuts or more, and the supply trunks are 1.6 um wide.
      - DRC and LVS of the redrawn core (signoff/trisca_core.toml). The extracted wiring of inp and inn, 15.51 and 15.53 fF (``signoff extract signoff/trisca_core.toml ota_core`` at revision 5c13648), is printed in layout/README.md. No test compares the two nets.
+   * - 22
+     - The stage bench's input changes before p2 rises and shortens settle_ns. With the input held, ss_hot takes 34.7 ns.
+     - minor
+     - None. settle_30ns is stated as unmet at ss_hot.
+     - A copy of the stage bench with the input held, at ss_hot (revision 2ca7427).

@@ -12,7 +12,7 @@ The OTA is a single-ended folded cascode with gain-boosted output cascodes, bias
 | in | input | signal, sampled while clk is high, vdd/2 ± 0.125 V for the full 0.5 Vpp output |
 | vcm | input | the ADC's common-mode reference, vdd/2, from 300 ohm or less with 10 pF at the port |
 | out | output | 2 in − vcm while clk is low, into the ADC's switched 1 pF (ADC interface below) |
-| clk | input | 10 MS/s clock, high samples and low holds |
+| clk | input | 10 MS/s clock, high samples and low holds, low for 48.9 ns or more (a 50% duty cycle meets this), because p2 rises up to 8.85 ns after clk falls (ss_hot) and settle is read 40 ns later |
 | iref | input | 10 uA reference current sunk into the stage |
 
 ## Operation
@@ -54,7 +54,7 @@ Each booster holds the drain of a current source at the drain of its mirror part
 
 Every figure of the tables below is from CI's run (`.ci/run`, which runs `signoff run` on every configuration in signoff/) on a clean clone of revision cf4c529 with an empty HOME, which took 59 minutes and exited 0. Every leaf in it is the extracted layout (drawn by its script in layout/ and extracted by signoff, capacitance only), and the routes between the blocks are the estimated loads of spice/trisca.spice. trisca_core, trisca_caps, trisca_tgate and trisca_clkgen end in SIGNOFF PASS. trisca ends in SIGNOFF OPEN, because the margin_min row of the project's own is missed and stands in signoff/pending, with every other row met. offset, supply, function_tt and the two mismatch rows are judged at tt only. ss_cold_hv (ss, 1.26 V, −40 C, wcs passives) is a corner of the project's own, kept from the crossing runs (doc/crossings.md).
 
-The stage bench drives holds at vdd/2 ± 0.2 V and at the ends of the range, vdd/2 ± 0.25 V, into the ADC's switched 1 pF (ADC interface below), and reads each hold at clk's rise. settle_rise_ns and settle_fall_ns split settle_ns by the direction in which the output leaves vcmi. release_ns is the time from clk's fall to p1e and p1eb fully off, the earliest that the ADC may track.
+The stage bench drives vcm from an ideal vdd/2 through 100 ohm with 10 pF at the port, and drives holds at vdd/2 ± 0.2 V and at the ends of the range, vdd/2 ± 0.25 V, into the ADC's 1 pF behind a switch that closes 5 ns after clk falls (ADC interface below). settle is read 40 ns after p2 rises, against the end of a 1 us hold at the same level, and function and stage_offset at clk's rise. settle_rise_ns and settle_fall_ns split settle_ns by the direction in which the output leaves vcmi. The bench changes its input 5 ns after clk falls, which is before p2 rises at every corner but ff_cold. The new level then couples through the off sampling switches onto the floating plates and pushes out towards the hold's target before the hold starts, which shortens settle_ns, settle_rise_ns and settle_fall_ns. With the input held through the hold, the stretch row fails at ss_hot. A copy of the deck whose input changes 1 ns after clk rises reads 34.7 ns on the falling holds, 33.1 ns on the rising ones and 0.152 mV of settling error, and out starts each fast hold 0.14 to 0.18 V farther from its target than in the bench's own run at the same corner (`signoff sim signoff/trisca.toml stage --corner ss_hot` on the sources of revision 2ca7427 with each deck, every leaf extracted). release_ns is the time from clk's fall to p1e and p1eb fully off, the earliest that the ADC may track.
 
 | Row, figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_hv |
 |---|---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ The stage bench drives holds at vdd/2 ± 0.2 V and at the ends of the range, vdd
 | function, gain error (%) | ≤ 0.5 | 0.011 | 0.003 | 0.030 | 0.010 | 0.011 | 0.026 |
 | stage_offset, at the input (mV) | −2 to 2 | −0.59 | −0.38 | −0.35 | −0.67 | −0.53 | −0.53 |
 | pm, hold loop (deg) | ≥ 60 | 74.1 | 74.8 | 75.4 | 73.0 | 70.9 | 75.3 |
-| pm_sample, sampling loop (deg) | ≥ 60 | 67.5 | 67.9 | 67.6 | 66.4 | 63.9 | 68.5 |
+| pm_sample, sampling loop with the ADC's 1 pF on out (deg) | ≥ 60 | 67.5 | 67.9 | 67.6 | 66.4 | 63.9 | 68.5 |
 | dc_gain, lowest over 0.5 Vpp (dB) | ≥ 60 | 89.5 | 84.3 | 92.6 | 94.6 | 84.7 | 94.5 |
 | startup, time to valid hold samples (us) | ≤ 2 | 0.120 | 0.120 | 0.120 | 0.120 | 0.120 | 0.120 |
 | clk_gap, non-overlap (ns) | ≥ 0.2 | 1.40 | 2.05 | 1.54 | 0.94 | 1.32 | 1.29 |
@@ -84,7 +84,9 @@ The stage bench drives holds at vdd/2 ± 0.2 V and at the ends of the range, vdd
 
 stage_offset, stage_offset_sigma, margin_min, boost_pm, boost_gain, boost_input_margin, switch_ron and switch_tau are rows of the project's own. Each sampling switch has two gates in parallel, so its own resistance is half of switch_ron's gate and its time constant a quarter of switch_tau. The 30 mismatch samples of the stage's own offset span −0.71 to −0.52 mV at the input, and those of the OTA's offset −3.7 to 3.7 mV, which the auto-zero removes.
 
-The model's rows, from the same run. The model runs on block simulations of the extracted leaves and of the stage's network at the corner, and the transistors' settling times come from the model bench's own run of the stage bench's deck.
+The loop bench keeps the ADC's 1 pF on out in both phases. In use the ADC's switch is open while clk is high, and the sampling loop then drives the T-switch, the capacitors, the routes and the open switch alone. With the 1 pF behind an open tgate, pm_sample is 57.2 deg at ff_hot, below 60 deg, and 60.5 deg at ff_cold (copies of the loop bench, `signoff sim signoff/trisca.toml loop` at the two corners with the least margin above, on the sources of revision 2ca7427, every leaf extracted). The other corners were not run this way. The binding phase-margin row of the specification is the hold loop's, and the stage bench, whose ADC switch is open while clk is high, meets settle, function and stage_offset at every corner.
+
+The model's rows, from the same CI run of revision cf4c529. The model runs on block simulations of the extracted leaves and of the stage's network at the corner, and the transistors' settling times come from the model bench's own run of the stage bench's deck.
 
 | Row, figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_hv |
 |---|---|---|---|---|---|---|---|
@@ -159,15 +161,15 @@ The loop gain is the loop bench's at tt and ff_hot, and the dc gain the model be
 
 ## ADC interface
 
-The stage drives the ADC's sampling capacitor directly, so the ADC's switch is part of its load. The stage bench loads out with 1 pF of cap_cmim behind one of the project's transmission gates (tgate), which closes 5 ns after clk falls, opens at clk's rise and holds its last sample in between, so every hold begins with the charge of the previous sample, at the opposite level, on that capacitor. Every figure of the stage is read at clk's rise, the ADC's sample instant.
+The stage drives the ADC's sampling capacitor directly, so the ADC's switch is part of its load. The stage bench loads out with 1 pF of cap_cmim behind one of the project's transmission gates (tgate), which closes 5 ns after clk falls, opens at clk's rise and holds its last sample in between, so every hold begins with the charge of the previous sample, at the opposite level, on that capacitor. The hold samples behind function and stage_offset are read at clk's rise, the ADC's sample instant, and settle 40 ns after p2 rises.
 
 | Requirement on the ADC | Value | Reason |
 |---|---|---|
 | track switch closes | 4 ns or more after clk falls (the bench: 5 ns) | p1e and p1eb are fully off 3.69 ns after clk falls at worst (release_ns of the clkgen bench at ss_hot with the clock generator drawn, CI's run of revision cf4c529), and a load that tracks before x is released disturbs the sample being taken |
-| sample taken (track switch opens) | at clk's rise or before | p2 falls a gate delay after clk rises, and out returns to vcmi once the sampling phase begins |
+| sample taken (track switch opens) | at clk's rise, or before it but no sooner than 48.9 ns after clk falls | p2 falls a gate delay after clk rises, and out returns to vcmi once the sampling phase begins. p2 rises up to 8.85 ns after clk falls (ss_hot), and settle is met 40 ns later |
 | sampling capacitor | 1 pF | the settle, function and stage_offset rows are judged with it |
 | the ADC's own switch | bottom-plate sampling, or a charge that does not depend on the level | the bench's single gate adds its own charge to the held sample: 58.4 dB of SFDR at tt and 48.2 dB at ss_cold in the held sample, against 85 and 68 dB at out (doc/sine_check.md) |
-| vcm source | 300 ohm or less, with 10 pF at the port | each hold dumps Cs (in − vcm) into vcm. With 500 ohm the settling error at ss_hot reaches 0.548 mV against the 0.4 mV row (doc/vcm_sweep.md) |
+| vcm source | 300 ohm or less, with 10 pF at the port | each hold dumps Cs (in − vcm) into vcm. The settling error at ss_hot is 0.236 mV with 300 ohm and reaches 0.548 mV with 500 ohm, against the 0.4 mV row (doc/vcm_sweep.md) |
 
 The vcm sweep (`make vcm-sweep`, revision 02b8f9c) and the sine check (`make sine-check`, revision d3aa19d) were run before the gate on x got its own cell and its dummy shrank, with schematic leaves other than the core, and have not been run since. The charge that each hold dumps into vcm is that of the capacitors, which did not change. The sine check's figure at tt depends on the x switch's charge against level, which did change, so its tt row describes the earlier switch.
 
@@ -293,7 +295,7 @@ Each leaf has a configuration of its own, which signs it off with DRC, LVS and o
 ## Limitations
 
 - The saturation-margin row of the project's own (20 mV on every device of the signal path at both ends of the range) is not met, and stands in signoff/pending with its best figure. A resize that reached 19.05 mV shortened M7 and M8 to 0.15 um and missed the settle row at ss_hot with the ADC's switched load, so the core keeps its earlier sizes (doc/failures.md, Saturation margins at the range ends).
-- The settle_30ns stretch row is not met at ss_hot, where the ADC's switched capacitor, which brings the opposite sample's charge to every hold, and the holds at the ends of the range lengthen the settling. The settle row itself holds there with margin.
+- The settle_30ns stretch row is not met at ss_hot. The stage bench's 29.7 ns there is short, because its input changes before p2 rises and pushes out towards the hold's target before the hold starts. With the input held through the hold, the falling holds at ss_hot take 34.7 ns (Performance). The settle row itself holds there with margin (0.152 mV in the same run).
 - The noise stretch row is not met, for the reason given under Performance. The figure is an estimate from .noise and kT/C.
 - The supply rejection is a figure of `make psrr` and no row judges it, since `signoff run` leaves out a bench that no row reads.
 - The output still drifts during a long hold, from what leaks into x through the T-switch's gate on x and its dummy. In use, a hold lasts about 45 ns and the drift in it is a few microvolts.
