@@ -35,8 +35,10 @@ vtrackb trackb_source 0 pwl(0 {vdd} 75n {vdd} 75.5n 0 120n 0 120.5n {vdd} 175n {
 + 5020n 0 5020.5n {vdd})
 rtrackb trackb_source trackb 50
 
-* input: vdd/2 +- 0.1 V and the ends of the range, vdd/2 +- 0.125 V, changed 5 ns into each hold
-* so that the adc brings the opposite level's charge to every hold
+* input: vdd/2 +- 0.1 V and the ends of the range, vdd/2 +- 0.125 V, alternating so that the adc
+* brings the opposite level's charge to every hold. the change comes 5 ns after clk falls, before p2
+* rises at every corner but ff_cold, and couples through the off sampling switches onto the floating
+* plates, so settle_ns reads shorter than with the input held through the hold
 vin in_source 0 pwl(0 {vdd/2+0.1} 75n {vdd/2+0.1} 76n {vdd/2-0.1} 175n {vdd/2-0.1} 176n {vdd/2+0.125}
 + 275n {vdd/2+0.125} 276n {vdd/2-0.125} 375n {vdd/2-0.125} 376n {vdd/2+0.125} 475n {vdd/2+0.125} 476n {vdd/2-0.1}
 + 575n {vdd/2-0.1} 576n {vdd/2+0.1} 675n {vdd/2+0.1} 676n {vdd/2-0.125} 775n {vdd/2-0.125} 776n {vdd/2+0.1}

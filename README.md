@@ -25,7 +25,7 @@ The OTA is a single-ended folded cascode (NMOS input pair, PMOS folding sources 
 | in | input | signal, sampled while clk is high |
 | vcm | input | the ADC's common-mode reference, vdd/2, from 300 ohm or less with 10 pF at the port |
 | out | output | 2 in − vcm while clk is low, into the ADC's switched 1 pF (see the datasheet for its timing) |
-| clk | input | 10 MS/s bench clock, high samples and low holds, low for 48.9 ns or more (a 50% duty cycle meets this), because p2 rises up to 8.85 ns after clk falls and settle is read 40 ns later |
+| clk | input | 10 MS/s bench clock, high samples and low holds, low for 48.9 ns or more (a 50% duty cycle meets this), because p2 rises up to 8.85 ns after clk falls (ss_hot, CI's run of revision cf4c529) and settle is read 40 ns later |
 | iref | input | 10 uA reference current sunk into the stage |
 
 ## Results
@@ -55,7 +55,7 @@ Every figure below comes from CI's run of `signoff run` on every configuration i
 
 The settle_30ns stretch row is not met at ss_hot. The stage bench changes its input 5 ns after clk falls, before p2 rises there, which shortens its settling times, and with the input held through the hold ss_hot takes 34.7 ns (a copy of the stage bench's deck, `signoff sim` at ss_hot on the sources of revision 2ca7427, described in the datasheet's Performance). The noise stretch row is not met, because the current sources of the folded cascode add their noise to the pair's. pm_sample is measured with the ADC's 1 pF on out. With the ADC's switch open, as it is while clk is high, the sampling loop's margin is 57.2 deg at ff_hot (a copy of the loop bench, `signoff sim` at ff_hot on the sources of revision 2ca7427, described in the datasheet's Performance).
 
-The project adds rows of its own beyond those above: switch_ron and switch_tau on one transmission gate, boost_pm, boost_gain and boost_input_margin on the boosters, the stage's offset with its mismatch run, and cap_ratio and x_parasitic on the drawn capacitor array. The datasheet gives each at every corner. signoff/pending also lists two items where the sign-off's tools check less than the rule or misstate the drawing (the kit's LU.b, for which layout/latchup.py stands in, and the extraction's junction areas of shorted devices, for which `make dummy-check` stands in), the space beside wide lines, which the kit's deck checks, and the fully differential version, which is not built.
+The project adds rows of its own beyond those above: switch_ron and switch_tau on one transmission gate, boost_pm, boost_gain and boost_input_margin on the boosters, the stage's offset with its mismatch run, and cap_ratio and x_parasitic on the drawn capacitor array. The datasheet gives each at every corner. signoff/pending also lists the two stretch rows that are not met, two items where the sign-off's tools check less than the rule or misstate the drawing (the kit's LU.b, for which layout/latchup.py stands in, and the extraction's junction areas of shorted devices, for which `make dummy-check` stands in), the space beside wide lines, which the kit's deck checks, and the fully differential version, which is not built.
 
 ![Stage output at tt](doc/plots/stage_tt.png)
 

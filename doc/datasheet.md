@@ -12,7 +12,7 @@ The OTA is a single-ended folded cascode with gain-boosted output cascodes, bias
 | in | input | signal, sampled while clk is high, vdd/2 ± 0.125 V for the full 0.5 Vpp output |
 | vcm | input | the ADC's common-mode reference, vdd/2, from 300 ohm or less with 10 pF at the port |
 | out | output | 2 in − vcm while clk is low, into the ADC's switched 1 pF (ADC interface below) |
-| clk | input | 10 MS/s clock, high samples and low holds, low for 48.9 ns or more (a 50% duty cycle meets this), because p2 rises up to 8.85 ns after clk falls (ss_hot) and settle is read 40 ns later |
+| clk | input | 10 MS/s clock, high samples and low holds, low for 48.9 ns or more (a 50% duty cycle meets this), because p2 rises up to 8.85 ns after clk falls (ss_hot, model bench in CI's run of revision cf4c529) and settle is read 40 ns later |
 | iref | input | 10 uA reference current sunk into the stage |
 
 ## Operation
@@ -84,9 +84,9 @@ The stage bench drives vcm from an ideal vdd/2 through 100 ohm with 10 pF at the
 
 stage_offset, stage_offset_sigma, margin_min, boost_pm, boost_gain, boost_input_margin, switch_ron and switch_tau are rows of the project's own. Each sampling switch has two gates in parallel, so its own resistance is half of switch_ron's gate and its time constant a quarter of switch_tau. The 30 mismatch samples of the stage's own offset span −0.71 to −0.52 mV at the input, and those of the OTA's offset −3.7 to 3.7 mV, which the auto-zero removes.
 
-The loop bench keeps the ADC's 1 pF on out in both phases. In use the ADC's switch is open while clk is high, and the sampling loop then drives the T-switch, the capacitors, the routes and the open switch alone. With the 1 pF behind an open tgate, pm_sample is 57.2 deg at ff_hot, below 60 deg, and 60.5 deg at ff_cold (copies of the loop bench, `signoff sim signoff/trisca.toml loop` at the two corners with the least margin above, on the sources of revision 2ca7427, every leaf extracted). The other corners were not run this way. The binding phase-margin row of the specification is the hold loop's, and the stage bench, whose ADC switch is open while clk is high, meets settle, function and stage_offset at every corner.
+The loop bench keeps the ADC's 1 pF on out in both phases. In use the ADC's switch is open while clk is high, and the sampling loop then drives the T-switch, the capacitors, the routes and the open switch alone. With the 1 pF behind an open tgate, pm_sample is 57.2 deg at ff_hot, below 60 deg, and 60.5 deg at ff_cold (copies of the loop bench, `signoff sim signoff/trisca.toml loop` at the two corners with the least margin above, on the sources of revision 2ca7427, every leaf extracted). The other corners were not run this way. The same runs read the hold loop's margin with the switch open as 55.4 deg at ff_hot and 58.0 deg at ff_cold, which is the hold loop from p2's rise until the ADC's switch closes. The binding phase-margin row of the specification is the hold loop's, and the stage bench, whose ADC switch is open while clk is high, meets settle, function and stage_offset at every corner.
 
-The model's rows, from the same CI run of revision cf4c529. The model runs on block simulations of the extracted leaves and of the stage's network at the corner, and the transistors' settling times come from the model bench's own run of the stage bench's deck.
+The model's rows, from the same CI run of revision cf4c529. The model runs on block simulations of the extracted leaves and of the stage's network at the corner, and the transistors' settling times come from the model bench's own run of the stage bench's deck. That deck's input changes before p2 rises (Performance), which the model does not include, and most of the difference at ss_hot comes from it. The run with the input held at ss_hot (Performance) gives transistor times of 33.1 ns rising and 34.7 ns falling, 0.4 and 1.6 ns from the model's figures below.
 
 | Row, figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_hv |
 |---|---|---|---|---|---|---|---|
@@ -166,10 +166,10 @@ The stage drives the ADC's sampling capacitor directly, so the ADC's switch is p
 | Requirement on the ADC | Value | Reason |
 |---|---|---|
 | track switch closes | 4 ns or more after clk falls (the bench: 5 ns) | p1e and p1eb are fully off 3.69 ns after clk falls at worst (release_ns of the clkgen bench at ss_hot with the clock generator drawn, CI's run of revision cf4c529), and a load that tracks before x is released disturbs the sample being taken |
-| sample taken (track switch opens) | at clk's rise, or before it but no sooner than 48.9 ns after clk falls | p2 falls a gate delay after clk rises, and out returns to vcmi once the sampling phase begins. p2 rises up to 8.85 ns after clk falls (ss_hot), and settle is met 40 ns later |
+| sample taken (track switch opens) | at clk's rise, or before it but no sooner than 48.9 ns after clk falls | p2 falls a gate delay after clk rises, and out returns to vcmi once the sampling phase begins. p2 rises up to 8.85 ns after clk falls (ss_hot, model bench in CI's run of revision cf4c529), and settle is met 40 ns later |
 | sampling capacitor | 1 pF | the settle, function and stage_offset rows are judged with it |
 | the ADC's own switch | bottom-plate sampling, or a charge that does not depend on the level | the bench's single gate adds its own charge to the held sample: 58.4 dB of SFDR at tt and 48.2 dB at ss_cold in the held sample, against 85 and 68 dB at out (doc/sine_check.md) |
-| vcm source | 300 ohm or less, with 10 pF at the port | each hold dumps Cs (in − vcm) into vcm. The settling error at ss_hot is 0.236 mV with 300 ohm and reaches 0.548 mV with 500 ohm, against the 0.4 mV row (doc/vcm_sweep.md) |
+| vcm source | 300 ohm or less, with 10 pF at the port | each hold dumps Cs (in − vcm) into vcm. The vcm sweep of revision 02b8f9c read a settling error at ss_hot of 0.236 mV with 300 ohm and 0.548 mV with 500 ohm, against the 0.4 mV row (doc/vcm_sweep.md) |
 
 The vcm sweep (`make vcm-sweep`, revision 02b8f9c) and the sine check (`make sine-check`, revision d3aa19d) were run before the gate on x got its own cell and its dummy shrank, with schematic leaves other than the core, and have not been run since. The charge that each hold dumps into vcm is that of the capacitors, which did not change. The sine check's figure at tt depends on the x switch's charge against level, which did change, so its tt row describes the earlier switch.
 
@@ -295,8 +295,8 @@ Each leaf has a configuration of its own, which signs it off with DRC, LVS and o
 ## Limitations
 
 - The saturation-margin row of the project's own (20 mV on every device of the signal path at both ends of the range) is not met, and stands in signoff/pending with its best figure. A resize that reached 19.05 mV shortened M7 and M8 to 0.15 um and missed the settle row at ss_hot with the ADC's switched load, so the core keeps its earlier sizes (doc/failures.md, Saturation margins at the range ends).
-- The settle_30ns stretch row is not met at ss_hot. The stage bench's 29.7 ns there is short, because its input changes before p2 rises and pushes out towards the hold's target before the hold starts. With the input held through the hold, the falling holds at ss_hot take 34.7 ns (Performance). The settle row itself holds there with margin (0.152 mV in the same run).
-- The noise stretch row is not met, for the reason given under Performance. The figure is an estimate from .noise and kT/C.
+- The settle_30ns stretch row is not met at ss_hot. The stage bench's 29.7 ns there is short, because its input changes before p2 rises and pushes out towards the hold's target before the hold starts. With the input held through the hold, the falling holds at ss_hot take 34.7 ns (Performance). The settle row itself holds there with margin (0.152 mV in the same run). The row stands in signoff/pending.
+- The noise stretch row is not met, for the reason given under Performance, and stands in signoff/pending. The figure is an estimate from .noise and kT/C.
 - The supply rejection is a figure of `make psrr` and no row judges it, since `signoff run` leaves out a bench that no row reads.
 - The output still drifts during a long hold, from what leaks into x through the T-switch's gate on x and its dummy. In use, a hold lasts about 45 ns and the drift in it is a few microvolts.
 - The levels above the leaves are not drawn, and their routes are estimated loads.

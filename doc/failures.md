@@ -221,3 +221,11 @@ With every leaf extracted, the stage bench at ss_cold found its operating point 
 ## A single-finger dummy on x
 
 The extraction misstates the junctions of a device whose source and drain are one net when it has several fingers (signoff/pending), while for one finger the kit's own rule for the missing area gives the drawn figure. Drawing tgate_dummy's PMOS as one 18 um finger was tried so that the simulated junction would match the drawing. Its extraction came out as a pnpMPA device in place of the PMOS, and LVS failed (`signoff extract signoff/trisca_tgate.toml tgate_dummy` on revision caa93e3 with that change). The dummy keeps its four fingers, and `make dummy-check` stands in for the drawn areas.
+
+## Settling time with the input held through the hold
+
+The stage bench changes its input 5 ns after clk falls, which at every corner but ff_cold is before p2 rises. The step couples through the off sampling switches onto the floating plates and pushes out towards the hold's target before the hold starts, so the bench read 29.7 ns at ss_hot and the settle_30ns stretch row was taken as met. A copy of the deck whose input changes 1 ns after clk rises reads 34.7 ns on the falling holds and 33.1 ns on the rising ones at ss_hot, with 0.152 mV of settling error against the bench's 0.111 mV (`signoff sim signoff/trisca.toml stage --corner ss_hot`, sources of revision 2ca7427, every leaf extracted). From where the hold really starts, the closed loop at ss_hot needs more than 30 ns. No fix is built. The stretch row is stated as unmet and stands in signoff/pending, and the settle row keeps its margin.
+
+## Sampling loop with the ADC's switch open
+
+The loop bench keeps the ADC's 1 pF on out in both phases, while in use the ADC's switch is open whenever clk is high. With the 1 pF behind an open tgate, the sampling loop's phase margin is 57.2 deg at ff_hot and 60.5 deg at ff_cold (copies of the loop bench, `signoff sim signoff/trisca.toml loop` at each corner, sources of revision 2ca7427, every leaf extracted). The other corners were not run this way. The lighter load raises the sampling loop's crossover nearer the OTA's non-dominant poles, from 47.7 to 61.9 MHz at ff_hot and from 61.6 to 81.2 MHz at ff_cold (the figures with the 1 pF from CI's run of revision 8abaac1, the same circuits). The same runs read the hold loop's margin with the switch open as 55.4 deg at ff_hot and 58.0 deg at ff_cold, the state of the hold loop from p2's rise until the ADC's switch closes, which the ADC interface lets the ADC delay. No fix is built, and no bound on that delay is stated. pm_sample is judged with the 1 pF as its row defines, the stage bench runs the real open switch at every corner and meets settle, function and stage_offset, and the datasheet states the lower margin.
